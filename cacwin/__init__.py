@@ -1,0 +1,1 @@
+"""cacwin: analog cells for SKY130 from one typed description"""

@@ -1,0 +1,91 @@
+"""Command line of the generator"""
+
+from __future__ import annotations
+
+import argparse
+import shutil
+import sys
+import tempfile
+from pathlib import Path
+from typing import Protocol
+
+from cacwin import lef, netlist
+from cacwin.description import Description, DescriptionError, load
+from cacwin.layout import Drawing, Port
+from cacwin.primitives.diff_pair import DiffPair
+from cacwin.primitives.mim_array import MimArray
+from cacwin.primitives.mirror import Mirror
+
+VIEWS = ("spice", "gds", "lef")
+
+
+class Cell(Protocol):
+    @property
+    def name(self) -> str: ...
+
+    @property
+    def ports(self) -> tuple[Port, ...]: ...
+
+    def subcircuit(self) -> netlist.Subcircuit: ...
+
+    def draw(self) -> Drawing: ...
+
+
+TITLES = {"mim_array": "timing capacitor array", "mirror": "discharge mirror and reference bank",
+          "diff_pair": "comparator input pair"}
+
+
+def cells(description: Description) -> list[Cell]:
+    """Every cell that the description defines, in build order."""
+    mim, mirror, pair = description.mim_array, description.mirror, description.diff_pair
+    return [MimArray(mim.unit_w, mim.unit_l, mim.columns, mim.rows),
+            Mirror(mirror.unit_w, mirror.unit_l, mirror.output_parallel, mirror.switch_w, mirror.switch_l),
+            DiffPair(pair.w, pair.l, pair.fingers)]
+
+
+def write_views(cell: Cell, folder: Path) -> None:
+    drawing = cell.draw()
+    netlist.write_spice([cell.subcircuit()], f"{cell.name}: {TITLES[cell.name]}", folder / "spice" / f"{cell.name}.spice")
+    drawing.write_gds(str(folder / "gds" / f"{cell.name}.gds"))
+    lef.write_lef(drawing, cell.ports, folder / "lef" / f"{cell.name}.lef")
+
+
+def build(description_path: Path, out: Path) -> list[str]:
+    """Write every view into a staging folder, then move the views into out; returns the cell names."""
+    description = load(description_path)
+    chosen = cells(description)
+    out.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(prefix=".staging-", dir=out))
+    try:
+        for view in VIEWS:
+            (staging / view).mkdir()
+        for cell in chosen:
+            print(f"cacwin: drawing {cell.name}", flush=True)
+            write_views(cell, staging)
+
+        # Swap each view folder into place, keeping the old one until the new one is there
+        for view in VIEWS:
+            target, old = out / view, staging / f"old-{view}"
+            if target.exists():
+                target.rename(old)
+            (staging / view).rename(target)
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    return [cell.name for cell in chosen]
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m cacwin", description="Generate the views of the filter cell.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("build", help="write SPICE, GDS and LEF of every cell into the output folder")
+    command.add_argument("description", nargs="?", default="designs/filter_cell.toml", type=Path)
+    command.add_argument("--out", default=Path("build"), type=Path, help="output folder (default: build)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        names = build(arguments.description, arguments.out)
+    except DescriptionError as error:
+        print(f"cacwin: error: {error}", file=sys.stderr)
+        return 2
+    print(f"cacwin: built {', '.join(names)} into {arguments.out}")
+    return 0

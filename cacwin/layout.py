@@ -1,0 +1,173 @@
+"""Drawing helpers on klayout.db"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from cacwin import tech
+from cacwin.tech import GRID, Cut, Layer
+
+
+def snap(value: int) -> int:
+    return int(round(value / GRID)) * GRID
+
+
+@dataclass(frozen=True)
+class Rect:
+    """An axis-aligned rectangle in nanometres."""
+
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    @property
+    def width(self) -> int:
+        return self.x1 - self.x0
+
+    @property
+    def height(self) -> int:
+        return self.y1 - self.y0
+
+    @property
+    def cx(self) -> int:
+        return snap((self.x0 + self.x1) // 2)
+
+    @property
+    def cy(self) -> int:
+        return snap((self.y0 + self.y1) // 2)
+
+    def grown(self, dx: int, dy: int | None = None) -> Rect:
+        dy = dx if dy is None else dy
+        return Rect(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+    def union(self, other: Rect) -> Rect:
+        return Rect(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
+
+    def moved(self, dx: int, dy: int) -> Rect:
+        return Rect(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+
+def centred(cx: int, cy: int, width: int, height: int) -> Rect:
+    x0, y0 = snap(cx - width // 2), snap(cy - height // 2)
+    return Rect(x0, y0, x0 + width, y0 + height)
+
+
+def with_area(rect: Rect, least: int) -> Rect:
+    """Grow a rectangle along its longer side until it has at least the given area."""
+    if rect.width * rect.height >= least:
+        return rect
+    if rect.height >= rect.width:
+        extra = snap((-(-least // rect.width) - rect.height + 2 * GRID) // 2)
+        return rect.grown(0, extra)
+    extra = snap((-(-least // rect.height) - rect.width + 2 * GRID) // 2)
+    return rect.grown(extra, 0)
+
+
+@dataclass(frozen=True)
+class Pin:
+    """A port of a drawn cell: its net, metal and shape."""
+
+    net: str
+    layer: Layer
+    rect: Rect
+
+
+class Drawing:
+    """One cell under construction, with its pins."""
+
+    def __init__(self, name: str) -> None:
+        self.layout = db.Layout()
+        self.layout.dbu = tech.DBU_UM
+        self.cell = self.layout.create_cell(name)
+        self.name = name
+        self.pins: list[Pin] = []
+        self.boundary: Rect | None = None
+
+    def index(self, layer: Layer, datatype: int | None = None) -> int:
+        return self.layout.layer(layer.number, layer.datatype if datatype is None else datatype)
+
+    def rect(self, layer: Layer, rect: Rect) -> Rect:
+        if rect.x0 % GRID or rect.y0 % GRID or rect.x1 % GRID or rect.y1 % GRID:
+            raise ValueError(f"{self.name}: {layer.name} {rect} is off the {GRID} nm grid")
+        if rect.x1 <= rect.x0 or rect.y1 <= rect.y0:
+            raise ValueError(f"{self.name}: {layer.name} {rect} is empty")
+        self.cell.shapes(self.index(layer)).insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
+        return rect
+
+    def region(self, layer: Layer) -> db.Region:
+        return db.Region(self.cell.begin_shapes_rec(self.index(layer))).merged()
+
+    def cuts(self, cut: Cut, area: Rect, columns: int | None = None, rows: int | None = None) -> Rect:
+        """Fill area (the region the cuts may occupy) with an array of cuts, centred, and return the array's extent."""
+        pitch = cut.size + cut.space
+        across = columns if columns is not None else max(0, (area.width - cut.size) // pitch + 1)
+        up = rows if rows is not None else max(0, (area.height - cut.size) // pitch + 1)
+        if across < 1 or up < 1:
+            raise ValueError(f"{self.name}: no {cut.layer.name} fits in {area}")
+        x0 = snap(area.cx - ((across - 1) * pitch + cut.size) // 2)
+        y0 = snap(area.cy - ((up - 1) * pitch + cut.size) // 2)
+        for column in range(across):
+            for row in range(up):
+                x, y = x0 + column * pitch, y0 + row * pitch
+                self.rect(cut.layer, Rect(x, y, x + cut.size, y + cut.size))
+        return Rect(x0, y0, x0 + (across - 1) * pitch + cut.size, y0 + (up - 1) * pitch + cut.size)
+
+    def via(self, cut: Cut, cx: int, cy: int, columns: int = 1, rows: int = 1, horizontal: bool = True) -> Rect:
+        """Draw a via array at a point with the metal above and below it, and return the cut area."""
+        pitch = cut.size + cut.space
+        area = self.cuts(cut, centred(cx, cy, (columns - 1) * pitch + cut.size, (rows - 1) * pitch + cut.size), columns, rows)
+        for layer, side, end in ((cut.below, cut.below_enclosure, cut.below_end),
+                                 (cut.above, cut.above_enclosure, cut.above_end)):
+            grown = area.grown(end, side) if horizontal else area.grown(side, end)
+            self.rect(layer, grown)
+        return area
+
+    def pin(self, net: str, layer: Layer, rect: Rect) -> None:
+        """Mark a port: a pin shape and a label on the metal, which must already be drawn there."""
+        self.cell.shapes(self.index(layer, tech.PIN_PURPOSE)).insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
+        self.cell.shapes(self.index(layer, tech.LABEL_PURPOSE)).insert(db.Text(net, db.Trans(rect.cx, rect.cy)))
+        self.pins.append(Pin(net, layer, rect))
+
+    def extent(self) -> Rect:
+        box = self.cell.bbox()
+        return Rect(box.left, box.bottom, box.right, box.top)
+
+    def finish(self, margin: int = 0) -> Rect:
+        """Move the cell so that its boundary starts at the origin, draw the boundary and return it."""
+        box = self.extent().grown(margin)
+        box = Rect(snap(box.x0 - GRID // 2), snap(box.y0 - GRID // 2), snap(box.x1 + GRID // 2), snap(box.y1 + GRID // 2))
+        self.cell.transform(db.Trans(-box.x0, -box.y0))
+        self.pins = [Pin(pin.net, pin.layer, pin.rect.moved(-box.x0, -box.y0)) for pin in self.pins]
+        boundary = box.moved(-box.x0, -box.y0)
+        self.rect(tech.BOUNDARY, boundary)
+        self.boundary = boundary
+        return boundary
+
+    def write_gds(self, path: str) -> None:
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        self.layout.write(path, options)
+
+
+@dataclass(frozen=True)
+class Port:
+    """A port of a cell as its netlist, its layout and its abstract declare it."""
+
+    name: str
+    direction: str
+    use: str
+
+
+def strap_to(drawing: Drawing, strap: Rect, y: int) -> Rect:
+    """Extend a vertical metal 1 strap to height y and drop a via there onto metal 2."""
+    drawing.rect(tech.MET1, Rect(strap.x0, min(strap.y0, y), strap.x1, max(strap.y1, y)))
+    return drawing.via(tech.VIA1_CUT, strap.cx, y, horizontal=False)
+
+
+def track(drawing: Drawing, x0: int, x1: int, cy: int) -> Rect:
+    """Draw a horizontal metal 2 track wide enough to land vias along it."""
+    half = (tech.VIA1_CUT.size + 2 * tech.VIA1_CUT.above_end) // 2
+    return drawing.rect(tech.MET2, Rect(x0, cy - half, x1, cy + half))

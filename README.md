@@ -1,0 +1,70 @@
+# cacwin
+
+cacwin generates analog cells for the SkyWater SKY130 process from one typed description. Each cell is written as a SPICE subcircuit, a GDS layout and a LEF abstract, and the same fields of the description drive all three, so a change of size reaches the netlist and the layout together.
+
+The first block is the discharge-compare-reset cell of a spatiotemporal correlation filter for event cameras, after "Design of a Spatiotemporal Correlation Filter for Event-based Sensors" (section III). A 165 fF capacitor is reset to Vrs on acknowledge, discharged by I1 through a mirror with a programmable ratio and a shifted source, and compared with Vth on the next event. An event passes when it arrives within dT = C (Vrs - Vth) / I1 of the previous one.
+
+## Cells
+
+These cells are drawn and signed off so far. All transistors are nfet_g5v0d10v5 and pfet_g5v0d10v5.
+
+| cell | contents | ports |
+|---|---|---|
+| mim_array | 2 x 2 cap_mim_m3_1 units on one metal 3 bottom plate, top plates joined on metal 4 | top, bottom |
+| mirror | discharge transistor M1 (two chains of two series units), reference bank of eight units in groups of 1, 1, 2 and 4, drain switches on div0 and div1, dummy columns at both ends, p-tap ring | iref, out, ssn, div0, div1, vss |
+| diff_pair | comparator PMOS input pair, common-centroid fingers with dummies at both ends, n-tap ring | inp, inn, outp, outn, tail, vdd |
+
+The mirror divides iref by N = 1, 2, 4 or 8 for div = 0, 1, 2 or 3 (div1 is the upper bit). Every source of the mirror is on ssn. The ring of each cell is the only tie of its well or substrate.
+
+## Building
+
+You build every view with
+
+    make
+
+which runs `python -m cacwin build designs/filter_cell.toml` and writes the views into build/:
+
+| folder | contents |
+|---|---|
+| build/spice | one subcircuit per cell, with kit devices in micrometres |
+| build/gds | one layout per cell, with pins and labels on metal |
+| build/lef | one abstract per cell, CLASS BLOCK |
+
+The SPICE and LEF views are also committed under views/, and sign-off checks that they equal the ones just built. After you change the description or the generator, run `make` and copy build/spice/*.spice and build/lef/*.lef into views/.
+
+A description that cannot be built stops the build before anything is written. You get one line that names the file and the key (or the line of a TOML syntax error), and exit status 2. The build writes into a staging folder and only then moves the views into place, so a failed build leaves the previous views intact.
+
+## Testing and sign-off
+
+    make test
+
+runs the unit tests (pytest), `mypy --strict` on cacwin/, the build and `signoff run signoff/filter_cell.toml`, and fails when any of them fails. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met yet.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Python 3.11 with klayout (installed by pip from pyproject.toml) | the generator |
+| pytest and mypy | the unit tests and type checks |
+| ngspice | the capacitance test of mim_array |
+| signoff | sign-off: DRC, LVS, extraction, LEF checks, the specification's rows, the rebuilt views and the faults |
+| Magic, Netgen and KLayout | called by signoff |
+| the sky130A kit under $PDK_ROOT | models, DRC decks and extraction rules |
+
+signoff is required. .ci/run makes a fresh virtual environment, installs the package with its test tools, runs `make test` with an empty home folder and prints signoff/pending.
+
+## Description
+
+designs/filter_cell.toml is the one description of the cell. Every key must be present, and an unknown key is refused. Lengths are in micrometres.
+
+| key | meaning | range |
+|---|---|---|
+| kit | process kit | "sky130" |
+| mim_array.unit_w, unit_l | side of one MIM unit | 1 to 30 um |
+| mim_array.columns, rows | units across and up | 1 to 4 |
+| mirror.unit_w, unit_l | width and length of one mirror unit | 0.42 to 100 um, 0.5 to 20 um |
+| mirror.output_parallel | parallel chains of two series units in M1 | 2 to 8, even |
+| mirror.switch_w, switch_l | size of a drain switch | 0.42 to 100 um, 0.5 to 20 um |
+| diff_pair.w | total width of one side of the pair | 0.84 to 100 um, at least 0.42 um per finger |
+| diff_pair.l | gate length of the pair | 0.5 to 20 um |
+| diff_pair.fingers | fingers of each side | 2 to 16, even |
