@@ -88,6 +88,8 @@ def _section(where: str, name: str, kind: type, table: Any) -> Any:
             value = float(value)
         elif isinstance(value, bool) or not isinstance(value, int):
             raise DescriptionError(f"{where}: {name}.{key} must be a whole number, not {value!r}")
+        if meta["unit"] == "um" and abs(value * 1000 / tech.GRID - round(value * 1000 / tech.GRID)) > 1e-6:
+            raise DescriptionError(f"{where}: {name}.{key} = {value:g} um is off the {tech.GRID / 1000:g} um grid")
         if not low <= value <= high:
             raise DescriptionError(f"{where}: {name}.{key} = {_number(key, value)}{unit} is outside the range "
                                    f"{low:g} to {high:g}{unit}")
@@ -138,4 +140,6 @@ def load(path: Path) -> Description:
         raise DescriptionError(f"{path}: no such file") from None
     except OSError as error:
         raise DescriptionError(f"{path}: cannot be read ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise DescriptionError(f"{path}: byte {error.start} is not UTF-8 text") from None
     return parse(text, str(path))

@@ -10,15 +10,20 @@ from cacwin.netlist import Device, Subcircuit
 
 PORTS = (Port("top", "INOUT", "ANALOG"), Port("bottom", "INOUT", "ANALOG"))
 
-# Unit spacing, plate margin and the landing strip of the bottom plate
+# Unit spacing, plate margin, the landing strip of the bottom plate and the width of the top plate bridges
 UNIT_SPACE = 1000
 PLATE_MARGIN = 200
 LANDING = 1000
+BRIDGE = 400
 
 
 @dataclass(frozen=True)
 class MimArray:
-    """Units of cap_mim_m3_1 on one metal 3 bottom plate, their top plates joined by one metal 4 plate."""
+    """Units of cap_mim_m3_1 on one metal 3 bottom plate, their top plates joined by narrow metal 4.
+
+    Each top plate is contacted by one column of via3 under a metal 4 strip, so little metal 4 lies over the
+    bottom plate and the wiring between the plates stays small.
+    """
 
     unit_w: float
     unit_l: float
@@ -33,7 +38,7 @@ class MimArray:
         for row in range(self.rows):
             for column in range(self.columns):
                 units.append(Device(f"C{row}{column}", tech.MIM, ("top", "bottom"),
-                                    (("w", self.unit_w), ("l", self.unit_l))))
+                                    (("w", tech.um(tech.nm(self.unit_w))), ("l", tech.um(tech.nm(self.unit_l))))))
         return circuit
 
     def capacitance_ff(self) -> float:
@@ -45,27 +50,30 @@ class MimArray:
         drawing = Drawing(self.name)
         width, height = tech.nm(self.unit_w), tech.nm(self.unit_l)
         via = tech.VIA3_CUT
-        units = []
 
-        # Draw each unit's top plate, its via3 array and its metal 4
+        # Draw each unit's top plate with one column of via3 up its middle
+        strips = []
         for row in range(self.rows):
             for column in range(self.columns):
                 x, y = column * (width + UNIT_SPACE), row * (height + UNIT_SPACE)
                 plate = drawing.rect(tech.CAPM, Rect(x, y, x + width, y + height))
-                drawing.cuts(via, plate.grown(-tech.CAPM_VIA3_ENCLOSURE))
-                units.append(plate.grown(-(tech.CAPM_VIA3_ENCLOSURE - via.above_enclosure)))
+                inside = plate.grown(-tech.CAPM_VIA3_ENCLOSURE)
+                cuts = drawing.cuts(via, Rect(inside.cx - via.size // 2, inside.y0, inside.cx - via.size // 2 + via.size, inside.y1),
+                                    columns=1)
+                strips.append(drawing.rect(tech.MET4, cuts.grown(via.above_enclosure)))
 
-        # Join the top plates with one metal 4 plate, since narrow gaps beside wide metal 4 break met4.5a
-        array = units[0]
-        for unit in units[1:]:
-            array = array.union(unit)
-        drawing.rect(tech.MET4, array)
+        # Join the strips with metal 4 across each row and up the first column
+        for row in range(self.rows):
+            first, last = strips[row * self.columns], strips[row * self.columns + self.columns - 1]
+            drawing.rect(tech.MET4, Rect(first.x0, first.cy - BRIDGE // 2, last.x1, first.cy + BRIDGE // 2))
+        left = [strips[row * self.columns] for row in range(self.rows)]
+        drawing.rect(tech.MET4, Rect(left[0].x0, left[0].y0, left[0].x1, left[-1].y1))
 
         # Draw the shared bottom plate with a landing strip on its left
         capm = Rect(0, 0, self.columns * (width + UNIT_SPACE) - UNIT_SPACE, self.rows * (height + UNIT_SPACE) - UNIT_SPACE)
         plate = drawing.rect(tech.MET3, Rect(capm.x0 - PLATE_MARGIN - LANDING, capm.y0 - PLATE_MARGIN,
                                              capm.x1 + PLATE_MARGIN, capm.y1 + PLATE_MARGIN))
         drawing.pin("bottom", tech.MET3, Rect(plate.x0, plate.y0, plate.x0 + LANDING, plate.y1))
-        drawing.pin("top", tech.MET4, array)
+        drawing.pin("top", tech.MET4, strips[0])
         drawing.finish()
         return drawing

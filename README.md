@@ -2,7 +2,7 @@
 
 cacwin generates analog cells for the SkyWater SKY130 process from one typed description. Each cell is written as a SPICE subcircuit, a GDS layout and a LEF abstract, and the same fields of the description drive all three, so a change of size reaches the netlist and the layout together.
 
-The first block is the discharge-compare-reset cell of a spatiotemporal correlation filter for event cameras, after "Design of a Spatiotemporal Correlation Filter for Event-based Sensors" (section III). A 165 fF capacitor is reset to Vrs on acknowledge, discharged by I1 through a mirror with a programmable ratio and a shifted source, and compared with Vth on the next event. An event passes when it arrives within dT = C (Vrs - Vth) / I1 of the previous one.
+The first block is the discharge-compare-reset cell of a spatiotemporal correlation filter for event cameras, after "Design of a Spatiotemporal Correlation Filter for Event-based Sensors" (section III). A timing node of about 165 fF is reset to Vrs on acknowledge, discharged by I1 through a mirror with a programmable ratio and a shifted source, and compared with Vth on the next event. An event passes when it arrives within dT = C (Vrs - Vth) / I1 of the previous one. doc/filter_cell.rst is the datasheet of the cells drawn so far, and doc/design_review.rst holds the review of the design and what covers each finding.
 
 ## Cells
 
@@ -40,13 +40,17 @@ A description that cannot be built stops the build before anything is written. Y
 
 runs the unit tests (pytest), `mypy --strict` on cacwin/, the build and `signoff run signoff/filter_cell.toml`, and fails when any of them fails. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met yet.
 
+The mirror bench (benches/mirror.sp) characterises the drawn mirror at every corner on its extracted netlist. No row of the specification reads it, so you run it on request with
+
+    signoff sim signoff/filter_cell.toml mirror
+
 ## Tools
 
 | tool | used for |
 |---|---|
 | Python 3.11 with klayout (installed by pip from pyproject.toml) | the generator |
 | pytest and mypy | the unit tests and type checks |
-| ngspice | the capacitance test of mim_array |
+| ngspice | the capacitance test of mim_array and the tests of the mirror bench |
 | signoff | sign-off: DRC, LVS, extraction, LEF checks, the specification's rows, the rebuilt views and the faults |
 | Magic, Netgen and KLayout | called by signoff |
 | the sky130A kit under $PDK_ROOT | models, DRC decks and extraction rules |
@@ -55,7 +59,7 @@ signoff is required. .ci/run makes a fresh virtual environment, installs the pac
 
 ## Description
 
-designs/filter_cell.toml is the one description of the cell. Every key must be present, and an unknown key is refused. Lengths are in micrometres.
+designs/filter_cell.toml is the one description of the cell. Every key must be present, and an unknown key is refused. Lengths are in micrometres and must lie on the 0.005 um grid.
 
 | key | meaning | range |
 |---|---|---|
