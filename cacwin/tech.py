@@ -28,7 +28,6 @@ MCON = Layer("mcon", 67, 44)
 MET1 = Layer("met1", 68, 20)
 VIA1 = Layer("via", 68, 44)
 MET2 = Layer("met2", 69, 20)
-VIA2 = Layer("via2", 69, 44)
 MET3 = Layer("met3", 70, 20)
 VIA3 = Layer("via3", 70, 44)
 MET4 = Layer("met4", 71, 20)
@@ -40,8 +39,7 @@ PSDM = Layer("psdm", 94, 20)
 NPC = Layer("npc", 95, 20)
 BOUNDARY = Layer("prBoundary", 235, 4)
 
-# Routing layers in order, with their pin and label purposes
-METALS = (LI, MET1, MET2, MET3, MET4)
+# Pin and label purposes of the routing layers
 PIN_PURPOSE = 16
 LABEL_PURPOSE = 5
 
@@ -65,50 +63,34 @@ class Cut:
 LICON_DIFF = Cut(LICON, 170, 170, DIFF, 40, 60, LI, 0, 80)
 MCON_CUT = Cut(MCON, 170, 190, LI, 0, 0, MET1, 30, 60)
 VIA1_CUT = Cut(VIA1, 150, 170, MET1, 55, 85, MET2, 55, 85)
-VIA2_CUT = Cut(VIA2, 200, 200, MET2, 40, 85, MET3, 65, 65)
 VIA3_CUT = Cut(VIA3, 200, 200, MET3, 60, 90, MET4, 65, 65)
 
-# Widths and spacings of the routing layers
-WIDTH = {LI: 170, MET1: 140, MET2: 140, MET3: 300, MET4: 300}
+# Spacings and least areas of the routing layers
 SPACE = {LI: 170, MET1: 140, MET2: 140, MET3: 300, MET4: 300}
 MIN_AREA = {LI: 56100, MET1: 83000, MET2: 67600, MET3: 240000, MET4: 240000}
 
 # Thick-oxide diffusion and tap
-MV_DIFF_WIDTH = 290
 MV_DIFF_SPACE = 300
 MV_DIFF_TO_TAP = 270
 MV_NDIFF_TO_PTAP = 370
-MV_PDIFF_TO_PTAP = 760
-MV_NDIFF_TO_NWELL = 340
-PTAP_TO_NWELL = 130
 NWELL_OVER_MV_DIFF = 330
-MV_NWELL_SPACE = 2000
 TAP_WIDTH = 290
 TAP_LICON_END = 120
 
 # Poly
-POLY_SPACE = 210
-POLY_TO_DIFF = 75
 POLY_TO_TAP = 55
 POLY_ENDCAP = 130
-DIFF_PAST_GATE = 250
-LICON_TO_GATE = 55
 POLY_LICON_ENCLOSURE = 80
 POLY_LICON_TO_DIFF = 235
 NPC_LICON_ENCLOSURE = 100
 
 # Implants and markers around diffusion
 IMPLANT_ENCLOSURE = 125
-IMPLANT_WIDTH = 380
 HVI_ENCLOSURE = 185
 HVNTM_ENCLOSURE = 185
-HVNTM_WIDTH = 700
 
 # MIM capacitor
-CAPM_SPACE = 840
-CAPM_MET3_ENCLOSURE = 140
 CAPM_VIA3_ENCLOSURE = 140
-CAPM_TO_MET3 = 500
 
 # Thick-oxide devices, kit names and the range of the kit's models
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
