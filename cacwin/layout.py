@@ -161,12 +161,6 @@ class Port:
     use: str
 
 
-def strap_to(drawing: Drawing, strap: Rect, y: int) -> Rect:
-    """Extend a vertical metal 1 strap to height y and drop a via there onto metal 2."""
-    drawing.rect(tech.MET1, Rect(strap.x0, min(strap.y0, y), strap.x1, max(strap.y1, y)))
-    return drawing.via(tech.VIA1_CUT, strap.cx, y, horizontal=False)
-
-
 def track(drawing: Drawing, x0: int, x1: int, cy: int) -> Rect:
     """Draw a horizontal metal 2 track wide enough to land vias along it."""
     half = (tech.VIA1_CUT.size + 2 * tech.VIA1_CUT.above_end) // 2

@@ -5,10 +5,10 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from cacwin import tech
-from cacwin.layout import Drawing, Port, Rect, strap_to, track
+from cacwin.layout import Drawing, Port, Rect, track
 from cacwin.netlist import Subcircuit
 from cacwin.primitives.guard_ring import GuardRing
-from cacwin.primitives.mosfet import FingerRow, gate_pin
+from cacwin.primitives.mosfet import FingerRow, gate_pin, riser
 
 PORTS = (Port("inp", "INPUT", "ANALOG"), Port("inn", "INPUT", "ANALOG"), Port("outp", "OUTPUT", "ANALOG"),
          Port("outn", "OUTPUT", "ANALOG"), Port("tail", "INOUT", "ANALOG"), Port("vdd", "INOUT", "POWER"))
@@ -74,7 +74,7 @@ class DiffPair:
         for net, y in tracks.items():
             drawing.pin(net, tech.MET2, track(drawing, ends[0], ends[1], y))
         for strap, net in zip(shapes.straps, row.diffusions):
-            strap_to(drawing, strap, tracks[net])
+            riser(drawing, strap.cx, strap.cy, tracks[net])
 
         # Join each side's gate pads and bring each gate net up to a metal 1 pin
         for net in ("inp", "inn"):

@@ -21,8 +21,7 @@ class GuardRing:
     def draw(self, drawing: Drawing, inner: Rect) -> Rect:
         width = tech.TAP_WIDTH
         outer = inner.grown(width)
-        sides = (Rect(outer.x0, outer.y0, outer.x1, inner.y0), Rect(outer.x0, inner.y1, outer.x1, outer.y1),
-                 Rect(outer.x0, inner.y0, inner.x0, inner.y1), Rect(inner.x1, inner.y0, outer.x1, inner.y1))
+        sides = self._frame(inner, outer)
         for side in sides:
             drawing.rect(tech.TAP, side)
 
