@@ -86,7 +86,7 @@ The first simulation of the drawn mirror found one more case, which the plan did
      - Medium
      - M1 is built as two chains of two units, so its W/L equals one unit's, but in the kit's models a chain does not carry the current of one unit of twice the length. At I1 = 1 nA the mirror bench reads I1 2.2% (ff_cold, ss_cold) to 6.6% (ss_hot, ff_hot) above iref / N, and 5.9% at tt, against the 2% that the window budget allows for the mirror. The error is the same at N = 1, 2, 4 and 8, so the switches do not cause it.
      - None in the mirror. A bank of chains would give the same structure on both sides but needs four times the reference area. The MIM is sized on the window at tt, which takes up the typical part. What remains over temperature makes I1 relatively smaller when cold, so it lengthens the cold windows, where window_mean has its smallest margin.
-     - The mirror bench on request, and a test that repeats its tt point with M1 built again from kit devices. window_mean at all eight corners comes with the issue "Pattern, window and droop benches on the cell's schematic".
+     - The mirror bench in every signoff run (rows mirror_division_n1 to mirror_division_n8), and a test that repeats its tt point with M1 built again from kit devices. window_mean at all eight corners comes with the issue "Pattern, window and droop benches on the cell's schematic".
 
 Fault guard_ring_removed
 ------------------------

@@ -92,7 +92,7 @@ Every group's centroid, and that of M1, falls on the middle of the array. The dr
      - all, d4 through div0 and div1 in series
      - 8
 
-The bench benches/mirror.sp holds I1 near 1 nA at each setting (iref = N x 1 nA, out at 0.8 V, ssn at 0.3 V) and prints the error of I1 against iref / N. It also prints the drop across the quad's two series switches at iref = 0.3 uA and N = 8, the longest path at the top of the iref range. No row of the specification reads these figures, so the bench runs only on request, with ``signoff sim signoff/filter_cell.toml mirror``. The table gives that run on the extracted netlist.
+The bench benches/mirror.sp holds I1 near 1 nA at each setting (iref = N x 1 nA, out at 0.8 V, ssn at 0.3 V) and prints the error of I1 against iref / N. It also prints the drop across the quad's two series switches at iref = 0.3 uA and N = 8, the longest path at the top of the iref range. The project's own rows mirror_division_n1 to mirror_division_n8 hold each division error within plus or minus 10% at every corner, because the specification's benches only ever run at N = 8. The table gives ``signoff sim signoff/filter_cell.toml mirror`` on the extracted netlist.
 
 .. list-table::
    :header-rows: 1

@@ -40,7 +40,7 @@ A description that cannot be built stops the build before anything is written. Y
 
 runs the unit tests (pytest), `mypy --strict` on cacwin/, the build and `signoff run signoff/filter_cell.toml`, and fails when any of them fails. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met yet.
 
-The mirror bench (benches/mirror.sp) characterises the drawn mirror at every corner on its extracted netlist. No row of the specification reads it, so you run it on request with
+The mirror bench (benches/mirror.sp) characterises the drawn mirror at every corner on its extracted netlist. The specification's benches all run at N = 8, so the project's own rows mirror_division_n1 to mirror_division_n8 in signoff/filter_cell.toml hold the error of I1 against iref / N within plus or minus 10% at each div code and every corner, and `signoff run` runs the bench with them. You can also run it alone with
 
     signoff sim signoff/filter_cell.toml mirror
 
