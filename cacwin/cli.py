@@ -10,11 +10,15 @@ from pathlib import Path
 from typing import Protocol
 
 from cacwin import lef, netlist
+from cacwin.blocks.comparator import Comparator
+from cacwin.blocks.filter_cell import FilterCell
 from cacwin.description import Description, DescriptionError, load
 from cacwin.layout import Drawing, Port
 from cacwin.primitives.diff_pair import DiffPair
+from cacwin.primitives.logic import Inverter, Latch, Nand2, Tristate
 from cacwin.primitives.mim_array import MimArray
 from cacwin.primitives.mirror import Mirror
+from cacwin.primitives.switch import ResetSwitch
 
 VIEWS = ("spice", "gds", "lef")
 
@@ -28,26 +32,43 @@ class Cell(Protocol):
 
     def subcircuit(self) -> netlist.Subcircuit: ...
 
-    def draw(self) -> Drawing: ...
+    def draw(self) -> Drawing | None: ...
 
 
 TITLES = {"mim_array": "timing capacitor array", "mirror": "discharge mirror and reference bank",
-          "diff_pair": "comparator input pair"}
+          "diff_pair": "comparator input pair", "reset_switch": "reset switch with its charge-injection dummy",
+          "inverter": "inverter", "delay_inverter": "slow inverter of the comparator's hold delay",
+          "nand2": "two-input NAND", "latch": "transmission-gate latch", "tristate": "tri-state inverter",
+          "comparator": "power-gated comparator with its replica node", "filter_cell": "filter cell"}
+
+# Logic sizes in um: every gate is thick oxide at 0.5 um, and the delay stage is a slow inverter
+INVERTER = Inverter(wn=1.0, wp=2.0, l=0.5)
+DELAY_INVERTER = Inverter(wn=0.42, wp=0.42, l=2.0, name="delay_inverter")
 
 
 def cells(description: Description) -> list[Cell]:
     """Every cell that the description defines, in build order."""
     mim, mirror, pair = description.mim_array, description.mirror, description.diff_pair
-    return [MimArray(mim.unit_w, mim.unit_l, mim.columns, mim.rows),
-            Mirror(mirror.unit_w, mirror.unit_l, mirror.output_parallel, mirror.switch_w, mirror.switch_l),
-            DiffPair(pair.w, pair.l, pair.fingers)]
+    switch, comparator = description.reset_switch, description.comparator
+    capacitor = MimArray(mim.unit_w, mim.unit_l, mim.columns, mim.rows)
+    discharge = Mirror(mirror.unit_w, mirror.unit_l, mirror.output_parallel, mirror.switch_w, mirror.switch_l)
+    inputs = DiffPair(pair.w, pair.l, pair.fingers)
+    reset = ResetSwitch(switch.w, switch.l)
+    nand, latch, driver = Nand2(), Latch(), Tristate()
+    block = Comparator(comparator.load_w, comparator.load_l, comparator.second_w, comparator.second_l,
+                       comparator.source_w, comparator.source_l, inputs, capacitor, reset, INVERTER, DELAY_INVERTER,
+                       nand)
+    top = FilterCell(discharge, capacitor, reset, block, INVERTER, nand, latch, driver)
+    return [capacitor, discharge, inputs, reset, INVERTER, DELAY_INVERTER, nand, latch, driver, block, top]
 
 
 def write_views(cell: Cell, folder: Path) -> None:
+    """Write a cell's SPICE, and its GDS and LEF where it has a layout."""
     drawing = cell.draw()
     netlist.write_spice([cell.subcircuit()], f"{cell.name}: {TITLES[cell.name]}", folder / "spice" / f"{cell.name}.spice")
-    drawing.write_gds(str(folder / "gds" / f"{cell.name}.gds"))
-    lef.write_lef(drawing, cell.ports, folder / "lef" / f"{cell.name}.lef")
+    if drawing is not None:
+        drawing.write_gds(str(folder / "gds" / f"{cell.name}.gds"))
+        lef.write_lef(drawing, cell.ports, folder / "lef" / f"{cell.name}.lef")
 
 
 def build(description_path: Path, out: Path) -> list[str]:

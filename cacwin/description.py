@@ -19,13 +19,17 @@ def size(low: float, high: float, unit: str, about: str) -> Any:
     return field(metadata={"low": low, "high": high, "unit": unit, "about": about})
 
 
-def count(low: int, high: int, about: str, even: bool = False) -> Any:
-    return field(metadata={"low": low, "high": high, "unit": "", "about": about, "even": even})
+def count(low: int, high: int, about: str, step: int = 1, why: str = "") -> Any:
+    return field(metadata={"low": low, "high": high, "unit": "", "about": about, "step": step, "why": why})
 
 
 LENGTH = (tech.MOS_L_MIN_UM, tech.MOS_L_MAX_UM)
 WIDTH = (tech.MOS_W_MIN_UM, tech.MOS_W_MAX_UM)
 MIM_SIDE = (tech.MIM_SIDE_MIN_UM, tech.MIM_SIDE_MAX_UM)
+
+# Widths beyond these only add leakage to the capacitor node or area to the comparator
+SWITCH_W_MAX_UM = 20.0
+BLOCK_W_MAX_UM = 20.0
 
 
 @dataclass(frozen=True)
@@ -40,16 +44,33 @@ class MimArraySpec:
 class MirrorSpec:
     unit_w: float = size(*WIDTH, "um", "width of one mirror unit")
     unit_l: float = size(*LENGTH, "um", "length of one mirror unit")
-    output_parallel: int = count(2, 8, "parallel chains of two series units in M1", even=True)
+    output_parallel: int = count(2, 8, "parallel chains of two series units in M1", 2, "so that the layout is symmetric")
     switch_w: float = size(*WIDTH, "um", "width of a drain switch")
     switch_l: float = size(*LENGTH, "um", "length of a drain switch")
 
 
 @dataclass(frozen=True)
 class DiffPairSpec:
-    w: float = size(tech.MOS_W_MIN_UM * 2, tech.MOS_W_MAX_UM, "um", "width of one side of the pair")
+    w: float = size(tech.MOS_W_MIN_UM * 4, tech.MOS_W_MAX_UM, "um", "width of one side of the pair")
     l: float = size(*LENGTH, "um", "length of the pair's gates")
-    fingers: int = count(2, 16, "fingers of each side", even=True)
+    fingers: int = count(4, 16, "fingers of each side", 4,
+                         "so that each side's fingers pair up on shared drains and sit common-centroid")
+
+
+@dataclass(frozen=True)
+class ResetSwitchSpec:
+    w: float = size(2 * tech.MOS_W_MIN_UM, SWITCH_W_MAX_UM, "um", "width of the reset switch; its dummy is half as wide")
+    l: float = size(*LENGTH, "um", "length of the reset switch and its dummy")
+
+
+@dataclass(frozen=True)
+class ComparatorSpec:
+    load_w: float = size(tech.MOS_W_MIN_UM, BLOCK_W_MAX_UM, "um", "width of each NMOS mirror load")
+    load_l: float = size(*LENGTH, "um", "length of each NMOS mirror load")
+    second_w: float = size(tech.MOS_W_MIN_UM, BLOCK_W_MAX_UM, "um", "width of the second stage's NMOS")
+    second_l: float = size(*LENGTH, "um", "length of the second stage's NMOS")
+    source_w: float = size(tech.MOS_W_MIN_UM, BLOCK_W_MAX_UM, "um", "width of the PMOS current sources that mirror vbp")
+    source_l: float = size(*LENGTH, "um", "length of the PMOS current sources that mirror vbp")
 
 
 @dataclass(frozen=True)
@@ -58,10 +79,17 @@ class Description:
     mim_array: MimArraySpec
     mirror: MirrorSpec
     diff_pair: DiffPairSpec
+    reset_switch: ResetSwitchSpec
+    comparator: ComparatorSpec
     source: str = ""
 
 
-SECTIONS: dict[str, type] = {"mim_array": MimArraySpec, "mirror": MirrorSpec, "diff_pair": DiffPairSpec}
+SECTIONS: dict[str, type] = {"mim_array": MimArraySpec, "mirror": MirrorSpec, "diff_pair": DiffPairSpec,
+                             "reset_switch": ResetSwitchSpec, "comparator": ComparatorSpec}
+
+
+def on_grid(um: float) -> bool:
+    return abs(um * 1000 / tech.GRID - round(um * 1000 / tech.GRID)) <= 1e-6
 
 
 def _number(text: str, value: float) -> str:
@@ -88,13 +116,13 @@ def _section(where: str, name: str, kind: type, table: Any) -> Any:
             value = float(value)
         elif isinstance(value, bool) or not isinstance(value, int):
             raise DescriptionError(f"{where}: {name}.{key} must be a whole number, not {value!r}")
-        if meta["unit"] == "um" and abs(value * 1000 / tech.GRID - round(value * 1000 / tech.GRID)) > 1e-6:
+        if meta["unit"] == "um" and not on_grid(value):
             raise DescriptionError(f"{where}: {name}.{key} = {value:g} um is off the {tech.GRID / 1000:g} um grid")
         if not low <= value <= high:
             raise DescriptionError(f"{where}: {name}.{key} = {_number(key, value)}{unit} is outside the range "
                                    f"{low:g} to {high:g}{unit}")
-        if meta.get("even") and value % 2:
-            raise DescriptionError(f"{where}: {name}.{key} = {value} must be even, so that the layout is symmetric")
+        if meta.get("step", 1) > 1 and value % meta["step"]:
+            raise DescriptionError(f"{where}: {name}.{key} = {value} must be a multiple of {meta['step']}, {meta['why']}")
         values[key] = value
     return kind(**values)
 
@@ -119,7 +147,8 @@ def parse(text: str, where: str) -> Description:
         if name not in table:
             raise DescriptionError(f"{where}: the table [{name}] is missing")
         sections[name] = _section(where, name, kind, table[name])
-    description = Description(kit, sections["mim_array"], sections["mirror"], sections["diff_pair"], where)
+    description = Description(kit, sections["mim_array"], sections["mirror"], sections["diff_pair"],
+                              sections["reset_switch"], sections["comparator"], where)
     check_fit(description)
     return description
 
@@ -131,6 +160,13 @@ def check_fit(description: Description) -> None:
     if finger < tech.MOS_W_MIN_UM:
         raise DescriptionError(f"{where}: diff_pair.w / diff_pair.fingers = {finger:g} um is under the kit's "
                                f"least width {tech.MOS_W_MIN_UM:g} um")
+    if not on_grid(finger):
+        raise DescriptionError(f"{where}: diff_pair.w / diff_pair.fingers = {finger:g} um is off the "
+                               f"{tech.GRID / 1000:g} um grid, so the fingers cannot be drawn at that width")
+    dummy = description.reset_switch.w / 2
+    if not on_grid(dummy):
+        raise DescriptionError(f"{where}: reset_switch.w = {description.reset_switch.w:g} um gives a dummy of {dummy:g} um, "
+                               f"off the {tech.GRID / 1000:g} um grid (use a multiple of {2 * tech.GRID / 1000:g} um)")
 
 
 def load(path: Path) -> Description:

@@ -97,6 +97,18 @@ class Drawing:
         self.cell.shapes(self.index(layer)).insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
         return rect
 
+    def clear(self, layer: Layer, window: Rect, whole: bool = False) -> None:
+        """Take a window out of the shapes drawn so far on a layer, or with whole, remove every shape it overlaps."""
+        shapes = self.cell.shapes(self.index(layer))
+        box = db.Box(window.x0, window.y0, window.x1, window.y1)
+        hit = list(shapes.each_overlapping(box))
+        cut = db.Region(box)
+        pieces = [] if whole else [piece for shape in hit for piece in (db.Region(shape.polygon) - cut).each()]
+        for shape in hit:
+            shapes.erase(shape)
+        for piece in pieces:
+            shapes.insert(piece)
+
     def region(self, layer: Layer) -> db.Region:
         return db.Region(self.cell.begin_shapes_rec(self.index(layer))).merged()
 
@@ -131,6 +143,22 @@ class Drawing:
         self.cell.shapes(self.index(layer, tech.LABEL_PURPOSE)).insert(db.Text(net, db.Trans(rect.cx, rect.cy)))
         self.pins.append(Pin(net, layer, rect))
 
+    def place(self, other: Drawing, x: int, y: int, mirror: bool = False) -> list[Pin]:
+        """Place a finished cell as an instance with its boundary's lower left corner at (x, y), mirrored left to
+        right if asked, and return its pins where they land."""
+        if other.boundary is None:
+            raise ValueError(f"{self.name}: {other.name} must be finished before it is placed")
+        if not self.layout.has_cell(other.name):
+            self.layout.create_cell(other.name).copy_tree(other.cell)
+        cell = self.layout.cell(other.name)
+        trans = db.Trans(db.Trans.M90, x + other.boundary.width, y) if mirror else db.Trans(x, y)
+        self.cell.insert(db.CellInstArray(cell.cell_index(), trans))
+        return placed_pins(other, x, y, mirror)
+
+    def paste(self, other: Drawing) -> None:
+        """Copy the shapes of another drawing's cell into this cell where they lie."""
+        self.cell.copy_shapes(other.cell)
+
     def extent(self) -> Rect:
         box = self.cell.bbox()
         return Rect(box.left, box.bottom, box.right, box.top)
@@ -150,6 +178,18 @@ class Drawing:
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
         self.layout.write(path, options)
+
+
+def placed_pins(drawing: Drawing, x: int, y: int, mirror: bool = False) -> list[Pin]:
+    """The pins of a finished cell as they lie once it is placed at (x, y) by Drawing.place."""
+    if drawing.boundary is None:
+        raise ValueError(f"{drawing.name}: the cell has no boundary yet")
+    width = drawing.boundary.width
+    pins = []
+    for pin in drawing.pins:
+        rect = Rect(width - pin.rect.x1, pin.rect.y0, width - pin.rect.x0, pin.rect.y1) if mirror else pin.rect
+        pins.append(Pin(pin.net, pin.layer, rect.moved(x, y)))
+    return pins
 
 
 @dataclass(frozen=True)

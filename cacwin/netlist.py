@@ -4,6 +4,9 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Protocol
+
+from cacwin.layout import Port
 
 
 @dataclass(frozen=True)
@@ -23,6 +26,23 @@ class Instance:
     name: str
     cell: str
     nets: tuple[str, ...]
+
+
+class HasPorts(Protocol):
+    @property
+    def name(self) -> str: ...
+
+    @property
+    def ports(self) -> tuple[Port, ...]: ...
+
+
+def instance(name: str, cell: HasPorts, nets: dict[str, str]) -> Instance:
+    """An instance of a cell with its ports connected by name; every port must be given exactly once."""
+    ports = [port.name for port in cell.ports]
+    if sorted(nets) != sorted(ports):
+        missing, unknown = sorted(set(ports) - set(nets)), sorted(set(nets) - set(ports))
+        raise ValueError(f"{name}: instance of {cell.name} leaves out {missing} or names unknown ports {unknown}")
+    return Instance(name, cell.name, tuple(nets[port] for port in ports))
 
 
 @dataclass

@@ -28,6 +28,7 @@ MCON = Layer("mcon", 67, 44)
 MET1 = Layer("met1", 68, 20)
 VIA1 = Layer("via", 68, 44)
 MET2 = Layer("met2", 69, 20)
+VIA2 = Layer("via2", 69, 44)
 MET3 = Layer("met3", 70, 20)
 VIA3 = Layer("via3", 70, 44)
 MET4 = Layer("met4", 71, 20)
@@ -63,6 +64,7 @@ class Cut:
 LICON_DIFF = Cut(LICON, 170, 170, DIFF, 40, 60, LI, 0, 80)
 MCON_CUT = Cut(MCON, 170, 190, LI, 0, 0, MET1, 30, 60)
 VIA1_CUT = Cut(VIA1, 150, 170, MET1, 55, 85, MET2, 55, 85)
+VIA2_CUT = Cut(VIA2, 200, 200, MET2, 40, 85, MET3, 65, 65)
 VIA3_CUT = Cut(VIA3, 200, 200, MET3, 60, 90, MET4, 65, 65)
 
 # Spacings and least areas of the routing layers

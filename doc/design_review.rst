@@ -3,7 +3,7 @@ Design review of the filter cell
 
 The plan of the filter cell was reviewed once, before any design work, from the requirements and the plan alone. Three readings each hunted one kind of failure through the whole design: normal operation, limits and mode changes, and the budgets. Every finding was worked out from the kit's model numbers, and nothing was simulated. The plan was then changed as each fix below says, and no requirement was eased. R1 was found by all three readings.
 
-Today the cells mim_array, mirror and diff_pair are drawn and pass DRC, LVS, extraction, the LEF check and the rebuilt check in the signoff run. No testbench of the specification exists yet, only the mirror bench that characterises the drawn mirror, and no row of the specification is met, so most findings are not covered yet. When you land one of the parts named in the last column, replace its entry with the run that now covers the finding.
+Today the cells mim_array, mirror, diff_pair, reset_switch, the gate cells and the comparator are drawn and pass DRC, LVS, extraction, the LEF check and the rebuilt check in the signoff run. The filter cell exists as a schematic, and the comparator rows are met on it. The pattern, window and droop testbenches are not written yet, so the findings that they cover are still open. When you land one of the parts named in the last column, replace its entry with the run that now covers the finding.
 
 Findings
 --------
@@ -31,17 +31,17 @@ Findings
      - High
      - From the idle state the first stage must recharge the gate line of its load (70 fC to 90 fC from the 10 uA tail), and its output always starts from the same side. A decision at 10 mV then takes 25 ns to 55 ns, against the 20 ns of comparator_delay.
      - A switch holds the load gate line at vbn while the cell is idle and opens at select. The loads are about 2 um x 8 um. The target is 12 ns at ss_hot on the schematic, and a regenerative latch is added after the first stage if that is missed. The delay testbench takes every decision from an idle cell.
-     - Not yet. comparator_delay at all eight corners comes with the issue "Reset switch, logic and comparator, with the cell's schematic and the comparator rows".
+     - comparator_delay at all eight corners, on the filter cell's schematic, with every decision taken after 100 us of idle. The slowest decision takes 8.25 ns (ff_hot) and 8.14 ns at ss_hot (``signoff run signoff/filter_cell.toml``, item comparator_delay/schematic), under the 12 ns target without a latch. C7 below gives the figures with the comparator's own layout extracted. The holds as first sized were too weak, which C4 below records. The rows on the extracted cell come with its layout.
    * - R4
      - High
      - A bisection cannot report a point outside its bracket. The first window testbench halved 8 times to a resolution of 0.1%, so its bracket was only 26% wide. The mirror_ratio_doubled copy (dT about 50 us) would have read the lower end, near 88 us, and passed window_mean. An offset outside its bracket would likewise give a sigma near zero.
      - The window testbench first checks 25 us (must pass) and 250 us (must reject), prints the failing end as dt_us if one fails, and then halves 12 times. The comparator testbench first checks that -30 mV and +30 mV decide opposite ways, and prints no figure if they do not, so the run fails.
-     - Not yet. The tests of the window bisection on stand-in cells just under 25 us and just over 250 us come with the issue "Pattern, window and droop benches on the cell's schematic". The matching tests of the offset bisection come with the issue "Reset switch, logic and comparator, with the cell's schematic and the comparator rows". The fault mirror_ratio_doubled is still unbuilt, because it needs the window testbench.
+     - Not yet. The tests of the window bisection on stand-in cells just under 25 us and just over 250 us come with the issue "Pattern, window and droop benches on the cell's schematic". The comparator testbench checks its ends, and tests run it on stand-in cells whose trip points lie 0.5 mV outside either end (no figure is printed) and inside the bracket (the offset reads within 0.2 mV of the stand-in's). The fault mirror_ratio_doubled is still unbuilt, because it needs the window testbench.
    * - R5
      - High
      - The first comparator testbench reset the node to vth plus or minus 10 mV with the comparator powered. The tail is cut about 1 ns before the reset switch opens, so the stored level moved by -7 mV to +19 mV, and the 10 mV cases flipped or gave no result.
      - The node is reset with vth 0.6 V lower, so the Vcap-side input is off when the switch opens, as in use, and vth is then restored. The overdrive is counted from the testbench's own trip point. A half-size dummy driven by the inverted reset sits on the reset switch.
-     - Not yet. The comparator testbench, with comparator_offset and comparator_delay, comes with the issue "Reset switch, logic and comparator, with the cell's schematic and the comparator rows".
+     - The comparator testbench (benches/comparator.sp), which resets with vth 0.6 V lower, restores vth and decides after 100 us of idle. Two more disturbances of the stored level were found in its first runs and are C2 and C3 below. With both fixed, the node 150 ns after release sits 1.3 mV below vrs at tt and 1.1 mV to 5.2 mV below at ff_cold, ss_hot and ss_cold, the injection left by the switch and its dummy (the testbench's first trial at x = 0, run alone outside CI).
    * - R6
      - Medium
      - The first spread budget took n UT as 27 mV at -40 C, but the model's nfactor and cit give n near 1.1 and n UT near 22 mV. window_spread then came to 6.4% to 7.0% at ff_cold against the 8% limit, and a sigma from 40 samples carries an error of about 11%. Doubling every unit would not fit in 40 um x 40 um.
@@ -88,7 +88,97 @@ The first simulation of the drawn mirror found one more case, which the plan did
      - None in the mirror. A bank of chains would give the same structure on both sides but needs four times the reference area. The MIM is sized on the window at tt, which takes up the typical part. What remains over temperature makes I1 relatively smaller when cold, so it lengthens the cold windows, where window_mean has its smallest margin.
      - The mirror bench in every signoff run (rows mirror_division_n1 to mirror_division_n8), and a test that repeats its tt point with M1 built again from kit devices. window_mean at all eight corners comes with the issue "Pattern, window and droop benches on the cell's schematic".
 
+Second reading of the plan
+--------------------------
+
+A second reading of the plan and the specification found four cases, each worked out on paper. Every one held for the plan as it then stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 32 23
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - High
+     - Holding the load gate line at vbn while idle ties vbn to the drain of the load's diode device, so every idle cell sinks about half of the 5 uA vbn bias. In the 8x8 array one vbn source would feed 64 cells and collapse, and idle_na, which read vdd alone, would not show it.
+     - Switches in the loads' sources open while the cell is idle, so vbn drives gates only, and idle_na sums the currents drawn from vdd, vbp, vbn, vrs and vth. The comparator is drawn this way.
+     - An operating point of the idle filter cell schematic draws 2 pA from vbn at tt, 28 pA at ss_hot and 162 pA at ff_hot (a run of the comparator testbench's bias with the cell idle, outside CI). idle_na and the idle_current row come with the droop testbench.
+   * - S2
+     - High
+     - A droop slope taken between 10 ms and 100 ms reads near zero for a node that leaks 20 pA, because that node reaches its floor in about 9 ms. Any constant leak above about 9 pA reads under 1 pA and passes both droop rows.
+     - leak_pa is C times 0.1 V over the time of the first 0.1 V move after the switch opens, or C times the move over 100 ms if it moves less.
+     - Not built yet. The droop testbench and its tests on stand-ins leaking 20 pA, 1.1 pA and 0.9 pA come with the issue "Pattern, window and droop benches on the cell's schematic". Its rows stand in signoff/pending.
+   * - S3
+     - Medium
+     - The 1 pA droop row is meant to keep a 100 ms window within 10%, but that window needs I1 = 1.0 pA, so 1 pA of leak halves it.
+     - The project's own row droop_target holds leak_pa at 0.1 pA or less at every corner of 27 C and below, and droop_target_hot prints it at 85 C, where the junctions alone leak about 0.5 pA.
+     - Not built yet. Both rows are written in signoff/filter_cell.toml and read the droop testbench, which is not written yet, so they stand under the droop row of signoff/pending.
+   * - S4
+     - Medium
+     - Every testbench runs at N = 8, where all reference groups are on, so switches stuck on or div bits swapped would pass every row and LVS, and a user at N = 1 would get a window eight times too long.
+     - The project's own rows mirror_division_n1 to mirror_division_n8 hold the mirror testbench's error at each div code within plus or minus 10% at every corner, and the fault div_bits_swapped exchanges div0 and div1 at the mirror's drain switches.
+     - The rows pass at every corner on the extracted mirror (2.2% to 6.6%), and the fault fails mirror_division_n2 (I1 reads iref / 4). The same check through the filter cell's own div pins needs the cell's layout.
+
+Findings of the comparator's design
+-----------------------------------
+
+The comparator, the reset switch and the logic were designed on the kit's models with the comparator testbench, and these cases came up on the way. Each was found by a simulation or a test, and each fix was checked with the testbench again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 32 23
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - High
+     - diff_pair with 2, 6, 10 or 14 fingers per side drew an odd group of side-a fingers whose last finger had its drain on the tail, so it conducted nothing. With 6 fingers side a had 4 working fingers against 6 on side b, and with 2 it had none. LVS passed, because the schematic came from the same pattern.
+     - The fingers pair up on shared drains and each side's pairs sit common-centroid, which needs a multiple of 4. Other counts are refused with one line, and so is a finger width off the grid, which was rounded before.
+     - A test of every allowed count that checks each finger of each side lies between tail and its own drain and that the centroids meet, and refusal tests for 2, 5 and 6 fingers.
+   * - C2
+     - High
+     - When a selected cell is released, the first-stage output on the vcap side swings from near 0 V to vbn as its hold engages, and couples through the pair's gate-drain overlap into the node. The reset switch opened first, so every reset level rose by about 24 mV at tt, and in the testbench the -30 mV end of the bracket passed.
+     - The holds engage as soon as sel falls (ready = sel AND sel_delayed), and the reset switch is gated with sel_delayed, which falls about 2 ns after sel. The swing then lands while the switch still holds the node at vrs.
+     - The comparator testbench at every corner. After the fix the node sits 1.3 mV below vrs after release at tt (see R5).
+   * - C3
+     - Medium
+     - With the tail floating while idle, a step on the replica node couples through both halves of the pair into the node. Restoring vth by 0.6 V in the testbench moved the node by 7.6 mV at tt.
+     - An NMOS clamps the tail to vbn while the cell is idle. Both drains sit at vbn too, so the clamp carries no current, and the tail also starts every power-up from the same level.
+     - The comparator testbench at every corner, and the idle operating point of S1.
+   * - C4
+     - High
+     - Holds of 0.42 um could not carry the loads' current during the hold, and with a 10 uA tail the holds opened before the tail had settled. Both outputs then fell together and the second stage flipped to pass for about 10 ns before a reject settled.
+     - Holds of 2 um, and a tail of two source units (20 uA) that settles within the 2 ns of the delay stages. A longer delay (3 um and 4 um stages) was tried first and removed the glitch, but it made the pass decision slower by more than it saved.
+     - comparator_delay at every corner. The glitch is gone at six corners. At ff_cold and tt_3v3 a shorter one remains, and the reject decision settles within 5.5 ns and 6.4 ns.
+   * - C5
+     - Medium
+     - Forty mismatch samples of single devices give 14.2 mV um for the pfet_g5v0d10v5 and 9.6 mV um for the nfet_g5v0d10v5, against the 12 and 8.2 mV um of the budget. With the planned 30 um2 pair and 1 um x 2 um loads the offset sigma read 5.2 mV at tt, over the 5 mV of comparator_offset.
+     - A pair of 48 um x 1 um per side in 12 fingers, and loads of 4 um x 4 um. The kick at the floor grows with the pair's area. With the node at ssn = 0.3 V the kick on the node exceeds that on the replica by 81 mV to 92 mV at tt, ss_hot, ff_cold and ss_cold, which leaves 112 mV to 125 mV of the 200 mV from ssn to vth, against the 50 mV of the budget (the testbench's trial at x = -0.2 V, run alone outside CI).
+     - comparator_offset at tt, ss_hot and ff_cold, 3.54 mV to 3.61 mV on the schematic. The kick at the floor at every corner comes with the pattern testbench.
+   * - C6
+     - Low
+     - The delay was read between the simulator's time steps, which grow to several ns where nothing moves fast. A stand-in whose output switched 7 ns after select read 8.1 ns.
+     - The timed trials switch on a grid of 0.125 ns breakpoints after the select edge.
+     - The stand-in tests of the comparator testbench, which read the stand-in's delay within 0.2 ns. On the filter cell at tt, with a 1 um reset switch, the grid moved the delay from 8.75 ns to 8.84 ns, and a grid of 12.5 ps gave 9.00 ns.
+   * - C7
+     - Medium
+     - With the comparator's own layout extracted ("rc") in place of its schematic, the slowest decision grew from 10.2 ns to 16.6 ns at ss_hot, 83% of comparator_delay before the rest of the cell's wiring. The wiring adds 30 fF to the tail and 24 fF and 21 fF to the load gate line and the first-stage output. Shorting every extracted resistor changed the figure by less than 0.3 ns, so the capacitance causes it.
+     - The second stage's NMOS went from 2 um x 2 um to 1 um x 1 um, the same W/L, which takes about 9 fF of gate off the first-stage output. Its mismatch reaches the input divided by the first stage's gain.
+     - comparator_delay on the schematic (8.25 ns at worst). With the comparator extracted the slowest decision now takes 15.0 ns (ff_hot), 14.8 ns at ss_hot and 12.2 ns at tt (the comparator testbench with ``signoff extract``'s netlist, run outside CI). The rows on the extracted filter cell come with its layout, and shorter routes for the tail and the first stage are the next step if they are short of margin there.
+
 Fault guard_ring_removed
 ------------------------
 
-The n-well of diff_pair has no tie but its n-tap ring. The fault guard_ring_removed drops that ring from the layout generator and keeps the well, so the PMOS bodies float. In the signoff run the patched copy fails LVS, which reports the PMOS bodies on an unmatched well net of the layout, and the clean design passes.
+The n-well of diff_pair has no tie but its n-tap ring. The fault guard_ring_removed drops that ring from the layout generator and keeps the well, so the PMOS bodies float. In the signoff run the patched copy fails LVS in diff_pair, whose report puts the PMOS bodies on an unmatched well net of the layout, and in the comparator that places the pair, which signoff names as the catch. The clean design passes. The comparator takes the pair's place from its n-well rather than from its ring, so that the patched copy still builds and reaches LVS.
+
+Fault div_bits_swapped
+----------------------
+
+The fault div_bits_swapped exchanges div0 and div1 at the gates of the mirror's drain switches, so that codes 01 and 10 trade their groups. In the signoff run the patched copy fails mirror_division_n2 at every corner, with I1 near iref / 4 (-47% to -49%), and the clean design passes all four division rows.

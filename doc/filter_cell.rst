@@ -1,14 +1,86 @@
 Filter cell datasheet
 =====================
 
-The filter cell holds a timing capacitor that is reset to vrs on acknowledge, discharged by I1 through a mirror with a programmable ratio and a shifted source, and compared with vth on the next event, as in "Design of a Spatiotemporal Correlation Filter for Event-based Sensors" (section III). An event passes when it arrives within dT = C (vrs - vth) / I1 of the previous one. This datasheet covers the cells that are drawn so far. The comparator, the reset switch, the logic and the cell's own layout come later, and so do the specification's rows.
+The filter cell holds a timing capacitor that is reset to vrs on acknowledge, discharged by I1 through a mirror with a programmable ratio and a shifted source, and compared with vth on the next event, as in "Design of a Spatiotemporal Correlation Filter for Event-based Sensors" (section III). An event passes when it arrives within dT = C (vrs - vth) / I1 of the previous one. Every circuit of the cell is drawn and signed off as its own cell, and the filter cell itself exists as a schematic whose comparator rows are met. Its layout, and the pattern, window and droop rows, come later.
 
-Every transistor is an nfet_g5v0d10v5 or a pfet_g5v0d10v5. Each cell sits in its own tap ring, and that ring is the only tie of its well or substrate.
+Every transistor is an nfet_g5v0d10v5 or a pfet_g5v0d10v5. Each cell sits in its own tap rings, and a ring is the only tie of its well or substrate.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 3.3 V nominal (2.7 V to 3.6 V) and ground
+   * - vrs
+     - analog input
+     - reset level of the capacitor, 1.11 V in the testbenches and at most 1.15 V at 2.7 V
+   * - vth
+     - analog input
+     - comparator threshold, 0.50 V in the testbenches
+   * - ssn
+     - analog input
+     - shifted source of the discharge mirror, 0.30 V in the testbenches
+   * - iref
+     - analog input
+     - reference current, sunk into the cell (10 pA to 0.3 uA)
+   * - div0, div1
+     - digital input
+     - mirror division, I1 = iref / N with N = 1, 2, 4, 8 for div1 div0 = 00, 01, 10, 11
+   * - vbp
+     - analog input
+     - gate bias of the comparator's PMOS current sources (see Comparator)
+   * - vbn
+     - analog input
+     - operating level of the comparator's NMOS load gates, which it drives while the cell is idle
+   * - xsel, ysel
+     - digital input
+     - row and column select
+   * - ack
+     - digital input
+     - acknowledge, which resets the selected cell
+   * - passen
+     - digital input
+     - latches the verdict while high
+   * - pass
+     - tri-state output
+     - verdict, high for an event inside the window, driven only while the cell is selected
+
+Operation
+---------
+
+sel is xsel AND ysel. While sel is low the cell is idle: the comparator draws no current, its replica node samples vth and the capacitor discharges through M1. An event is then handled in the four phases of the handshake.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Inputs
+     - What the cell does
+   * - select
+     - xsel and ysel rise
+     - The replica node opens and holds vth, the comparator powers up and compares vcap with it, and the latch, which is transparent while passen is low, passes the comparator's output to pass.
+   * - latch
+     - passen rises
+     - The latch holds the verdict, which stays on pass while sel is high.
+   * - reset
+     - ack rises
+     - The reset switch connects the capacitor to vrs.
+   * - release
+     - xsel or ysel falls, then ack and passen fall
+     - The comparator powers down and pass floats. The reset switch opens about 2 ns after sel falls, and the discharge of the next window starts.
+
+The reset switch is driven by ack AND sel_delayed, a copy of sel that the comparator delays by about 2 ns at both edges. At release this lets the comparator's internal holds settle while the switch still ties the node to vrs, so their swing is not coupled into the capacitor (finding C2 of the design review). The latch is transparent whenever passen is low, also while the cell is idle, when the comparator's output is held low. pass is driven only while sel is high, so this has no effect outside the handshake.
 
 Cells
 -----
 
-The sizes and wiring capacitances come from ``signoff run signoff/filter_cell.toml`` (figures CELL.area_um2 and CELL.wiring_fF, extracted by Magic with "rc" parasitics for mirror and diff_pair and "c" for mim_array).
+The sizes are the boundaries of the LEF views, and the areas and wiring capacitances come from ``signoff run signoff/filter_cell.toml`` (figures CELL.area_um2 and CELL.wiring_fF, extracted by Magic with "rc" parasitics, and "c" for mim_array).
 
 .. list-table::
    :header-rows: 1
@@ -17,22 +89,46 @@ The sizes and wiring capacitances come from ``signoff run signoff/filter_cell.to
      - Size (um)
      - Area (um2)
      - Wiring (fF)
-     - Ports
    * - mim_array
      - 10.2 x 9.2
      - 93.8
      - 7.3
-     - top, bottom
    * - mirror
      - 34.13 x 23.975
      - 818.3
      - 54.5
-     - iref, out, ssn, div0, div1, vss
    * - diff_pair
-     - 15.45 x 9.22
-     - 142.4
-     - 37.7
-     - inp, inn, outp, outn, tail, vdd
+     - 36.25 x 8.22
+     - 298.0
+     - 82.1
+   * - reset_switch
+     - 4.39 x 3.38
+     - 14.8
+     - 2.0
+   * - inverter
+     - 3.45 x 9.18
+     - 31.7
+     - 5.0
+   * - delay_inverter
+     - 4.95 x 9.18
+     - 45.4
+     - 6.4
+   * - nand2
+     - 4.25 x 9.18
+     - 39.0
+     - 7.6
+   * - latch
+     - 5.85 x 9.18
+     - 53.7
+     - 12.6
+   * - tristate
+     - 5.85 x 9.18
+     - 53.7
+     - 9.7
+   * - comparator
+     - 39.19 x 26.81
+     - 1050.7
+     - 208.2
 
 Timing capacitor (mim_array)
 ----------------------------
@@ -139,9 +235,213 @@ The switch drop stays under the 10 mV that the plan allows at every corner. The 
 Input pair (diff_pair)
 ----------------------
 
-Each side is 20 um x 1 um, drawn as four fingers of 5 um. The fingers run d a a b b b b a a d from left to right (d a dummy with its gate on vdd, a the side with gate inp and drain outp, b the side with gate inn and drain outn). Both centroids fall on the middle of the row, and each side has two fingers of each current direction. The gates of side a are contacted above the row and those of side b below it. The drains run up to metal 2 tracks above the row and the sources down to the tail track below it. The n-tap ring is on vdd and is the only tie of the well, which the fault guard_ring_removed tests.
+Each side is 48 um x 1 um, drawn as twelve fingers of 4 um. The fingers run d, six of side a, twelve of side b, six of side a and d from left to right (d a dummy with its gate on vdd, a the side with gate inp and drain outp, b the side with gate inn and drain outn). Neighbouring fingers of one side share a drain, and both centroids fall on the middle of the row. This needs a multiple of 4 fingers per side, so other counts are refused. The gates of side a are contacted above the row and those of side b below it. The drains run up to metal 2 tracks above the row and the sources down to the tail track below it. The n-tap ring is on vdd and is the only tie of the well, which the fault guard_ring_removed tests.
+
+Reset switch (reset_switch)
+---------------------------
+
+The switch is 0.84 um x 0.5 um, the least width that leaves its half-width dummy at the kit's 0.42 um, and it is drawn as two fingers of 0.42 um on either side of the dummy. Each of the two diffusions on the node is shared by a switch finger and the dummy, so the node touches as little diffusion as one undivided switch's drain. The dummy's drain and source are both on the node and its gate takes the inverted reset, so it takes up the channel charge that the switch leaves on the node when it opens.
+
+The own row reset_settling runs benches/reset.sp on the extracted reset_switch and mim_array with 40 fF more on the node. It resets the node from 0.3 V to 1.11 V and reads the time until the node stays within 1 mV of vrs. The worst corner takes 14.8 ns (ss_hot), against the 50 ns that the row allows and the 100 ns of ack in the testbenches (``signoff run signoff/filter_cell.toml``, figure spec.reset_settling). A second copy of the switch samples vth onto the comparator's replica node.
+
+Comparator (comparator)
+-----------------------
+
+The comparator is a PMOS pair with an NMOS current-mirror load, a common-source second stage and two inverters. Both current sources mirror vbp, and the whole comparator is powered only while sel is high. The first stage's output is on the vcap side, so cmp_out is high when vcap is above the replica node (an event that passes) and low when it is below. An idle comparator holds cmp_out low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Size (um)
+     - Function
+   * - pair (diff_pair)
+     - 48 x 1 per side, 12 fingers
+     - inputs, vcap on the first-stage output's side
+   * - MT0, MT1
+     - 4 x 2 each
+     - tail current source, two units of vbp (20 uA)
+   * - MTS0, MTS1
+     - 4 x 0.5 each
+     - tail power switches
+   * - MLA, MLB
+     - 4 x 4
+     - mirror load, MLB diode-connected on the load gate line
+   * - MSA, MSB
+     - 2 x 0.5
+     - load source switches, open while idle
+   * - M2P, M2S
+     - 4 x 2, 4 x 0.5
+     - second-stage current source (one unit, 10 uA) and its power switch
+   * - M2N
+     - 1 x 1
+     - second-stage NMOS, of the loads' W/L so that its current at balance matches M2P
+   * - MHLN, MHLP, MHFN, MHFP
+     - 2 x 0.5
+     - transmission gates that hold the load gate line and the first-stage output at vbn
+   * - MTC, M2H
+     - 0.42 x 0.5
+     - clamp of the tail to vbn, and hold of the second-stage output at vss
+   * - replica
+     - mim_array and reset_switch
+     - vth sampled onto a copy of the timing capacitor while the cell is idle
+
+While the cell is idle the current sources are cut, the tail is clamped to vbn, the load sources are open, the load gate line and the first-stage output are held at vbn and the second-stage output is held low. No DC path is left, because the drains on both sides of the pair sit at vbn with its tail. vbn therefore drives gates and carries leakage only, 2 pA at tt and 162 pA at ff_hot (an operating point of the idle cell with the testbench's bias, run outside CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Made from
+     - Drives
+   * - sel_b
+     - the cell's NAND of xsel and ysel
+     - the replica's sampling switch and the tail clamp, which open first
+   * - sel
+     - inverter of sel_b
+     - the load source switches and the replica's dummy
+   * - enable_b
+     - inverter of sel
+     - the tail and second-stage power switches, one gate after the replica has opened
+   * - sel_delayed
+     - two 2 um inverters from sel, about 2 ns at both edges
+     - the cell's reset gate, and ready
+   * - ready, ready_b
+     - NAND of sel and sel_delayed, and its inverter
+     - the holds at vbn and the second stage's hold, released about 2 ns after select and engaged as soon as sel falls
+
+The holds keep the first stage at its operating level while the tail current comes up, so the decision starts from balance instead of from a recharging gate line. The load sources close at select, while the holds still supply the loads' channel charge from vbn.
+
+Biasing
+~~~~~~~
+
+In the testbenches, as in the array's periphery later, vbp comes from 10 uA into a diode-connected pfet_g5v0d10v5 of one source unit (4 um x 2 um), and vbn from 5 uA into a diode-connected nfet_g5v0d10v5 of half a load (2 um x 4 um), which sets the load's gate voltage at the 10 uA that each load carries. Both lines are loaded with 5 pF, as the array's shared lines will be. A vbn that does not match the loads' operating level costs speed, because the holds then release the first stage away from balance.
+
+Results
+~~~~~~~
+
+The comparator testbench (benches/comparator.sp) runs on the filter cell's schematic. It resets the node to vrs = vth + x with vth held 0.6 V lower, so the vcap side of the pair is off when the switch opens, restores vth, idles for 100 us and selects the cell once more without ack. It first checks that x = -30 mV rejects and x = +30 mV passes, and prints no figure otherwise. It then halves the bracket nine times, to 0.12 mV, and offset_mv is the trip point. Last, it times a decision at 10 mV above and below the trip point from the select edge until cmp_out stays on the correct side of vdd/2, on a 0.125 ns time grid, and delay_ns is the slower of the two. The table gives the run of ``signoff run signoff/filter_cell.toml`` on this design (the rows' ROW/schematic items, with spec/values.csv for the corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip point above vth (mV)
+     - Pass delay (ns)
+     - Reject delay (ns)
+     - Offset sigma, 40 samples (mV)
+   * - tt
+     - 4.28
+     - 6.01
+     - 0
+     - 3.55
+   * - ss_hot
+     - 3.34
+     - 8.14
+     - 0
+     - 3.54
+   * - ff_cold
+     - 7.79
+     - 3.64
+     - 5.52
+     - 3.61
+   * - ss_cold
+     - 3.69
+     - 4.55
+     - 0
+     - not sampled
+   * - ff_hot
+     - 6.74
+     - 8.25
+     - 0
+     - not sampled
+   * - sf
+     - 8.38
+     - 4.76
+     - 0
+     - not sampled
+   * - fs
+     - 3.69
+     - 7.66
+     - 0
+     - not sampled
+   * - tt_3v3
+     - 5.80
+     - 3.90
+     - 6.37
+     - not sampled
+
+The trip point lies 3 mV to 9 mV above vth at every corner. comparator_offset reads 3.61 mV at worst (ff_cold) against its 5 mV, and comparator_delay 8.25 ns (ff_hot) against its 20 ns. The spread of the trip point comes mostly from the pair, and the kit's mismatch for these devices (14.2 mV um for the pfet and 9.6 mV um for the nfet, from 40 samples of single devices) is larger than the budget first assumed, which is why the pair is 48 um2 per side (finding C5 of the design review). A reject decision is often immediate, because an idle comparator already reads reject, but at ff_cold and tt_3v3 its output rises briefly before it settles low, and then the reject sign is the slower one. A reject delay of 0 means that cmp_out never left the low side.
+
+A run outside CI took the comparator's extracted netlist ("rc", from ``signoff extract``) into the same schematic of the filter cell, at every corner. The slowest decision took 15.0 ns (ff_hot), 14.8 ns at ss_hot and 12.2 ns at tt, with the trip point 4 mV to 9 mV above vth. The comparator's own wiring is what adds the time, mostly on the tail (30 fF) and on the load gate line and the first-stage output (24 fF and 21 fF). The rows on the extracted filter cell come with its layout.
+
+One comparator run at tt, 13 decisions on the schematic, takes 12 s of CPU (11.2 s wall), of which about 5.5 s is ngspice loading the kit's models. With the comparator's "rc" netlist in place of its schematic a run took about 150 s.
+
+Layout
+~~~~~~
+
+The pair lies along the bottom, with the replica MIM over its left end. Above it a band holds the replica's sampling switch, the NMOS devices in one p-tap ring and the PMOS devices in an n-tap ring whose well joins the pair's. The NMOS are placed symmetrically about the holds, MLA on one side and MLB on the other. The gate cells (the two buffers, the two delay stages, the NAND, the ready inverter and the enable inverter) sit in one row at the top. A channel below the device band carries only the quiet nets (the first-stage output, the load gate line, the tail, vbn, vbp and the tail source) toward the pair, and a channel above it carries the switching nets toward the gate row, so no switching net runs beside vcap, the replica, the first-stage output or the load gate line. Only the MIM's own bottom-plate tie uses metal 3 under the MIM. The block is 39.19 um x 26.81 um, and about 11.6 um x 9.2 um to the right of the gate row is empty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Side
+   * - vcap, vth, sel_b, sel
+     - metal 2
+     - left
+   * - vbp, vbn
+     - metal 2
+     - right
+   * - cmp_out
+     - metal 2
+     - top
+   * - sel_delayed
+     - metal 3
+     - top
+   * - vdd, vss
+     - metal 1 rails of the gate row
+     - left
+
+Note that this block and the mirror together are taller than the 40 um of the filter cell (26.81 um and 23.98 um). The floorplan of the cell must fold them side by side, shorten the mirror's units, or both, and it comes with the cell's layout.
+
+Logic cells
+-----------
+
+The gate cells are drawn at 0.5 um length, with every device in one row: the PMOS in an n-well inside an n-tap ring on top and the NMOS inside a p-tap ring below. All gate cells are 9.18 um tall with the rings at the same heights, so they can be placed side by side, and each signal pin is a metal 2 column of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - NMOS (um)
+     - PMOS (um)
+     - Function
+   * - inverter
+     - 1
+     - 2
+     - out = NOT in
+   * - delay_inverter
+     - 0.42 x 2
+     - 0.42 x 2
+     - slow stage of the comparator's 2 ns delay
+   * - nand2
+     - 2, in series
+     - 2
+     - out = NOT (a AND b)
+   * - tristate
+     - 2, in series
+     - 4, in series
+     - out = NOT in while en is high, floating otherwise
+   * - latch
+     - 1
+     - 2
+     - qb = NOT d while en is high, holding while en is low
+
+The filter cell uses a NAND and an inverter for sel and sel_b, a NAND and an inverter for the reset, an inverter for passen, the latch (transparent while passen is low) and the tri-state driver on pass. The unit tests run every gate in ngspice at tt on the built netlists and check each truth table, the tri-state driver's floating output and the latch's hold.
 
 Sign-off
 --------
 
-``signoff run signoff/filter_cell.toml`` passes lock, drc, lvs, pex, lef, rebuilt and faults for the three cells. Every row of the specification is still open, as signoff/pending lists, because the benches and the cell's layout are not written yet.
+``signoff run signoff/filter_cell.toml`` passes lock, drc, lvs, pex, lef, rebuilt and faults for every drawn cell, and the spec rows reset_settling and mirror_division_n1 to mirror_division_n8. comparator_offset and comparator_delay are met on the filter cell's schematic, and stay open in signoff/pending for its layout. The pattern, window and droop rows are open because their testbenches are not written yet, and cell_width and cell_height because the cell has no layout.

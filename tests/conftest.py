@@ -14,9 +14,12 @@ ROOT = Path(__file__).resolve().parent.parent
 DESCRIPTION = ROOT / "designs" / "filter_cell.toml"
 CASES = Path(__file__).resolve().parent / "cases"
 
-CELLS = ("mim_array", "mirror", "diff_pair")
+CELLS = ("mim_array", "mirror", "diff_pair", "reset_switch", "inverter", "delay_inverter", "nand2", "latch", "tristate",
+         "comparator", "filter_cell")
+SCHEMATIC_ONLY = ("filter_cell",)
 VIEWS = ("spice", "gds", "lef")
-VIEW_FILES = sorted(f"{view}/{cell}.{view}" for view in VIEWS for cell in CELLS)
+VIEW_FILES = sorted(f"{view}/{cell}.{view}" for view in VIEWS for cell in CELLS
+                    if view == "spice" or cell not in SCHEMATIC_ONLY)
 
 # Time-out of one build, which takes about a second
 BUILD_TIMEOUT_S = 120
@@ -96,6 +99,14 @@ def figures(output: str, names: tuple[str, ...]) -> dict[str, float]:
             raise MeasurementError(f"unparsed figure: {printed[0]!r}")
         found[name] = value
     return found
+
+
+def bench_deck(bench: Path, cells: list[Path], library: Path | None, lines: tuple[str, ...] = ()) -> str:
+    """A bench as signoff runs it: models, temperature and supply first, then the cells, any extra lines and the deck."""
+    header = [f"* {bench.stem} bench", ".temp 27", ".param vdd=2.7"]
+    if library is not None:
+        header.insert(1, f".lib {library} tt")
+    return "\n".join(header + [f".include {cell}" for cell in cells] + list(lines) + [bench.read_text()])
 
 
 def run_ngspice(deck: str, run: Path, name: str = "run.cir") -> str:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, DESCRIPTION, ROOT, figures, models, run_build, run_ngspice
+from conftest import CASES, DESCRIPTION, ROOT, bench_deck, figures, models, run_build, run_ngspice
 
 BENCH = ROOT / "benches" / "mirror.sp"
 FIGURES = ("error_n1_pct", "error_n2_pct", "error_n4_pct", "error_n8_pct", "drop_mv")
@@ -15,16 +15,8 @@ FIGURES = ("error_n1_pct", "error_n2_pct", "error_n4_pct", "error_n8_pct", "drop
 SECOND_SIMULATION_POINTS = 0.3
 
 
-def bench_deck(cell: Path, library: Path | None) -> str:
-    """The bench as signoff runs it: models, temperature and supply first, then the cell and the deck."""
-    header = ["* mirror bench", ".temp 27", ".param vdd=2.7"]
-    if library is not None:
-        header.insert(1, f".lib {library} tt")
-    return "\n".join(header + [f".include {cell}", BENCH.read_text()])
-
-
 def test_standin_known_error(tmp_path: Path) -> None:
-    output = run_ngspice(bench_deck(CASES / "mirror" / "standin.spice", None), tmp_path / "run")
+    output = run_ngspice(bench_deck(BENCH, [CASES / "mirror" / "standin.spice"], None), tmp_path / "run")
     found = figures(output, FIGURES)
     for name in FIGURES[:4]:
         assert found[name] == pytest.approx(3.0, abs=0.01), name
@@ -32,7 +24,7 @@ def test_standin_known_error(tmp_path: Path) -> None:
 
 
 def test_standin_swapped_bits(tmp_path: Path) -> None:
-    output = run_ngspice(bench_deck(CASES / "mirror" / "standin_swapped.spice", None), tmp_path / "run")
+    output = run_ngspice(bench_deck(BENCH, [CASES / "mirror" / "standin_swapped.spice"], None), tmp_path / "run")
     found = figures(output, FIGURES)
 
     # Expect the ends to agree and N = 2 and N = 4 to read each other's division
@@ -49,7 +41,7 @@ def test_matches_second_simulation(tmp_path: Path) -> None:
     library = models()
 
     # Run the bench on the built schematic and the kit-device copy of its N = 1 point
-    bench = figures(run_ngspice(bench_deck(out / "spice" / "mirror.spice", library), tmp_path / "bench"), FIGURES)
+    bench = figures(run_ngspice(bench_deck(BENCH, [out / "spice" / "mirror.spice"], library), tmp_path / "bench"), FIGURES)
     stack_deck = "\n".join(["* mirror stack", f".lib {library} tt", ".temp 27", (CASES / "mirror" / "stack.sp").read_text()])
     stack = figures(run_ngspice(stack_deck, tmp_path / "stack"), ("error_pct",))
     print(f"bench {bench['error_n1_pct']:.3f}%, kit devices {stack['error_pct']:.3f}%")

@@ -82,6 +82,15 @@ class GuardRing:
             raise ValueError(f"{drawing.name}: a ring needs something inside it")
         return inner
 
+    def surround(self, drawing: Drawing) -> Rect:
+        """Draw the ring around everything drawn so far, mark its left side as the pin of its net and return its
+        inner edge."""
+        inner = self.inner_around(drawing)
+        self.draw(drawing, inner)
+        metal = self.metal(inner)
+        drawing.pin(self.net, tech.MET1, Rect(metal.x0, metal.y0, metal.x0 + self.metal_width, metal.y1))
+        return inner
+
     @property
     def metal_width(self) -> int:
         return tech.LICON_DIFF.size + 2 * tech.MCON_CUT.above_enclosure

@@ -183,10 +183,6 @@ class Mirror:
                 drawing.pin(net, tech.MET2, rect)
 
         # Surround the mirror with its p-tap ring
-        ring = GuardRing("p", "vss")
-        inner = ring.inner_around(drawing)
-        ring.draw(drawing, inner)
-        metal = ring.metal(inner)
-        drawing.pin("vss", tech.MET1, Rect(metal.x0, metal.y0, metal.x0 + ring.metal_width, metal.y1))
+        GuardRing("p", "vss").surround(drawing)
         drawing.finish()
         return drawing

@@ -33,7 +33,8 @@ class FingerRow:
     """Gates side by side across one diffusion, each diffusion between them contacted up to metal 1.
 
     Gate i lies between diffusions i and i + 1. A gate contacted on the top or bottom ends in a poly pad with
-    its licons and li, and a gate marked "" ends in a plain endcap.
+    its licons and li, and a gate marked "" ends in a plain endcap. Every gate is l long unless lengths gives
+    each gate its own length, which lets devices in series share a diffusion.
     """
 
     kind: str
@@ -43,19 +44,26 @@ class FingerRow:
     diffusions: tuple[str, ...]
     contacts: tuple[str, ...]
     body: str
+    lengths: tuple[int, ...] = ()
 
     def __post_init__(self) -> None:
         if len(self.diffusions) != len(self.gates) + 1 or len(self.contacts) != len(self.gates):
             raise ValueError("a finger row needs one diffusion more than gates, and one contact side per gate")
+        if self.lengths and len(self.lengths) != len(self.gates):
+            raise ValueError("a finger row with its own lengths needs one length per gate")
+
+    @property
+    def gate_lengths(self) -> tuple[int, ...]:
+        return self.lengths or (self.l,) * len(self.gates)
 
     def devices(self, prefix: str) -> list[Device]:
         return [mos(f"{prefix}{index}", self.kind, self.diffusions[index], gate, self.diffusions[index + 1],
-                    self.body, self.w, self.l)
-                for index, gate in enumerate(self.gates)]
+                    self.body, self.w, length)
+                for index, (gate, length) in enumerate(zip(self.gates, self.gate_lengths))]
 
     @property
     def width(self) -> int:
-        return 2 * END_DIFFUSION + len(self.gates) * self.l + (len(self.gates) - 1) * INNER_DIFFUSION
+        return 2 * END_DIFFUSION + sum(self.gate_lengths) + (len(self.gates) - 1) * INNER_DIFFUSION
 
     @property
     def pad_reach(self) -> int:
@@ -69,9 +77,9 @@ class FingerRow:
 
         # Place the gates and the diffusion between them
         edges, position = [], x + END_DIFFUSION
-        for _ in self.gates:
-            edges.append((position, position + self.l))
-            position += self.l + INNER_DIFFUSION
+        for length in self.gate_lengths:
+            edges.append((position, position + length))
+            position += length + INNER_DIFFUSION
         spans = [(x, edges[0][0])] + [(edges[i][1], edges[i + 1][0]) for i in range(len(edges) - 1)]
         spans.append((edges[-1][1], x + self.width))
 
@@ -124,13 +132,26 @@ class FingerRow:
         return drawing.rect(tech.LI, cuts.grown(licon.above_end, 0))
 
 
-def gate_pin(drawing: Drawing, net: str, pad: Rect, gate: Rect) -> Rect:
-    """Bring a gate's li pad up to a metal 1 pin that keeps clear of the straps beside the gate."""
+def gate_contact(drawing: Drawing, pad: Rect, gate: Rect) -> Rect:
+    """Bring a gate's li pad up to metal 1 that keeps clear of the straps beside the gate."""
     mcon = tech.MCON_CUT
     strap_half = tech.LICON_DIFF.size // 2 + mcon.above_enclosure
     clear = tech.SPACE[tech.MET1] + mcon.above_enclosure - (INNER_DIFFUSION // 2 - strap_half)
-    vias = drawing.cuts(mcon, Rect(gate.x0 + clear, pad.y0, gate.x1 - clear, pad.y1), rows=1)
-    metal = drawing.rect(tech.MET1, with_area(vias.grown(mcon.above_enclosure, mcon.above_end), tech.MIN_AREA[tech.MET1]))
+    area = Rect(gate.x0 + clear, pad.y0, gate.x1 - clear, pad.y1)
+
+    # Narrow the row of mcons to the pad where it would overhang it, as on a long gate whose licons space closer
+    pitch = mcon.size + mcon.space
+    span = (area.width - mcon.size) // pitch * pitch + mcon.size
+    start = snap(area.cx - span // 2)
+    if start < pad.x0 or start + span > pad.x1:
+        area = Rect(max(area.x0, pad.x0), area.y0, min(area.x1, pad.x1), area.y1)
+    vias = drawing.cuts(mcon, area, rows=1)
+    return drawing.rect(tech.MET1, with_area(vias.grown(mcon.above_enclosure, mcon.above_end), tech.MIN_AREA[tech.MET1]))
+
+
+def gate_pin(drawing: Drawing, net: str, pad: Rect, gate: Rect) -> Rect:
+    """Bring a gate's li pad up to a metal 1 pin that keeps clear of the straps beside the gate."""
+    metal = gate_contact(drawing, pad, gate)
     drawing.pin(net, tech.MET1, metal)
     return metal
 

@@ -20,3 +20,17 @@ switch_l = 0.5
 w = 20.0
 l = 1.0
 fingers = 4
+
+# Reset switch of the capacitor, and the sampling switch of the replica node
+[reset_switch]
+w = 1.0
+l = 0.5
+
+# Comparator mirror load and the PMOS current sources
+[comparator]
+load_w = 4.0
+load_l = 4.0
+second_w = 1.0
+second_l = 1.0
+source_w = 4.0
+source_l = 2.0

@@ -1,0 +1,155 @@
+* Comparator offset and decision delay
+* Each trial resets the capacitor to vrs = vth0 + x with vth held 0.6 V lower, so the vcap side of
+* the pair is off when the reset switch opens, restores vth, idles for 100 us and then selects the
+* cell once more without ack. The trial reads cmp_out 40 ns after that select edge.
+
+.param x=0 vth0=0.5 vth_reset=-0.1 grid=0
+.param t_reset=1u t_release=1.15u t_restore=1.2u t_decide=101.3u
+
+xdut vdd vss vrs vth ssn iref div0 div1 vbp vbn xsel ysel ack passen pass filter_cell
+
+* Supplies and the mirror, off with iref = 0 so the capacitor holds
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vssn ssn 0 0.3
+iiref 0 iref 0
+vdiv0 div0 0 {vdd}
+vdiv1 div1 0 {vdd}
+
+* Comparator bias, as the array periphery will give it, with its shared lines loaded
+ibp vbp 0 10u
+xbp vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2
+cbp vbp vdd 5p
+ibn vdd vbn 5u
+xbn vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
+cbn vbn vss 5p
+
+* Levels: vrs at the test level, vth lowered for the reset and then restored
+vvrs vrs 0 {vth0 + x}
+vvth vth 0 pwl(0 {vth_reset} {t_restore} {vth_reset} {t_restore + 100n} {vth0})
+
+* Handshake: select and ack to reset, release, then select alone to decide
+vxsel xsel 0 pwl(0 0 {t_reset} 0 {t_reset + 1n} {vdd} {t_release} {vdd} {t_release + 1n} 0
++ {t_decide} 0 {t_decide + 1n} {vdd})
+vysel ysel 0 pwl(0 0 {t_reset} 0 {t_reset + 1n} {vdd} {t_release} {vdd} {t_release + 1n} 0
++ {t_decide} 0 {t_decide + 1n} {vdd})
+vack ack 0 pwl(0 0 {t_reset + 50n} 0 {t_reset + 51n} {vdd} {t_release + 10n} {vdd} {t_release + 11n} 0)
+vpassen passen 0 0
+
+* Pass line load
+cpass pass vss 100f
+rpass pass vss 10meg
+
+* Time grid of 0.125 ns after the select edge, switched on with grid = 1 for the timed trials
+vgrid grid 0 pulse(0 1 {t_decide + (1 - grid)} 10p 10p 115p 250p)
+rgrid grid 0 1meg
+
+.option gmin=1e-15
+
+.control
+set num_threads=1
+
+* Keep every figure in the constant plot, so that it outlives each trial's plot
+let half = 0
+let low = -0.03
+let high = 0.03
+let level_low = 0
+let level_high = 0
+let middle = 0
+let step = 0
+let trip = 0
+let offset_mv = 0
+let sign = 1
+let settled = 0
+let this_ns = 0
+let delay_ns = 0
+let delay_pass_ns = 0
+let delay_reject_ns = 0
+
+* Check that the ends of the bracket decide opposite ways
+alterparam x = $&low
+reset
+tran 0.1n 101.34u 0 1u
+let half = v(vdd)[0] / 2
+meas tran t_select when v(xsel)=$&half rise=2
+let t_end = t_select + 35n
+meas tran level find v(xdut.cmp_out) at=$&t_end
+let level_low = level
+destroy all
+alterparam x = $&high
+reset
+tran 0.1n 101.34u 0 1u
+meas tran t_select when v(xsel)=$&half rise=2
+let t_end = t_select + 35n
+meas tran level find v(xdut.cmp_out) at=$&t_end
+let level_high = level
+destroy all
+
+if level_low < half
+  if level_high > half
+
+* Halve the bracket nine times, to 0.12 mV
+    while step < 9
+      let middle = (low + high) / 2
+      alterparam x = $&middle
+      reset
+      tran 0.1n 101.34u 0 1u
+      meas tran t_select when v(xsel)=$&half rise=2
+      let t_end = t_select + 35n
+      meas tran level find v(xdut.cmp_out) at=$&t_end
+      if level > half
+        let high = middle
+      else
+        let low = middle
+      end
+      destroy all
+      let step = step + 1
+    end
+    let trip = (low + high) / 2
+    let offset_mv = 1000 * trip
+    echo "offset_mv = $&offset_mv"
+
+* Time each sign at 10 mV beyond the trip point, up to the last sample on the wrong side of vdd/2
+    alterparam grid = 1
+    while sign > -2
+      let middle = trip + sign * 0.01
+      alterparam x = $&middle
+      reset
+      tran 0.1n 101.34u 0 1u
+      meas tran t_select when v(xsel)=$&half rise=2
+      let out = v(xdut.cmp_out)
+      let index = vector(length(time))
+      if sign > 0
+        let wrong = out lt half
+      else
+        let wrong = out gt half
+      end
+      let last = vecmax(wrong * (time gt t_select) * index)
+      let settled = t_select
+      if last > 0
+        let next = last + 1
+        let settled = time[last] + (half - out[last]) * (time[next] - time[last]) / (out[next] - out[last])
+      end
+      let this_ns = 1e9 * (settled - t_select)
+      if sign > 0
+        let delay_pass_ns = this_ns
+      else
+        let delay_reject_ns = this_ns
+      end
+      if this_ns > delay_ns
+        let delay_ns = this_ns
+      end
+      destroy all
+      let sign = sign - 2
+    end
+    echo "delay_pass_ns = $&delay_pass_ns"
+    echo "delay_reject_ns = $&delay_reject_ns"
+    echo "delay_ns = $&delay_ns"
+  else
+    echo "the +30 mV end rejected, so the trip point lies outside the bracket"
+  end
+else
+  echo "the -30 mV end passed, so the trip point lies outside the bracket"
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Blocks placed and routed from primitives"""

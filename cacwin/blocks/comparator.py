@@ -1,0 +1,691 @@
+"""Power-gated comparator with a replica threshold node"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from cacwin import tech
+from cacwin.layout import Drawing, Pin, Port, Rect, centred, placed_pins, snap, track, with_area
+from cacwin.netlist import Device, Instance, Subcircuit, instance
+from cacwin.primitives.diff_pair import DiffPair
+from cacwin.primitives.guard_ring import GuardRing
+from cacwin.primitives.logic import Inverter, Nand2
+from cacwin.primitives.mim_array import MimArray
+from cacwin.primitives.mosfet import END_DIFFUSION, INNER_DIFFUSION, FingerRow, gate_contact, mos, riser
+from cacwin.primitives.switch import ResetSwitch
+
+PORTS = (Port("vcap", "INPUT", "ANALOG"), Port("vth", "INPUT", "ANALOG"), Port("vbp", "INPUT", "ANALOG"),
+         Port("vbn", "INPUT", "ANALOG"), Port("sel", "INPUT", "SIGNAL"), Port("sel_b", "INPUT", "SIGNAL"),
+         Port("cmp_out", "OUTPUT", "SIGNAL"), Port("sel_delayed", "OUTPUT", "SIGNAL"), Port("vdd", "INOUT", "POWER"),
+         Port("vss", "INOUT", "GROUND"))
+
+# Switch sizes in nm: the load source switches, the power-gating switches' length, the holds at vbn and the
+# small clamps
+LOAD_SWITCH_W = 2000
+HOLD_W = 2000
+CLAMP_W = 420
+SWITCH_L = 500
+
+# Units of the PMOS current source in the tail; the second stage has one
+TAIL_UNITS = 2
+
+# Nets of the own transistors routed below the islands toward the pair, and above them toward the gate row
+QUIET = ("first", "line", "tail", "vbn", "vbp", "tail_source")
+SWITCHED = ("sel", "sel_b", "ready", "ready_b", "enable_b", "second")
+SUPPLIES = ("vdd", "vss")
+
+# Channel track pitch and the gap between islands
+TRACK_PITCH = 500
+ISLAND_GAP = tech.MV_DIFF_SPACE
+
+# Spacings between parts of different cells: taps of one kind, an n-tap in its well to a p-tap, and a MIM to
+# metal 3 that is not its bottom plate; and the overlap and least width of the n-well that joins the pair's
+# well to the PMOS well
+TAP_SPACE = 270
+NTAP_TO_PTAP = 760
+MIM_TO_METAL3 = 1340
+WELL_JOIN = 200
+WELL_WIDTH = 840
+
+# Widths of metal 1 risers and supply wires, of the pads that vias leave on metal 2 and metal 3, of the pads
+# of a via stack and of metal 4, and the lengths of port pins and the inset of ring joints
+WIRE = tech.LICON_DIFF.size + 2 * tech.MCON_CUT.above_enclosure
+POWER_WIRE = 300
+TRACK_HALF = tech.VIA1_CUT.size // 2 + tech.VIA1_CUT.above_end
+RISER_PAD = tech.VIA1_CUT.size + 2 * tech.VIA1_CUT.above_enclosure
+VIA2_RUN = tech.VIA2_CUT.size + 2 * tech.VIA2_CUT.below_end
+VIA2_PAD = tech.VIA2_CUT.size + 2 * tech.VIA2_CUT.above_enclosure
+STACK_PAD = 400
+PORT_LENGTH = 500
+JOINT_INSET = 500
+
+# Gate row from left to right, with the cells that are mirrored
+GATES = (("BUF1", False), ("BUF0", False), ("DELAY0", True), ("DELAY1", True), ("READY", True), ("READYBUF", True),
+         ("ENABLE", False))
+
+# Heights in a gate cell of the two tracks over the pin columns, of the track under them and of the via where a
+# column drops to the channel; the nets on each track; and the cell from which each switching net drops
+LOWER_TRACK = 7200
+UPPER_TRACK = 7700
+BOTTOM_TRACK = 1900
+DROP_VIA = 1000
+GATE_TRACKS = {"sel_delayed": LOWER_TRACK, "delayed_b": LOWER_TRACK, "second_b": LOWER_TRACK, "sel": UPPER_TRACK,
+               "ready_b": BOTTOM_TRACK}
+DROPS = (("ready", "READYBUF"), ("ready_b", "READY"), ("sel", "DELAY0"), ("enable_b", "ENABLE"), ("second", "BUF0"))
+
+
+@dataclass(frozen=True)
+class Comparator:
+    """PMOS pair with an NMOS mirror load, a common-source second stage and an output buffer, powered only while sel.
+
+    The first-stage output is on the vcap side, so the second stage's output rises when vcap is above the replica
+    node and cmp_out follows it. While the cell is idle the current sources are cut, the tail is clamped to vbn,
+    the load sources are open, the load gate line and the first-stage output are held at vbn, the second-stage
+    output is held low and the replica node samples vth. At select the replica opens and the load sources close,
+    the current sources follow one gate later, and the holds open once sel_delayed has risen behind two slow
+    inverters (ready = sel AND sel_delayed). At release the holds engage at once, while sel_delayed, which gates
+    the cell's reset switch, falls about 2 ns later, so the holds' swing never reaches an isolated capacitor.
+    """
+
+    load_w: float
+    load_l: float
+    second_w: float
+    second_l: float
+    source_w: float
+    source_l: float
+    pair: DiffPair
+    replica: MimArray
+    sample: ResetSwitch
+    inverter: Inverter
+    delay: Inverter
+    nand: Nand2
+    name: str = "comparator"
+    ports: tuple[Port, ...] = PORTS
+
+    def devices(self) -> dict[str, list[Device]]:
+        """The block's own transistors, by group."""
+        load_w, load_l = tech.nm(self.load_w), tech.nm(self.load_l)
+        source_w, source_l = tech.nm(self.source_w), tech.nm(self.source_l)
+        return {
+            "tail and power gating": [
+                mos("MTC", "n", "tail", "sel_b", "vbn", "vss", CLAMP_W, SWITCH_L),
+                *(mos(f"MTS{unit}", "p", "tail_source", "enable_b", "vdd", "vdd", source_w, SWITCH_L)
+                  for unit in range(TAIL_UNITS)),
+                *(mos(f"MT{unit}", "p", "tail", "vbp", "tail_source", "vdd", source_w, source_l)
+                  for unit in range(TAIL_UNITS))],
+            "mirror load with source switches": [
+                mos("MLA", "n", "first", "line", "load_a", "vss", load_w, load_l),
+                mos("MLB", "n", "line", "line", "load_b", "vss", load_w, load_l),
+                mos("MSA", "n", "load_a", "sel", "vss", "vss", LOAD_SWITCH_W, SWITCH_L),
+                mos("MSB", "n", "load_b", "sel", "vss", "vss", LOAD_SWITCH_W, SWITCH_L)],
+            "holds at vbn": [
+                mos("MHLN", "n", "line", "ready_b", "vbn", "vss", HOLD_W, SWITCH_L),
+                mos("MHLP", "p", "line", "ready", "vbn", "vdd", HOLD_W, SWITCH_L),
+                mos("MHFN", "n", "first", "ready_b", "vbn", "vss", HOLD_W, SWITCH_L),
+                mos("MHFP", "p", "first", "ready", "vbn", "vdd", HOLD_W, SWITCH_L)],
+            "second stage": [
+                mos("M2S", "p", "second_source", "enable_b", "vdd", "vdd", source_w, SWITCH_L),
+                mos("M2P", "p", "second", "vbp", "second_source", "vdd", source_w, source_l),
+                mos("M2N", "n", "second", "first", "vss", "vss", tech.nm(self.second_w), tech.nm(self.second_l)),
+                mos("M2H", "n", "second", "ready_b", "vss", "vss", CLAMP_W, SWITCH_L)],
+        }
+
+    def subcircuit(self) -> Subcircuit:
+        circuit = Subcircuit(self.name, tuple(port.name for port in self.ports))
+        inverter, delay = self.inverter, self.delay
+        supplies = {"vdd": "vdd", "vss": "vss"}
+
+        # Replica node and first stage
+        circuit.group("replica node").extend([
+            instance("SAMPLE", self.sample, {"node": "replica", "level": "vth", "gate": "sel_b", "gate_b": "sel",
+                                             "vss": "vss"}),
+            instance("REPLICA", self.replica, {"top": "replica", "bottom": "vss"})])
+        circuit.group("input pair").append(
+            instance("PAIR", self.pair, {"inp": "vcap", "inn": "replica", "outp": "first", "outn": "line",
+                                          "tail": "tail", "vdd": "vdd"}))
+        for label, members in self.devices().items():
+            circuit.group(label).extend(members)
+
+        # Output buffer and sequencing
+        circuit.group("output buffer").extend([
+            instance("BUF0", inverter, {"in": "second", "out": "second_b", **supplies}),
+            instance("BUF1", inverter, {"in": "second_b", "out": "cmp_out", **supplies})])
+        circuit.group("sequencing").extend([
+            instance("ENABLE", inverter, {"in": "sel", "out": "enable_b", **supplies}),
+            instance("DELAY0", delay, {"in": "sel", "out": "delayed_b", **supplies}),
+            instance("DELAY1", delay, {"in": "delayed_b", "out": "sel_delayed", **supplies}),
+            instance("READY", self.nand, {"a": "sel", "b": "sel_delayed", "out": "ready_b", **supplies}),
+            instance("READYBUF", inverter, {"in": "ready_b", "out": "ready", **supplies})])
+        return circuit
+
+    def fingers(self) -> tuple[list[Finger], list[Finger]]:
+        """The own transistors in the order in which they are drawn, NMOS and PMOS, each from left to right."""
+        load_w, load_l = tech.nm(self.load_w), tech.nm(self.load_l)
+        second_w, second_l = tech.nm(self.second_w), tech.nm(self.second_l)
+        source_w, source_l = tech.nm(self.source_w), tech.nm(self.source_l)
+        nmos = [Finger("MTC", CLAMP_W, SWITCH_L, "sel_b", "tail", "vbn"),
+                Finger("M2H", CLAMP_W, SWITCH_L, "ready_b", "vss", "second"),
+                Finger("M2N", second_w, second_l, "first", "second", "vss"),
+                Finger("MSA", LOAD_SWITCH_W, SWITCH_L, "sel", "vss", "load_a"),
+                Finger("MLA", load_w, load_l, "line", "load_a", "first"),
+                Finger("MHFN", HOLD_W, SWITCH_L, "ready_b", "first", "vbn"),
+                Finger("MHLN", HOLD_W, SWITCH_L, "ready_b", "vbn", "line"),
+                Finger("MLB", load_w, load_l, "line", "line", "load_b"),
+                Finger("MSB", LOAD_SWITCH_W, SWITCH_L, "sel", "load_b", "vss")]
+        pmos = [Finger("MHLP", HOLD_W, SWITCH_L, "ready", "line", "vbn"),
+                Finger("MHFP", HOLD_W, SWITCH_L, "ready", "vbn", "first"),
+                Finger("M2P", source_w, source_l, "vbp", "second", "second_source"),
+                Finger("M2S", source_w, SWITCH_L, "enable_b", "second_source", "vdd")]
+
+        # Chain the tail units after the second stage, every unit's switch at vdd
+        for unit in range(TAIL_UNITS):
+            switch = Finger(f"MTS{unit}", source_w, SWITCH_L, "enable_b", "vdd", "tail_source")
+            source = Finger(f"MT{unit}", source_w, source_l, "vbp", "tail_source", "tail")
+            pmos += [switch, source] if unit % 2 == 0 else [source.flipped(), switch.flipped()]
+        return nmos, pmos
+
+    def draw(self) -> Drawing:
+        drawing = Drawing(self.name)
+        nmos_fingers, pmos_fingers = self.fingers()
+        nmos, pmos = _islands("n", nmos_fingers), _islands("p", pmos_fingers)
+        nmos_rows, pmos_rows = [row for _, row in nmos], [row for _, row in pmos]
+        self._check(nmos_rows + pmos_rows)
+
+        # Place the pair at the origin and the replica capacitor over its left end
+        pair_cell, replica_cell, sample_cell = self.pair.draw(), self.replica.draw(), self.sample.draw()
+        pair = _by_net(drawing.place(pair_cell, 0, 0))
+        replica = _by_net(drawing.place(replica_cell, 0, 0))
+        capm = _box(replica_cell, tech.CAPM)
+        sample_tap = _box(sample_cell, tech.TAP)
+
+        # Take the outer edge of the pair's n-tap ring from its well, which encloses the ring by a fixed margin, so
+        # that a pair drawn without its ring still places (the fault guard_ring_removed must reach LVS)
+        pair_tap = _box(pair_cell, tech.NWELL).grown(-tech.NWELL_OVER_MV_DIFF)
+
+        # Line up the NMOS islands right of the sampling switch and the PMOS islands beyond them
+        nmos_xs = _spread(nmos_rows, sample_tap.x1 + TAP_SPACE + tech.TAP_WIDTH + tech.MV_NDIFF_TO_PTAP)
+        nmos_end = nmos_xs[-1] + nmos_rows[-1].width
+        pmos_x = nmos_end + tech.MV_NDIFF_TO_PTAP + 2 * tech.TAP_WIDTH + NTAP_TO_PTAP + tech.MV_DIFF_TO_TAP
+        pmos_xs = _spread(pmos_rows, pmos_x)
+        pmos_end = pmos_xs[-1] + pmos_rows[-1].width
+        right = max(_width(pair_cell), pmos_end + tech.MV_DIFF_TO_TAP + tech.TAP_WIDTH + tech.NWELL_OVER_MV_DIFF +
+                    tech.HVI_ENCLOSURE)
+
+        # Find where each routed net leaves the islands
+        probe = Drawing(f"{self.name}_probe")
+        terminals = _draw_islands(probe, nmos_rows, nmos_xs, 0)[0] + _draw_islands(probe, pmos_rows, pmos_xs, 0)[0]
+        spans: dict[str, list[tuple[int, int]]] = {net: [] for net in QUIET + SWITCHED}
+        for terminal in terminals:
+            spans[terminal.net].append((terminal.x - RISER_PAD // 2, terminal.x + RISER_PAD // 2))
+
+        # Choose where first, line and the tail come down to the pair, and where the replica node's stack stands
+        gates = {finger.name: x for (fingers, row), island_x in zip(nmos, nmos_xs)
+                 for finger, x in zip(fingers, _gate_centres(row, island_x))}
+        landings, stack_x = _descents(pair, self.pair.row(), capm, terminals, (gates["MLA"] + gates["MLB"]) // 2)
+
+        # Enter the other channel tracks from the switch, the gate row and the ports
+        landings["sel_b"] = VIA2_RUN // 2 + tech.SPACE[tech.MET2]
+        sample_local = _by_net(placed_pins(sample_cell, 0, 0))
+        gate_cells = self._gate_cells()
+        drops = self._drops(gate_cells)
+        entries = [*landings.items(), ("sel", sample_local["gate_b"].rect.cx)]
+        for net, x in entries + [(net, column.cx) for net, column in drops.items()]:
+            spans[net].append((x - VIA2_RUN // 2, x + VIA2_RUN // 2))
+        for net in ("vbn", "vbp"):
+            spans[net].append((right - PORT_LENGTH, right))
+        spans["sel"].append((0, PORT_LENGTH))
+        extent = {net: (min(x0 for x0, _ in pieces), max(x1 for _, x1 in pieces)) for net, pieces in spans.items()}
+        below, above = _pack(extent, QUIET), _pack(extent, SWITCHED)
+
+        # Raise the islands until their rings clear the pair's ring
+        reach = nmos_rows[0].pad_reach
+        depth = {net: -reach - (max(below.values()) - row) * TRACK_PITCH for net, row in below.items()}
+        lowest = min(_ring_inner(kind, rows, xs, depth).y0 for kind, rows, xs in (("p", nmos_rows, nmos_xs),
+                                                                                    ("n", pmos_rows, pmos_xs)))
+        row_y = pair_tap.y1 + NTAP_TO_PTAP + tech.TAP_WIDTH - lowest
+        plate_y = row_y + lowest - tech.TAP_WIDTH + (tech.TAP_WIDTH - WIRE) // 2 + WIRE // 2
+
+        # Place the switch clear of the pair's ring, of the MIM and of the plate's tie, and the upper channel over it
+        gate_local = sample_local["gate"].rect
+        sample_y = max(pair_tap.y1 + NTAP_TO_PTAP - sample_tap.y0,
+                       capm.y1 + MIM_TO_METAL3 + VIA2_PAD // 2 - gate_local.cy,
+                       plate_y + VIA2_PAD + tech.SPACE[tech.MET3] - gate_local.cy)
+        sample = _by_net(drawing.place(sample_cell, 0, sample_y))
+        switch_top = sample["gate_b"].rect.cy + VIA2_RUN // 2 + tech.SPACE[tech.MET2] + TRACK_HALF
+        base = max(row_y + max(row.w for row in nmos_rows + pmos_rows) + reach, switch_top)
+        heights = {net: row_y + offset for net, offset in depth.items()}
+        heights |= {net: base + (max(above.values()) - row) * TRACK_PITCH for net, row in above.items()}
+
+        # Draw the islands with their risers inside their rings
+        (nmos_inner, nmos_metal), (pmos_inner, pmos_metal) = _draw_rings(
+            drawing, [("p", nmos_rows, nmos_xs), ("n", pmos_rows, pmos_xs)], row_y, heights)
+        pmos_well = pmos_inner.grown(tech.TAP_WIDTH + tech.NWELL_OVER_MV_DIFF)
+        gate_y = pmos_inner.y1 + tech.TAP_WIDTH + NTAP_TO_PTAP - _box(gate_cells["READY"], tech.TAP).y0
+
+        # Draw each channel track over its own span, and enter the tracks from below on metal 3
+        for net, (x0, x1) in extent.items():
+            track(drawing, x0, x1, heights[net])
+        signals = []
+        for net, port in (("first", "outp"), ("line", "outn"), ("tail", "tail")):
+            drain = pair[port].rect
+            if landings[net] + VIA2_RUN // 2 > drain.x1:
+                track(drawing, drain.x0, landings[net] + VIA2_RUN // 2, drain.cy)
+            signals.append(_metal3(drawing, landings[net], drain.cy, heights[net]))
+
+        # Take vcap from the left side to the pair
+        inp, inn = pair["inp"].rect, pair["inn"].rect
+        drawing.via(tech.VIA1_CUT, inp.cx, inp.cy, horizontal=False)
+        vcap = drawing.rect(tech.MET2, Rect(0, inp.cy - RISER_PAD // 2, inp.cx, inp.cy + RISER_PAD // 2))
+        drawing.pin("vcap", tech.MET2, Rect(0, vcap.y0, PORT_LENGTH, vcap.y1))
+
+        # Join the pair's other input and the switch's node to the MIM's top plate on metal 4 over the plate
+        top, node = replica["top"].rect, sample["node"].rect
+        half = VIA2_RUN // 2 - tech.VIA2_CUT.below_end + tech.VIA2_CUT.below_enclosure
+        drawing.via(tech.VIA1_CUT, inn.cx, inn.cy, horizontal=False)
+        if stack_x > inn.cx:
+            drawing.rect(tech.MET2, Rect(inn.cx, inn.cy - half, stack_x, inn.cy + half))
+        signals.append(_stack(drawing, stack_x, inn.cy))
+        _metal4(drawing, [(stack_x, inn.cy), (stack_x, top.cy), (top.cx, top.cy)])
+        drawing.rect(tech.MET2, Rect(min(node.cx, top.cx), node.cy - half, max(node.cx, top.cx), node.cy + half))
+        signals.append(_stack(drawing, top.cx, node.cy))
+        _metal4(drawing, [(top.cx, node.cy), (top.cx, top.cy)])
+
+        # Bring the switch's level and gate out to the left side, and its gates up to their tracks
+        level, gate, gate_b = sample["level"].rect, sample["gate"].rect, sample["gate_b"].rect
+        drawing.pin("vth", tech.MET2, drawing.rect(tech.MET2, Rect(0, level.y0, level.x1, level.y1)))
+        drawing.pin("sel_b", tech.MET2, drawing.rect(tech.MET2, Rect(0, gate.y0, gate.x1, gate.y1)))
+        signals.append(_metal3(drawing, landings["sel_b"], gate.cy, heights["sel_b"]))
+        signals.append(_metal3(drawing, gate_b.cx, gate_b.cy, heights["sel"], upright=True))
+        drawing.pin("sel", tech.MET2, Rect(0, heights["sel"] - TRACK_HALF, PORT_LENGTH, heights["sel"] + TRACK_HALF))
+        for net in ("vbn", "vbp"):
+            drawing.pin(net, tech.MET2, Rect(right - PORT_LENGTH, heights[net] - TRACK_HALF, right,
+                                             heights[net] + TRACK_HALF))
+
+        # Refuse metal 3 of this block within the MIM's reach, where it would be read as part of the bottom plate
+        if any(_overlap(rect, capm.grown(MIM_TO_METAL3)) for rect in signals):
+            raise ValueError(f"{self.name}: the replica capacitor is too large for its place over the pair")
+
+        # Tie the MIM's bottom plate to the NMOS ring, reaching up from the plate's landing strip where it is short
+        bottom = replica["bottom"].rect
+        if bottom.y1 < plate_y + VIA2_PAD // 2:
+            drawing.rect(tech.MET3, Rect(bottom.x0, bottom.y0, bottom.x1, plate_y + VIA2_PAD // 2))
+        drawing.via(tech.VIA2_CUT, bottom.cx, plate_y)
+        drawing.via(tech.VIA1_CUT, nmos_metal.x0 + WIRE // 2, plate_y)
+        drawing.rect(tech.MET2, Rect(bottom.cx, plate_y - half, nmos_metal.x0 + WIRE // 2, plate_y + half))
+
+        # Tie the switch's ring to the NMOS ring, and fill the implant between them where it would leave a sliver
+        sample_ring = sample["vss"].rect
+        ring_right = _width(sample_cell) - sample_ring.x0
+        drawing.rect(tech.MET1, Rect(ring_right - WIRE, sample_ring.cy - POWER_WIRE // 2, nmos_metal.x0 + WIRE,
+                                     sample_ring.cy + POWER_WIRE // 2))
+        tap = sample_tap.moved(0, sample_y)
+        drawing.rect(tech.PSDM, Rect(tap.x1, tap.y0 - tech.IMPLANT_ENCLOSURE, nmos_inner.x0 - tech.TAP_WIDTH,
+                                     tap.y1 + tech.IMPLANT_ENCLOSURE))
+
+        # Join the pair's n-well to the PMOS well, bridging across when the PMOS well lies beyond the pair's end
+        pair_well, pair_ring = _box(pair_cell, tech.NWELL), pair["vdd"].rect
+        drawing.rect(tech.NWELL, Rect(min(pmos_well.x0, pair_well.x1 - WELL_WIDTH),
+                                      pmos_well.y0 + WELL_JOIN - WELL_WIDTH,
+                                      max(min(pmos_well.x1, pair_well.x1), pmos_well.x0 + WELL_WIDTH),
+                                      pmos_well.y0 + WELL_JOIN))
+
+        # Join the pair's ring to the PMOS ring over its top side, running out past its end where needed
+        ring_right = _width(pair_cell) - pair_ring.x0
+        joints = [pmos_metal.x0 + JOINT_INSET]
+        if min(pmos_metal.x1, ring_right) - JOINT_INSET > joints[0] + 2 * JOINT_INSET:
+            joints.append(min(pmos_metal.x1, ring_right) - JOINT_INSET)
+        for x in joints:
+            drawing.rect(tech.MET1, Rect(min(x, ring_right) - POWER_WIRE // 2, pair_ring.y1 - WIRE,
+                                         x + POWER_WIRE // 2, pair_ring.y1))
+            drawing.rect(tech.MET1, Rect(x - POWER_WIRE // 2, pair_ring.y1 - WIRE, x + POWER_WIRE // 2,
+                                         pmos_metal.y0 + WIRE))
+
+        # Place the gate row above the rings, its p-tap rings toward them
+        self._draw_gates(drawing, gate_cells, gate_y, heights, nmos_metal, pmos_metal)
+
+        # Cover the block with the thick-oxide marker, which every device here needs
+        drawing.rect(tech.HVI, drawing.extent())
+        drawing.finish()
+        return drawing
+
+    def _draw_gates(self, drawing: Drawing, cells: dict[str, Drawing], y: int, heights: dict[str, int],
+                    nmos_metal: Rect, pmos_metal: Rect) -> None:
+        """Place the gate row at height y, wire it, drop its switching nets to the channel and join its supplies."""
+        nets = self._instance_nets()
+        x = 0
+        columns: dict[str, list[Rect]] = {}
+        drops: dict[str, Rect] = {}
+        supplies: dict[str, Rect] = {}
+        for name, mirror in GATES:
+            for pin in drawing.place(cells[name], x, y, mirror):
+                net = nets[name][pin.net]
+                if pin.layer != tech.MET2:
+                    supplies.setdefault(net, pin.rect)
+                    continue
+                columns.setdefault(net, []).append(pin.rect)
+                if (net, name) in DROPS:
+                    drops[net] = pin.rect
+            x += _frame(cells[name]).width
+        width, top = x, y + _frame(cells["BUF1"]).height
+
+        # Join the columns of each net on its track over or under the cells
+        for net, height in GATE_TRACKS.items():
+            level = y + height
+            for column in columns[net]:
+                if column.y1 < level:
+                    drawing.rect(tech.MET2, Rect(column.x0, column.y1, column.x1, level))
+                elif column.y0 > level:
+                    drawing.rect(tech.MET2, Rect(column.x0, level, column.x1, column.y0))
+            track(drawing, min(column.x0 for column in columns[net]), max(column.x1 for column in columns[net]), level)
+
+        # Drop each switching net from its column to its channel track on metal 3
+        for net, column in drops.items():
+            if column.y0 > y + DROP_VIA:
+                drawing.rect(tech.MET2, Rect(column.x0, y + DROP_VIA, column.x1, column.y0))
+            _metal3(drawing, column.cx, y + DROP_VIA, heights[net], upright=True)
+
+        # Take cmp_out straight up to the top side, and sel_delayed up on metal 3 across the upper track
+        out = columns["cmp_out"][0]
+        drawing.rect(tech.MET2, Rect(out.x0, out.y1, out.x1, top))
+        drawing.pin("cmp_out", tech.MET2, Rect(out.x0, top - PORT_LENGTH, out.x1, top))
+        delayed = columns["sel_delayed"]
+        delayed_x = snap((min(column.x1 for column in delayed) + max(column.x0 for column in delayed)) // 2)
+        _metal3(drawing, delayed_x, y + LOWER_TRACK, top - VIA2_PAD // 2)
+        drawing.pin("sel_delayed", tech.MET3, Rect(delayed_x - VIA2_PAD // 2, top - PORT_LENGTH,
+                                                    delayed_x + VIA2_PAD // 2, top))
+
+        # Run the rings' outer sides into supply rails along the row, out to the left side
+        vss, vdd = supplies["vss"], supplies["vdd"]
+        vss_rail = drawing.rect(tech.MET1, Rect(0, vss.y0, width - vss.x0, vss.y0 + WIRE))
+        vdd_rail = drawing.rect(tech.MET1, Rect(0, vdd.y1 - WIRE, width, vdd.y1))
+        drawing.pin("vss", tech.MET1, Rect(0, vss_rail.y0, PORT_LENGTH, vss_rail.y1))
+        drawing.pin("vdd", tech.MET1, Rect(0, vdd_rail.y0, PORT_LENGTH, vdd_rail.y1))
+
+        # Join the NMOS ring to the vss rail, and the PMOS ring to the vdd rail past the row's right end
+        drop = max(width, pmos_metal.x0)
+        drawing.rect(tech.MET1, Rect(width, vdd_rail.y0, drop + POWER_WIRE, vdd_rail.y1))
+        drawing.rect(tech.MET1, Rect(drop, pmos_metal.y1 - WIRE, drop + POWER_WIRE, vdd_rail.y1))
+        if drop + POWER_WIRE > pmos_metal.x1:
+            drawing.rect(tech.MET1, Rect(pmos_metal.x1 - WIRE, pmos_metal.y1 - WIRE, drop + POWER_WIRE, pmos_metal.y1))
+        reach = (max(nmos_metal.x0, vss.x0) + JOINT_INSET, min(nmos_metal.x1, width - vss.x0) - JOINT_INSET)
+        for x in (reach[0], snap((reach[0] + reach[1]) // 2), reach[1]):
+            drawing.rect(tech.MET1, Rect(x - POWER_WIRE // 2, nmos_metal.y1 - WIRE, x + POWER_WIRE // 2, vss_rail.y1))
+
+    def _gate_cells(self) -> dict[str, Drawing]:
+        """Drawings of the gate row's cells by instance, each kind of cell drawn once."""
+        kinds = {cell.name: cell.draw() for cell in (self.inverter, self.delay, self.nand)}
+        return {element.name: kinds[element.cell] for element in self.subcircuit().elements()
+                if isinstance(element, Instance) and element.cell in kinds}
+
+    def _drops(self, cells: dict[str, Drawing]) -> dict[str, Rect]:
+        """The column, in the gate row placed at height zero, from which each switching net drops to the channel."""
+        nets = self._instance_nets()
+        x, columns = 0, {}
+        for name, mirror in GATES:
+            for pin in placed_pins(cells[name], x, 0, mirror):
+                if (nets[name][pin.net], name) in DROPS:
+                    columns[nets[name][pin.net]] = pin.rect
+            x += _frame(cells[name]).width
+        return columns
+
+    def _instance_nets(self) -> dict[str, dict[str, str]]:
+        """Each instance's nets by port, as the subcircuit connects them."""
+        ports = {cell.name: cell.ports for cell in (self.pair, self.replica, self.sample, self.inverter, self.delay,
+                                                     self.nand)}
+        return {element.name: {port.name: net for port, net in zip(ports[element.cell], element.nets)}
+                for element in self.subcircuit().elements() if isinstance(element, Instance)}
+
+    def _check(self, rows: list[FingerRow]) -> None:
+        """Refuse islands whose transistors differ from devices(), up to names and the order of drain and source."""
+        def key(device: Device) -> tuple[object, ...]:
+            drain, gate, source, body = device.nets
+            return device.model, gate, tuple(sorted((drain, source))), body, device.params
+
+        drawn = sorted((key(device) for row in rows for device in row.devices("M")), key=repr)
+        wanted = sorted((key(device) for members in self.devices().values() for device in members), key=repr)
+        if drawn != wanted:
+            raise ValueError(f"{self.name}: the drawn islands do not hold the transistors of devices()")
+
+
+@dataclass(frozen=True)
+class Finger:
+    """One transistor of an island: its name, width, length, gate and the diffusions on its left and right."""
+
+    name: str
+    w: int
+    l: int
+    gate: str
+    left: str
+    right: str
+
+    def flipped(self) -> Finger:
+        return Finger(self.name, self.w, self.l, self.gate, self.right, self.left)
+
+
+@dataclass(frozen=True)
+class _Terminal:
+    """Where a routed net leaves an island: a point on metal 1 that rises to the net's channel track."""
+
+    net: str
+    x: int
+    y: int
+
+
+def _islands(kind: str, fingers: list[Finger]) -> list[tuple[list[Finger], FingerRow]]:
+    """Group neighbouring fingers of one width that meet on one net into islands of diffusion.
+
+    Each gate is contacted on the side of its net's channel.
+    """
+    groups: list[list[Finger]] = []
+    for finger in fingers:
+        if groups and groups[-1][-1].w == finger.w and groups[-1][-1].right == finger.left:
+            groups[-1].append(finger)
+        else:
+            groups.append([finger])
+    islands = []
+    for group in groups:
+        gates = tuple(finger.gate for finger in group)
+        lengths = tuple(finger.l for finger in group)
+        contacts = tuple("bottom" if gate in QUIET else "top" for gate in gates)
+        row = FingerRow(kind, group[0].w, lengths[0], gates, (group[0].left, *(finger.right for finger in group)),
+                        contacts, "vss" if kind == "n" else "vdd", lengths if len(set(lengths)) > 1 else ())
+        islands.append((group, row))
+    return islands
+
+
+def _spread(rows: list[FingerRow], x: int) -> list[int]:
+    """Left edges of islands set side by side from x at the least diffusion spacing."""
+    xs = []
+    for row in rows:
+        xs.append(x)
+        x += row.width + ISLAND_GAP
+    return xs
+
+
+def _draw_islands(drawing: Drawing, rows: list[FingerRow], xs: list[int], y: int) -> tuple[list[_Terminal], list[Rect]]:
+    """Draw islands with their diffusions' bottom at y, bridge the ends that meet on one net and contact the gates.
+
+    Returns the terminals of the routed nets and the straps to tie to the ring.
+    """
+    shapes = [row.draw(drawing, x, y) for row, x in zip(rows, xs)]
+    terminals, ties, bridged = [], [], set()
+
+    # Cover the islands with one implant, which would otherwise leave slivers between them
+    islands = shapes[0].diffusion
+    for shape in shapes:
+        islands = islands.union(shape.diffusion)
+    drawing.rect(tech.NSDM if rows[0].kind == "n" else tech.PSDM, islands.grown(tech.IMPLANT_ENCLOSURE))
+
+    # Bridge the end straps of neighbouring islands on one net with a block of metal 1
+    for index in range(len(rows) - 1):
+        net = rows[index].diffusions[-1]
+        if net != rows[index + 1].diffusions[0] or net in SUPPLIES:
+            continue
+        left, right = shapes[index].straps[-1], shapes[index + 1].straps[0]
+        block = drawing.rect(tech.MET1, Rect(left.x0, min(left.y0, right.y0), right.x1, max(left.y1, right.y1)))
+        bridged |= {(index, len(rows[index].gates)), (index + 1, 0)}
+        if net in QUIET + SWITCHED:
+            terminals.append(_Terminal(net, block.cx, block.cy))
+
+    for index, (row, shape) in enumerate(zip(rows, shapes)):
+        for position, (strap, net) in enumerate(zip(shape.straps, row.diffusions)):
+            if (index, position) in bridged:
+                continue
+            if net in SUPPLIES:
+                ties.append(strap)
+            elif net in QUIET + SWITCHED:
+                terminals.append(_Terminal(net, strap.cx, strap.cy))
+
+        # Join each run of pads on one side that share a net on li, and contact the run at its first gate
+        for side in ("top", "bottom"):
+            sided = [position for position, contact in enumerate(row.contacts) if contact == side]
+            runs = [[position] for position in sided[:1]]
+            for position in sided[1:]:
+                if row.gates[position] == row.gates[runs[-1][-1]]:
+                    runs[-1].append(position)
+                else:
+                    runs.append([position])
+            for run in runs:
+                first, last = shape.pads[run[0]], shape.pads[run[-1]]
+                if first is None or last is None:
+                    raise ValueError(f"gate {row.gates[run[0]]} of an island has no pad")
+                line = drawing.rect(tech.LI, Rect(first.x0, first.y0, last.x1, first.y1)) if len(run) > 1 else first
+                contact = gate_contact(drawing, line, shape.gates[run[0]])
+                terminals.append(_Terminal(row.gates[run[0]], contact.cx, contact.cy))
+    return terminals, ties
+
+
+def _ring_inner(kind: str, rows: list[FingerRow], xs: list[int], heights: dict[str, int]) -> Rect:
+    """The inner edge of the ring around islands drawn at height zero with risers to the given tracks."""
+    probe = Drawing("probe")
+    terminals, _ = _draw_islands(probe, rows, xs, 0)
+    for terminal in terminals:
+        if terminal.net in heights:
+            riser(probe, terminal.x, terminal.y, heights[terminal.net])
+    return GuardRing(kind, "").inner_around(probe)
+
+
+def _descents(pair: dict[str, Pin], row: FingerRow, capm: Rect, terminals: list[_Terminal],
+              middle: int) -> tuple[dict[str, int], int]:
+    """Where first, line and the tail come down to the pair on metal 3, and where the replica node's stack stands.
+
+    first and line come down at the pair's gates nearest the loads' middle, or past the pair's end, and all of
+    them keep clear of the MIM.
+    """
+    clear = capm.x1 + MIM_TO_METAL3 + VIA2_PAD // 2
+    pitch = VIA2_PAD + tech.SPACE[tech.MET3]
+    stack_x = max(pair["inn"].rect.cx, capm.x1 + MIM_TO_METAL3 + STACK_PAD // 2)
+    tail_x = max(pair["tail"].rect.x1 - VIA2_RUN // 2, clear)
+    if tail_x - stack_x < STACK_PAD // 2 + tech.SPACE[tech.MET3] + VIA2_PAD // 2:
+        tail_x = stack_x + STACK_PAD // 2 + tech.SPACE[tech.MET3] + VIA2_PAD // 2
+    beyond = max(pair["outp"].rect.x1 - VIA2_RUN // 2, clear)
+    choices = _gate_centres(row, pair["tail"].rect.x0) + [beyond + step * pitch for step in range(6)]
+    landings = {"tail": tail_x}
+    for net in ("first", "line"):
+        nearest = min((terminal.x for terminal in terminals if terminal.net == net), key=lambda x: abs(x - middle))
+        landings[net] = min((x for x in choices if x >= clear and
+                             all(abs(x - other) >= pitch for other in landings.values())),
+                            key=lambda x: abs(x - nearest))
+    return landings, stack_x
+
+
+def _draw_rings(drawing: Drawing, groups: list[tuple[str, list[FingerRow], list[int]]], y: int,
+                heights: dict[str, int]) -> list[tuple[Rect, Rect]]:
+    """Draw each group of islands with its risers inside its own tap ring, the rings one height, and tie the
+    supply straps to their ring; returns each ring's inner edge and metal."""
+    drawn = []
+    for kind, rows, xs in groups:
+        group = Drawing(f"{drawing.name}_{kind}_tap")
+        terminals, ties = _draw_islands(group, rows, xs, y)
+        for terminal in terminals:
+            riser(group, terminal.x, terminal.y, heights[terminal.net])
+        ring = GuardRing(kind, "vss" if kind == "p" else "vdd")
+        drawn.append((ring, group, ties, ring.inner_around(group)))
+    low, high = min(inner.y0 for *_, inner in drawn), max(inner.y1 for *_, inner in drawn)
+    edges = []
+    for ring, group, ties, inner in drawn:
+        inner = Rect(inner.x0, low, inner.x1, high)
+        ring.draw(group, inner)
+        metal = ring.metal(inner)
+        for strap in ties:
+            group.rect(tech.MET1, Rect(strap.cx - WIRE // 2, strap.cy, strap.cx + WIRE // 2, metal.y1 - WIRE // 2))
+        drawing.paste(group)
+        edges.append((inner, metal))
+    return edges
+
+
+def _pack(extent: dict[str, tuple[int, int]], nets: tuple[str, ...]) -> dict[str, int]:
+    """Give the nets tracks in order, sharing a track where spans keep the metal 2 spacing; track 0 is outermost."""
+    tracks: list[list[tuple[int, int]]] = []
+    chosen = {}
+    space = tech.SPACE[tech.MET2]
+    for net in nets:
+        x0, x1 = extent[net]
+        for index, taken in enumerate(tracks):
+            if all(x0 >= end + space or x1 <= start - space for start, end in taken):
+                taken.append((x0, x1))
+                chosen[net] = index
+                break
+        else:
+            tracks.append([(x0, x1)])
+            chosen[net] = len(tracks) - 1
+    return chosen
+
+
+def _gate_centres(row: FingerRow, x0: int) -> list[int]:
+    """Middles of the gates of a finger row whose diffusion starts at x0."""
+    centres, x = [], x0 + END_DIFFUSION
+    for length in row.gate_lengths:
+        centres.append(snap(x + length // 2))
+        x += length + INNER_DIFFUSION
+    return centres
+
+
+def _metal3(drawing: Drawing, x: int, y0: int, y1: int, upright: bool = False) -> Rect:
+    """Run metal 3 from a via2 at (x, y0) to a via2 on a track at (x, y1); upright when y0 is on a column."""
+    drawing.via(tech.VIA2_CUT, x, y0, horizontal=not upright)
+    drawing.via(tech.VIA2_CUT, x, y1)
+    half = VIA2_PAD // 2
+    return drawing.rect(tech.MET3, Rect(x - half, min(y0, y1) - half, x + half, max(y0, y1) + half))
+
+
+def _stack(drawing: Drawing, x: int, y: int) -> Rect:
+    """Stack via2 and via3 at a point, with metal 3 and metal 4 pads of the least area; returns the metal 3 pad."""
+    drawing.via(tech.VIA2_CUT, x, y)
+    drawing.via(tech.VIA3_CUT, x, y)
+    pad = with_area(centred(x, y, STACK_PAD, STACK_PAD), tech.MIN_AREA[tech.MET3])
+    drawing.rect(tech.MET4, pad)
+    return drawing.rect(tech.MET3, pad)
+
+
+def _metal4(drawing: Drawing, points: list[tuple[int, int]]) -> None:
+    """Run metal 4 as wide as a stack's pad through points joined by horizontal and vertical pieces."""
+    half = STACK_PAD // 2
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        drawing.rect(tech.MET4, Rect(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+
+
+def _overlap(a: Rect, b: Rect) -> bool:
+    return a.x0 < b.x1 and b.x0 < a.x1 and a.y0 < b.y1 and b.y0 < a.y1
+
+
+def _box(drawing: Drawing, layer: tech.Layer) -> Rect:
+    region = drawing.region(layer)
+    if region.is_empty():
+        raise ValueError(f"{drawing.name} has no {layer.name} to place by")
+    box = region.bbox()
+    return Rect(box.left, box.bottom, box.right, box.top)
+
+
+def _frame(drawing: Drawing) -> Rect:
+    if drawing.boundary is None:
+        raise ValueError(f"{drawing.name}: the cell has no boundary yet")
+    return drawing.boundary
+
+
+def _width(drawing: Drawing) -> int:
+    return _frame(drawing).width
+
+
+def _by_net(pins: list[Pin]) -> dict[str, Pin]:
+    return {pin.net: pin for pin in pins}

@@ -1,0 +1,67 @@
+"""Comparator bench on stand-in cells"""
+
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import pytest
+
+from conftest import CASES, ROOT, MeasurementError, bench_deck, figures, models, run_ngspice
+
+BENCH = ROOT / "benches" / "comparator.sp"
+STANDIN = CASES / "comparator" / "standin.spice"
+FIGURES = ("offset_mv", "delay_pass_ns", "delay_reject_ns", "delay_ns")
+
+# Delay of the stand-in's verdict after the select edge, which the bench must read back
+HAND_DELAY_NS = 7.0
+
+# The bisection ends within 0.06 mV of the trip point; the delay is interpolated between time steps
+OFFSET_TOLERANCE_MV = 0.2
+DELAY_TOLERANCE_NS = 0.2
+
+
+def run_standin(run: Path, offset_mv: float, idle: int, cell: Path = STANDIN) -> str:
+    lines = (f".param standin_offset_mv={offset_mv} standin_delay={HAND_DELAY_NS}n standin_idle={idle}",)
+    return run_ngspice(bench_deck(BENCH, [cell], models(), lines), run)
+
+
+def printed(output: str, name: str) -> bool:
+    return re.search(rf"(?m)^\s*{name}\s*=", output) is not None
+
+
+def test_trip_inside_bracket(tmp_path: Path) -> None:
+    found = figures(run_standin(tmp_path / "run", 7.3, 0), FIGURES)
+    print(found)
+
+    # Expect the stand-in's offset, and its delay on the pass sign, since an idle cell already reads reject
+    assert found["offset_mv"] == pytest.approx(7.3, abs=OFFSET_TOLERANCE_MV)
+    assert found["delay_pass_ns"] == pytest.approx(HAND_DELAY_NS, abs=DELAY_TOLERANCE_NS)
+    assert found["delay_reject_ns"] == 0
+    assert found["delay_ns"] == found["delay_pass_ns"]
+
+
+def test_slower_reject_is_taken(tmp_path: Path) -> None:
+    found = figures(run_standin(tmp_path / "run", -4.1, 1), FIGURES)
+    print(found)
+
+    # An idle cell that reads pass makes the reject sign the slower one
+    assert found["offset_mv"] == pytest.approx(-4.1, abs=OFFSET_TOLERANCE_MV)
+    assert found["delay_reject_ns"] == pytest.approx(HAND_DELAY_NS, abs=DELAY_TOLERANCE_NS)
+    assert found["delay_pass_ns"] == 0
+    assert found["delay_ns"] == found["delay_reject_ns"]
+
+
+@pytest.mark.parametrize("offset_mv", [30.5, -30.5], ids=["above", "below"])
+def test_trip_outside_bracket_leaves_no_figure(tmp_path: Path, offset_mv: float) -> None:
+    output = run_standin(tmp_path / "run", offset_mv, 0)
+    assert "lies outside the bracket" in output
+    for name in FIGURES:
+        assert not printed(output, name), name
+    with pytest.raises(MeasurementError):
+        figures(output, ("offset_mv",))
+
+
+def test_missing_output_fails(tmp_path: Path) -> None:
+    with pytest.raises(MeasurementError):
+        figures(run_standin(tmp_path / "run", 7.3, 0, CASES / "comparator" / "standin_no_output.spice"), FIGURES)

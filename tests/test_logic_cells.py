@@ -1,0 +1,110 @@
+"""Function of the logic cells in ngspice"""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from conftest import DESCRIPTION, figures, models, run_build, run_ngspice
+
+# Inputs change every 100 ns and each output is read 90 ns into its step
+STEP_NS = 100
+HIGH = 2.7
+
+# Inputs per step as (name, levels), with the expected output levels per step
+STEPS = {
+    "a": (0, 1, 0, 1, 0, 0, 0, 0),
+    "b": (0, 0, 1, 1, 0, 0, 0, 0),
+    "d": (0, 1, 1, 0, 0, 1, 0, 1),
+    "en": (0, 0, 0, 0, 1, 1, 0, 0),
+}
+EXPECTED = {
+    "inverter": tuple(1 - level for level in STEPS["a"]),
+    "delay_inverter": tuple(1 - level for level in STEPS["a"]),
+    "nand2": tuple(1 - (a & b) for a, b in zip(STEPS["a"], STEPS["b"])),
+}
+
+DECK = """\
+* logic cells
+.param vdd={high}
+vvdd vdd 0 {high}
+{sources}
+xinv a inv_out vdd 0 inverter
+xdelay a delay_out vdd 0 delay_inverter
+xnand a b nand_out vdd 0 nand2
+xdriver d driver_out en enb vdd 0 tristate
+cdriver driver_out 0 100f
+rdriver driver_out 0 10meg
+xlatch d latch_out en enb vdd 0 latch
+
+.control
+set num_threads=1
+tran 0.1n {stop}n
+{measures}
+.endc
+.end
+"""
+
+
+def pwl(levels: tuple[int, ...]) -> str:
+    points = ["0", str(levels[0] * HIGH)]
+    for index in range(1, len(levels)):
+        edge = index * STEP_NS
+        points += [f"{edge}n", str(levels[index - 1] * HIGH), f"{edge + 0.5}n", str(levels[index] * HIGH)]
+    return f"pwl({' '.join(points)})"
+
+
+def deck() -> str:
+    sources = [f"v{name} {name} 0 {pwl(levels)}" for name, levels in STEPS.items()]
+    sources.append(f"venb enb 0 {pwl(tuple(1 - level for level in STEPS['en']))}")
+    nodes = {"inverter": "inv_out", "delay_inverter": "delay_out", "nand2": "nand_out", "tristate": "driver_out",
+             "latch": "latch_out"}
+    measures = [f"meas tran {cell}_{step} find v({node}) at={step * STEP_NS + 90}n"
+                for cell, node in nodes.items() for step in range(len(STEPS["a"]))]
+    return DECK.format(high=HIGH, sources="\n".join(sources), stop=len(STEPS["a"]) * STEP_NS,
+                       measures="\n".join(measures))
+
+
+@pytest.fixture(scope="module")
+def levels(tmp_path_factory: pytest.TempPathFactory) -> dict[str, float]:
+    folder = tmp_path_factory.mktemp("logic")
+    result = run_build(DESCRIPTION, folder / "out")
+    assert result.returncode == 0, result.stderr
+    spice = folder / "out" / "spice"
+    cells = [spice / f"{cell}.spice" for cell in ("inverter", "delay_inverter", "nand2", "tristate", "latch")]
+    text = "\n".join([f".lib {models()} tt", ".temp 27", *(f".include {cell}" for cell in cells), deck()])
+    names = tuple(f"{cell}_{step}" for cell in ("inverter", "delay_inverter", "nand2", "tristate", "latch")
+                  for step in range(len(STEPS["a"])))
+    return figures(run_ngspice(text, folder / "run"), names)
+
+
+def logic_level(volts: float) -> int:
+    """1 above 90% of the supply, 0 below 10%; anything between is no logic level."""
+    if volts > 0.9 * HIGH:
+        return 1
+    if volts < 0.1 * HIGH:
+        return 0
+    raise AssertionError(f"{volts:.3f} V is no logic level")
+
+
+@pytest.mark.parametrize("cell", sorted(EXPECTED))
+def test_combinational(levels: dict[str, float], cell: str) -> None:
+    read = tuple(logic_level(levels[f"{cell}_{step}"]) for step in range(len(STEPS["a"])))
+    assert read == EXPECTED[cell]
+
+
+def test_tristate_drives_while_enabled_and_floats_otherwise(levels: dict[str, float]) -> None:
+    # Steps 4 and 5 are enabled with d = 0 and 1. In step 6 d falls to 0 with en low, so a driver that still
+    # drove would pull the output high, while a floating output keeps the 0 of step 5 on its 100 fF
+    assert logic_level(levels["tristate_4"]) == 1
+    assert logic_level(levels["tristate_5"]) == 0
+    assert logic_level(levels["tristate_6"]) == 0
+
+
+def test_latch_follows_while_enabled_and_holds_otherwise(levels: dict[str, float]) -> None:
+    # qb is the inverse of d while en is high (steps 4 and 5). In step 6 d falls with en low, so a transparent
+    # latch would give 1 while a holding one keeps the 0 of step 5
+    assert logic_level(levels["latch_4"]) == 1
+    assert logic_level(levels["latch_5"]) == 0
+    assert logic_level(levels["latch_6"]) == 0

@@ -2,19 +2,26 @@
 
 cacwin generates analog cells for the SkyWater SKY130 process from one typed description. Each cell is written as a SPICE subcircuit, a GDS layout and a LEF abstract, and the same fields of the description drive all three, so a change of size reaches the netlist and the layout together.
 
-The first block is the discharge-compare-reset cell of a spatiotemporal correlation filter for event cameras, after "Design of a Spatiotemporal Correlation Filter for Event-based Sensors" (section III). A timing node of about 165 fF is reset to Vrs on acknowledge, discharged by I1 through a mirror with a programmable ratio and a shifted source, and compared with Vth on the next event. An event passes when it arrives within dT = C (Vrs - Vth) / I1 of the previous one. doc/filter_cell.rst is the datasheet of the cells drawn so far, and doc/design_review.rst holds the review of the design and what covers each finding.
+The first block is the discharge-compare-reset cell of a spatiotemporal correlation filter for event cameras, after "Design of a Spatiotemporal Correlation Filter for Event-based Sensors" (section III). A timing node of about 165 fF is reset to Vrs on acknowledge, discharged by I1 through a mirror with a programmable ratio and a shifted source, and compared with Vth on the next event. An event passes when it arrives within dT = C (Vrs - Vth) / I1 of the previous one. doc/filter_cell.rst is the datasheet of the cell, and doc/design_review.rst holds the review of the design and what covers each finding.
 
 ## Cells
 
-These cells are drawn and signed off so far. All transistors are nfet_g5v0d10v5 and pfet_g5v0d10v5.
+All transistors are nfet_g5v0d10v5 and pfet_g5v0d10v5. Every cell below has a SPICE view. The cells marked drawn also have a layout and a LEF abstract and pass DRC, LVS, extraction and the LEF check in sign-off. The filter cell exists as a schematic so far, and its rows are met on that schematic.
 
-| cell | contents | ports |
-|---|---|---|
-| mim_array | 2 x 2 cap_mim_m3_1 units on one metal 3 bottom plate, top plates joined on metal 4 | top, bottom |
-| mirror | discharge transistor M1 (two chains of two series units), reference bank of eight units in groups of 1, 1, 2 and 4, drain switches on div0 and div1, dummy columns at both ends, p-tap ring | iref, out, ssn, div0, div1, vss |
-| diff_pair | comparator PMOS input pair, common-centroid fingers with dummies at both ends, n-tap ring | inp, inn, outp, outn, tail, vdd |
+| cell | contents | ports | drawn |
+|---|---|---|---|
+| mim_array | 2 x 2 cap_mim_m3_1 units on one metal 3 bottom plate, top plates joined on metal 4 | top, bottom | yes |
+| mirror | discharge transistor M1 (two chains of two series units), reference bank of eight units in groups of 1, 1, 2 and 4, drain switches on div0 and div1, dummy columns at both ends, p-tap ring | iref, out, ssn, div0, div1, vss | yes |
+| diff_pair | comparator PMOS input pair, common-centroid fingers with dummies at both ends, n-tap ring | inp, inn, outp, outn, tail, vdd | yes |
+| reset_switch | NMOS switch from level to node with a half-width dummy on node, p-tap ring | node, level, gate, gate_b, vss | yes |
+| inverter, delay_inverter | inverter at 0.5 um, and the slow 2 um stage of the comparator's hold delay | in, out, vdd, vss | yes |
+| nand2 | two-input NAND | a, b, out, vdd, vss | yes |
+| latch | transmission-gate latch, transparent while en is high, output inverted | d, qb, en, enb, vdd, vss | yes |
+| tristate | tri-state inverter, driving while en is high | in, out, en, enb, vdd, vss | yes |
+| comparator | power-gated two-stage comparator with its replica node (a second mim_array sampled through a second reset_switch) | vcap, vth, vbp, vbn, sel, sel_b, cmp_out, sel_delayed, vdd, vss | yes |
+| filter_cell | mirror, capacitor, reset switch, comparator and handshake logic | vdd, vss, vrs, vth, ssn, iref, div0, div1, vbp, vbn, xsel, ysel, ack, passen, pass | no |
 
-The mirror divides iref by N = 1, 2, 4 or 8 for div = 0, 1, 2 or 3 (div1 is the upper bit). Every source of the mirror is on ssn. The ring of each cell is the only tie of its well or substrate.
+The mirror divides iref by N = 1, 2, 4 or 8 for div = 0, 1, 2 or 3 (div1 is the upper bit). Every source of the mirror is on ssn. Each gate cell sits in an n-tap ring over a p-tap ring of a common height, so gate cells can be placed side by side. The ring of each cell is the only tie of its well or substrate.
 
 ## Building
 
@@ -40,8 +47,17 @@ A description that cannot be built stops the build before anything is written. Y
 
 runs the unit tests (pytest), `mypy --strict` on cacwin/, the build and `signoff run signoff/filter_cell.toml`, and fails when any of them fails. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met yet.
 
-The mirror bench (benches/mirror.sp) characterises the drawn mirror at every corner on its extracted netlist. The specification's benches all run at N = 8, so the project's own rows mirror_division_n1 to mirror_division_n8 in signoff/filter_cell.toml hold the error of I1 against iref / N within plus or minus 10% at each div code and every corner, and `signoff run` runs the bench with them. You can also run it alone with
+The benches are plain ngspice decks in benches/, run by signoff at every corner of their rows:
 
+| bench | cell | figures | rows |
+|---|---|---|---|
+| comparator.sp | filter_cell | offset_mv, delay_ns (and delay_pass_ns, delay_reject_ns) | comparator_offset, comparator_delay |
+| reset.sp | reset_switch and mim_array | settle_ns | reset_settling (own) |
+| mirror.sp | mirror | error_n1_pct to error_n8_pct, drop_mv | mirror_division_n1 to mirror_division_n8 (own) |
+
+The specification's benches all run at N = 8, so the project's own rows mirror_division_n1 to mirror_division_n8 in signoff/filter_cell.toml hold the error of I1 against iref / N within plus or minus 10% at each div code and every corner. The own row reset_settling holds the reset of the node within 1 mV in 50 ns. A bench whose cell has no layout yet runs on the schematic, and its rows show as ROW/schematic items. You can run one bench alone, for example on the schematic at one corner, with
+
+    signoff sim signoff/filter_cell.toml comparator --schematic --corner tt
     signoff sim signoff/filter_cell.toml mirror
 
 ## Tools
@@ -50,7 +66,7 @@ The mirror bench (benches/mirror.sp) characterises the drawn mirror at every cor
 |---|---|
 | Python 3.11 with klayout (installed by pip from pyproject.toml) | the generator |
 | pytest and mypy | the unit tests and type checks |
-| ngspice | the capacitance test of mim_array and the tests of the mirror bench |
+| ngspice | the capacitance test of mim_array and the tests of the mirror and comparator benches |
 | signoff | sign-off: DRC, LVS, extraction, LEF checks, the specification's rows, the rebuilt views and the faults |
 | Magic, Netgen and KLayout | called by signoff |
 | the sky130A kit under $PDK_ROOT | models, DRC decks and extraction rules |
@@ -69,6 +85,12 @@ designs/filter_cell.toml is the one description of the cell. Every key must be p
 | mirror.unit_w, unit_l | width and length of one mirror unit | 0.42 to 100 um, 0.5 to 20 um |
 | mirror.output_parallel | parallel chains of two series units in M1 | 2 to 8, even |
 | mirror.switch_w, switch_l | size of a drain switch | 0.42 to 100 um, 0.5 to 20 um |
-| diff_pair.w | total width of one side of the pair | 0.84 to 100 um, at least 0.42 um per finger |
+| diff_pair.w | total width of one side of the pair | 1.68 to 100 um, at least 0.42 um per finger and w / fingers on the grid |
 | diff_pair.l | gate length of the pair | 0.5 to 20 um |
-| diff_pair.fingers | fingers of each side | 2 to 16, even |
+| diff_pair.fingers | fingers of each side | 4 to 16, a multiple of 4 |
+| reset_switch.w, l | size of the reset switch, whose dummy has half the width | 0.84 to 20 um with w / 2 on the grid, 0.5 to 20 um |
+| comparator.load_w, load_l | size of each NMOS mirror load of the first stage | 0.42 to 20 um, 0.5 to 20 um |
+| comparator.second_w, second_l | size of the second stage's NMOS | 0.42 to 20 um, 0.5 to 20 um |
+| comparator.source_w, source_l | size of one PMOS current-source unit that mirrors vbp (two in the tail, one in the second stage) | 0.42 to 20 um, 0.5 to 20 um |
+
+The pair's fingers pair up on shared drains, and each side's pairs sit common-centroid about the middle of the row, which needs a multiple of 4 fingers. Counts of 2, 6, 10 and 14 cannot be drawn that way and are refused. A finger width off the 0.005 um grid is refused rather than rounded, so the drawn pair always equals the description.
