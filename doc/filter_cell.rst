@@ -375,7 +375,7 @@ The trip point lies 3 mV to 9 mV above vth at every corner. comparator_offset re
 
 A run outside CI took the comparator's extracted netlist ("rc", from ``signoff extract``) into the same schematic of the filter cell, at every corner. The slowest decision took 15.0 ns (ff_hot), 14.8 ns at ss_hot and 12.2 ns at tt, with the trip point 4 mV to 9 mV above vth. The comparator's own wiring is what adds the time, mostly on the tail (30 fF) and on the load gate line and the first-stage output (24 fF and 21 fF). The rows on the extracted filter cell come with its layout.
 
-One comparator run at tt, 13 decisions on the schematic, takes 12 s of CPU (11.2 s wall), of which about 5.5 s is ngspice loading the kit's models. With the comparator's "rc" netlist in place of its schematic a run took about 150 s.
+One comparator run at tt, 13 decisions on the schematic, takes 10.8 s of CPU (``signoff sim signoff/filter_cell.toml comparator --schematic --corner tt --samples 0``), of which about 5.5 s is ngspice loading the kit's models. The whole ``signoff run`` took 26.9 CPU minutes (3 min 46 s on 8 cores), most of it the 128 comparator runs. With the comparator's "rc" netlist in place of its schematic a run took 120 s to 150 s, and with a "c" extraction about 25 s, which the cell's layout must weigh against its CI time.
 
 Layout
 ~~~~~~
@@ -445,3 +445,5 @@ Sign-off
 --------
 
 ``signoff run signoff/filter_cell.toml`` passes lock, drc, lvs, pex, lef, rebuilt and faults for every drawn cell, and the spec rows reset_settling and mirror_division_n1 to mirror_division_n8. comparator_offset and comparator_delay are met on the filter cell's schematic, and stay open in signoff/pending for its layout. The pattern, window and droop rows are open because their testbenches are not written yet, and cell_width and cell_height because the cell has no layout.
+
+The whole of ``CI=true bash .ci/run`` (the unit tests, mypy, the build and the signoff run) took 14 min 6 s on 2 cores in a fresh clone, of which the unit tests took 88 s.

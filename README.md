@@ -66,7 +66,7 @@ The specification's benches all run at N = 8, so the project's own rows mirror_d
 |---|---|
 | Python 3.11 with klayout (installed by pip from pyproject.toml) | the generator |
 | pytest and mypy | the unit tests and type checks |
-| ngspice | the capacitance test of mim_array and the tests of the mirror and comparator benches |
+| ngspice | the capacitance test of mim_array, the function tests of the logic cells and the tests of the mirror, comparator and reset benches |
 | signoff | sign-off: DRC, LVS, extraction, LEF checks, the specification's rows, the rebuilt views and the faults |
 | Magic, Netgen and KLayout | called by signoff |
 | the sky130A kit under $PDK_ROOT | models, DRC decks and extraction rules |
