@@ -1,7 +1,8 @@
 * Comparator offset and decision delay
 * Each trial resets the capacitor to vrs = vth0 + x with vth held 0.6 V lower, so the vcap side of
 * the pair is off when the reset switch opens, restores vth, idles for 100 us and then selects the
-* cell once more without ack. The trial reads cmp_out 40 ns after that select edge.
+* cell once more without ack. The trial reads cmp_out 35 ns after that select edge, and every
+* transient ends 40 ns after t_decide.
 
 .param x=0 vth0=0.5 vth_reset=-0.1 grid=0
 .param t_reset=1u t_release=1.15u t_restore=1.2u t_decide=101.3u
