@@ -1,8 +1,9 @@
 * Comparator offset and decision delay
 * Each trial resets the capacitor to vrs = vth0 + x with vth held 0.6 V lower, so the vcap side of
 * the pair is off when the reset switch opens, restores vth, idles for 100 us and then selects the
-* cell once more without ack. The trial reads cmp_out 35 ns after that select edge, and every
-* transient ends 40 ns after t_decide.
+* cell once more without ack. The trial reads the level held on the node 1 ns before that select
+* edge and cmp_out 35 ns after it, and every transient ends 40 ns after t_decide. The offset is the
+* held level at the trip point minus vth, so the reset's own error is not counted in it.
 
 .param x=0 vth0=0.5 vth_reset=-0.1 grid=0
 .param t_reset=1u t_release=1.15u t_restore=1.2u t_decide=101.3u
@@ -56,6 +57,9 @@ let low = -0.03
 let high = 0.03
 let level_low = 0
 let level_high = 0
+let held_low = 0
+let held_high = 0
+let threshold = 0
 let middle = 0
 let step = 0
 let trip = 0
@@ -74,16 +78,24 @@ tran 0.1n 101.34u 0 1u
 let half = v(vdd)[0] / 2
 meas tran t_select when v(xsel)=$&half rise=2
 let t_end = t_select + 35n
+let t_held = t_select - 1n
 meas tran level find v(xdut.cmp_out) at=$&t_end
+meas tran held find v(xdut.vcap) at=$&t_held
+meas tran vth_level find v(vth) at=$&t_held
 let level_low = level
+let held_low = held
+let threshold = vth_level
 destroy all
 alterparam x = $&high
 reset
 tran 0.1n 101.34u 0 1u
 meas tran t_select when v(xsel)=$&half rise=2
 let t_end = t_select + 35n
+let t_held = t_select - 1n
 meas tran level find v(xdut.cmp_out) at=$&t_end
+meas tran held find v(xdut.vcap) at=$&t_held
 let level_high = level
+let held_high = held
 destroy all
 
 if level_low < half
@@ -97,17 +109,21 @@ if level_low < half
       tran 0.1n 101.34u 0 1u
       meas tran t_select when v(xsel)=$&half rise=2
       let t_end = t_select + 35n
+      let t_held = t_select - 1n
       meas tran level find v(xdut.cmp_out) at=$&t_end
+      meas tran held find v(xdut.vcap) at=$&t_held
       if level > half
         let high = middle
+        let held_high = held
       else
         let low = middle
+        let held_low = held
       end
       destroy all
       let step = step + 1
     end
     let trip = (low + high) / 2
-    let offset_mv = 1000 * trip
+    let offset_mv = 1000 * ((held_low + held_high) / 2 - threshold)
     echo "offset_mv = $&offset_mv"
 
 * Time each sign at 10 mV beyond the trip point, up to the last sample on the wrong side of vdd/2

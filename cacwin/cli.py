@@ -15,7 +15,7 @@ from cacwin.blocks.filter_cell import FilterCell
 from cacwin.description import Description, DescriptionError, load
 from cacwin.layout import Drawing, Port
 from cacwin.primitives.diff_pair import DiffPair
-from cacwin.primitives.logic import Inverter, Latch, Nand2, Tristate
+from cacwin.primitives.logic import Inverter, Latch, Nand2, StarvedInverter, Tristate
 from cacwin.primitives.mim_array import MimArray
 from cacwin.primitives.mirror import Mirror
 from cacwin.primitives.switch import ResetSwitch
@@ -39,6 +39,7 @@ TITLES = {"mim_array": "timing capacitor array", "mirror": "discharge mirror and
           "diff_pair": "comparator input pair", "reset_switch": "reset switch with its charge-injection dummy",
           "inverter": "inverter", "delay_inverter": "slow inverter of the comparator's hold delay",
           "nand2": "two-input NAND", "latch": "transmission-gate latch", "tristate": "tri-state inverter",
+          "starved_inverter": "inverter with a slow, bias-limited falling edge",
           "comparator": "power-gated comparator with its replica node", "filter_cell": "filter cell"}
 
 # Logic sizes in um: every gate is thick oxide at 0.5 um, and the delay stage is a slow inverter
@@ -54,12 +55,12 @@ def cells(description: Description) -> list[Cell]:
     discharge = Mirror(mirror.unit_w, mirror.unit_l, mirror.output_parallel, mirror.switch_w, mirror.switch_l)
     inputs = DiffPair(pair.w, pair.l, pair.fingers)
     reset = ResetSwitch(switch.w, switch.l)
-    nand, latch, driver = Nand2(), Latch(), Tristate()
+    nand, latch, driver, hold = Nand2(), Latch(), Tristate(), StarvedInverter()
     block = Comparator(comparator.load_w, comparator.load_l, comparator.second_w, comparator.second_l,
                        comparator.source_w, comparator.source_l, inputs, capacitor, reset, INVERTER, DELAY_INVERTER,
                        nand)
-    top = FilterCell(discharge, capacitor, reset, block, INVERTER, nand, latch, driver)
-    return [capacitor, discharge, inputs, reset, INVERTER, DELAY_INVERTER, nand, latch, driver, block, top]
+    top = FilterCell(discharge, capacitor, reset, block, INVERTER, nand, latch, driver, hold)
+    return [capacitor, discharge, inputs, reset, INVERTER, DELAY_INVERTER, nand, latch, driver, hold, block, top]
 
 
 def write_views(cell: Cell, folder: Path) -> None:

@@ -31,7 +31,7 @@ Findings
      - High
      - From the idle state the first stage must recharge the gate line of its load (70 fC to 90 fC from the 10 uA tail), and its output always starts from the same side. A decision at 10 mV then takes 25 ns to 55 ns, against the 20 ns of comparator_delay.
      - A switch holds the load gate line at vbn while the cell is idle and opens at select. The loads are about 2 um x 8 um. The target is 12 ns at ss_hot on the schematic, and a regenerative latch is added after the first stage if that is missed. The delay testbench takes every decision from an idle cell.
-     - comparator_delay at all eight corners, on the filter cell's schematic, with every decision taken after 100 us of idle. The slowest decision takes 8.25 ns (ff_hot) and 8.14 ns at ss_hot (``signoff run signoff/filter_cell.toml``, item comparator_delay/schematic), under the 12 ns target without a latch. C7 below gives the figures with the comparator's own layout extracted. The holds as first sized were too weak, which C4 below records. The rows on the extracted cell come with its layout.
+     - comparator_delay at all eight corners, on the filter cell's schematic, with every decision taken after 100 us of idle. The slowest decision takes 7.51 ns (sf) and 6.07 ns at ss_hot (``signoff run signoff/filter_cell.toml``, item comparator_delay/schematic), under the 12 ns target without a latch. C7 below gives the figures with the comparator's own layout extracted. The holds as first sized were too weak, which C4 below records. The rows on the extracted cell come with its layout.
    * - R4
      - High
      - A bisection cannot report a point outside its bracket. The first window testbench halved 8 times to a resolution of 0.1%, so its bracket was only 26% wide. The mirror_ratio_doubled copy (dT about 50 us) would have read the lower end, near 88 us, and passed window_mean. An offset outside its bracket would likewise give a sigma near zero.
@@ -41,7 +41,7 @@ Findings
      - High
      - The first comparator testbench reset the node to vth plus or minus 10 mV with the comparator powered. The tail is cut about 1 ns before the reset switch opens, so the stored level moved by -7 mV to +19 mV, and the 10 mV cases flipped or gave no result.
      - The node is reset with vth 0.6 V lower, so the Vcap-side input is off when the switch opens, as in use, and vth is then restored. The overdrive is counted from the testbench's own trip point. A half-size dummy driven by the inverted reset sits on the reset switch.
-     - The comparator testbench (benches/comparator.sp), which resets with vth 0.6 V lower, restores vth and decides after 100 us of idle. Two more disturbances of the stored level were found in its first runs and are C2 and C3 below. With both fixed, the node 150 ns after release sits 1.3 mV below vrs at tt and 1.1 mV to 5.2 mV below at ff_cold, ss_hot and ss_cold, the injection left by the switch and its dummy (the testbench's first trial at x = 0, run alone outside CI).
+     - The comparator testbench (benches/comparator.sp), which resets with vth 0.6 V lower, restores vth and decides after 100 us of idle. Two more disturbances of the stored level were found in its first runs and are C2 and C3 below. D1 below then found the stored level still moving with the release as used, and the reset is now held about 10 ns past sel. The testbench reports the offset against the level actually held on the node (D2).
    * - R6
      - Medium
      - The first spread budget took n UT as 27 mV at -40 C, but the model's nfactor and cit give n near 1.1 and n UT near 22 mV. window_spread then came to 6.4% to 7.0% at ff_cold against the 8% limit, and a sigma from 40 samples carries an error of about 11%. Doubling every unit would not fit in 40 um x 40 um.
@@ -145,8 +145,8 @@ The comparator, the reset switch and the logic were designed on the kit's models
    * - C2
      - High
      - When a selected cell is released, the first-stage output on the vcap side swings from near 0 V to vbn as its hold engages, and couples through the pair's gate-drain overlap into the node. The reset switch opened first, so every reset level rose by about 24 mV at tt, and in the testbench the -30 mV end of the bracket passed.
-     - The holds engage as soon as sel falls (ready = sel AND sel_delayed), and the reset switch is gated with sel_delayed, which falls about 2 ns after sel. The swing then lands while the switch still holds the node at vrs.
-     - The comparator testbench at every corner. After the fix the node sits 1.3 mV below vrs after release at tt (see R5).
+     - The holds engage as soon as sel falls (ready = sel AND sel_delayed), and the reset switch was gated with sel_delayed, which falls about 2 ns after sel, so that the swing lands while the switch still holds the node at vrs. D1 below found 2 ns too short, and the switch is now held for about 10 ns.
+     - The comparator testbench at every corner, and the release tests of the filter cell (see D1).
    * - C3
      - Medium
      - With the tail floating while idle, a step on the replica node couples through both halves of the pair into the node. Restoring vth by 0.6 V in the testbench moved the node by 7.6 mV at tt.
@@ -156,12 +156,12 @@ The comparator, the reset switch and the logic were designed on the kit's models
      - High
      - Holds of 0.42 um could not carry the loads' current during the hold, and with a 10 uA tail the holds opened before the tail had settled. Both outputs then fell together and the second stage flipped to pass for about 10 ns before a reject settled.
      - Holds of 2 um, and a tail of two source units (20 uA) that settles within the 2 ns of the delay stages. A longer delay (3 um and 4 um stages) was tried first and removed the glitch, but it made the pass decision slower by more than it saved.
-     - comparator_delay at every corner. The glitch is gone at six corners. At ff_cold and tt_3v3 a shorter one remains, and the reject decision settles within 5.5 ns and 6.4 ns.
+     - comparator_delay at every corner. The glitch came back shorter with D1's stronger tail clamp, and a reject decision now settles within 5.4 ns to 7.5 ns at the eight corners (the pass sign within 3.2 ns to 4.9 ns). On the earlier sizing a longer hold delay took the glitch out but slowed the pass sign by more than it saved, so the delay was kept.
    * - C5
      - Medium
      - Forty mismatch samples of single devices give 14.2 mV um for the pfet_g5v0d10v5 and 9.6 mV um for the nfet_g5v0d10v5, against the 12 and 8.2 mV um of the budget. With the planned 30 um2 pair and 1 um x 2 um loads the offset sigma read 5.2 mV at tt, over the 5 mV of comparator_offset.
      - A pair of 48 um x 1 um per side in 12 fingers, and loads of 4 um x 4 um. The kick at the floor grows with the pair's area. With the node at ssn = 0.3 V the kick on the node exceeds that on the replica by 81 mV to 92 mV at tt, ss_hot, ff_cold and ss_cold, which leaves 112 mV to 125 mV of the 200 mV from ssn to vth, against the 50 mV of the budget (the testbench's trial at x = -0.2 V, run alone outside CI).
-     - comparator_offset at tt, ss_hot and ff_cold, 3.54 mV to 3.61 mV on the schematic. The kick at the floor at every corner comes with the pattern testbench.
+     - comparator_offset at tt, ss_hot and ff_cold, 3.41 mV to 3.49 mV on the schematic. The kick at the floor at every corner comes with the pattern testbench.
    * - C6
      - Low
      - The delay was read between the simulator's time steps, which grow to several ns where nothing moves fast. A stand-in whose output switched 7 ns after select read 8.1 ns.
@@ -171,7 +171,49 @@ The comparator, the reset switch and the logic were designed on the kit's models
      - Medium
      - With the comparator's own layout extracted ("rc") in place of its schematic, the slowest decision grew from 10.2 ns to 16.6 ns at ss_hot, 83% of comparator_delay before the rest of the cell's wiring. The wiring adds 30 fF to the tail and 24 fF and 21 fF to the load gate line and the first-stage output. Shorting every extracted resistor changed the figure by less than 0.3 ns, so the capacitance causes it.
      - The second stage's NMOS went from 2 um x 2 um to 1 um x 1 um, the same W/L, which takes about 9 fF of gate off the first-stage output. Its mismatch reaches the input divided by the first stage's gain.
-     - comparator_delay on the schematic (8.25 ns at worst). With the comparator extracted the slowest decision now takes 15.0 ns (ff_hot), 14.8 ns at ss_hot and 12.2 ns at tt (the comparator testbench with ``signoff extract``'s netlist, run outside CI). The rows on the extracted filter cell come with its layout, and shorter routes for the tail and the first stage are the next step if they are short of margin there.
+     - comparator_delay on the schematic (7.51 ns at worst after D1's fix below). With the comparator extracted the slowest decision now takes 12.7 ns (ss_hot), 8.2 ns at tt (the comparator testbench with ``signoff extract``'s netlist, run outside CI, after D1's fix; before it, 15.0 ns at ff_hot). The rows on the extracted filter cell come with its layout, and shorter routes for the tail and the first stage are the next step if they are short of margin there.
+
+Fault hunt on the revised comparator
+------------------------------------
+
+The comparator's sequencing and sizes above changed the plan, so the revised design was given, with the requirements and the plan, to one more reading that hunted faults and worked each case out with simulations of the filter cell's schematic. It found the five cases below. D1 was fixed and D2 with it. D3, D4 and D5 lie at the ends of the bias and supply ranges, outside the conditions of the specification's rows, and stay open for the corner-crossing study. Their figures were taken before the fix of D1, which changes neither the idle state nor the release of the holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 32 23
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - High
+     - The level stored on the node depended on how the cell was released. At release the first-stage output swings up by about 1.3 V and lifts the node by about 50 mV through the pair's overlap, and the tail, held by a 0.42 um clamp, was still 0.3 V to 0.9 V above vbn when the switch opened 2 ns after sel. With ack falling 10 ns after xsel the node held 11 mV below vrs at tt, and with ack falling together with xsel, which the handshake allows, 29 mV above it, because the switch then opened on ack's edge before the swing had landed. At vth = 0.9 V and vrs = 1.15 V the error reached -44 mV, 18% of that window.
+     - The reset switch closes on ack while the cell is selected and a NAND latch keeps it closed, whatever ack does, until sel_hold falls about 10 ns after sel. sel_hold comes from a starved inverter biased from vbn. The tail clamp is 2 um wide.
+     - The release tests of the filter cell at tt (node within 0.8 mV to 1.3 mV of vrs for ack 10 ns after xsel and with it, and at vth = 0.9 V). Scratch runs at tt, ff_cold, ss_hot, ss_cold and ff_hot, at vth = 0.9 V, at 3.6 V and, at ff_cold, at both ends of the bias range kept it within 0.6 mV to 1.7 mV, with the switch opening 5 ns (top of the bias range) to 43 ns (bottom) after sel.
+   * - D2
+     - Medium
+     - The comparator testbench reported the trip point against vrs, so the reset's own error entered offset_mv, and its reset with vth 0.6 V lower kept the tail lower than in use, which hid D1.
+     - offset_mv is now the level held on the node 1 ns before the select edge, at the trip point, minus vth.
+     - A stand-in test whose reset leaves the node 5 mV below vrs, where the testbench still reads the stand-in's own offset within 0.2 mV.
+   * - D3
+     - Medium
+     - While idle the tail and both drains of the pair sit at vbn. With vbn raised by 20 uA into its diode against 10 uA into vbp, the vcap-side input inverts as the node approaches vth, and its 48 um2 gate adds to the node. The idle crossing of vth at I1 = 1 nA came 17% later at tt and 27% later at ss_hot. With both biases doubled together it came 3% to 4% later.
+     - Still open. vbp and vbn should come from one reference at a fixed ratio, as the array's periphery is planned, and the window should be checked at both ends of the bias range.
+     - The corner-crossing study (unbuilt:study:corner_crossings) and the window testbench.
+   * - D4
+     - Medium
+     - At the bottom of the bias range (2 uA into vbp, 1 uA into vbn) the holds still open after a fixed 2 ns, before the 4 uA tail has settled, and a reject shows as pass for up to 25.7 ns at ss_hot, over the 20 ns of comparator_delay. The verdict at passen (30 ns) was still right.
+     - Still open. The hold release should follow the bias, with a starved delay fed from vbp, or the second stage's hold should stay on until the tail has settled.
+     - The corner-crossing study at the low end of the bias.
+   * - D5
+     - Low
+     - At nominal bias, a first event after a pause at ff_cold with vth = 0.9 V, or at 3.6 V, gives a pass pulse of about 1 ns on cmp_out and so on the pass line, although the verdict at passen is reject.
+     - Still open, with D4's fix.
+     - The corner-crossing study.
+
+The same reading found these cases sound: the kick at the floor (the replica stays 124 mV to 188 mV above the node, for ssn from 0 V to 0.7 V and five biases), the headroom of the tail at vth = 0.9 V, the comparator at 3.6 V and ff_cold, the idle current at ff_hot (162 pA to 216 pA from vbn and 1.1 nA to 1.4 nA from vdd per cell), the 35 ns reading of the verdict (within 0.7 mV of a 400 ns one), the testbench's reject delay of 0 (cmp_out never leaves the low side), the order of the replica's switch and dummy at select, and early, late, stuck or row-wide passen and ack, the last by reasoning from the netlist without a simulation.
 
 Fault guard_ring_removed
 ------------------------

@@ -73,9 +73,9 @@ sel is xsel AND ysel. While sel is low the cell is idle: the comparator draws no
      - The reset switch connects the capacitor to vrs.
    * - release
      - xsel or ysel falls, then ack and passen fall
-     - The comparator powers down and pass floats. The reset switch opens about 2 ns after sel falls, and the discharge of the next window starts.
+     - The comparator powers down and pass floats. The reset switch opens about 10 ns after sel falls, whenever ack falls, and the discharge of the next window starts.
 
-The reset switch is driven by ack AND sel_delayed, a copy of sel that the comparator delays by about 2 ns at both edges. At release this lets the comparator's internal holds settle while the switch still ties the node to vrs, so their swing is not coupled into the capacitor (finding C2 of the design review). The latch is transparent whenever passen is low, also while the cell is idle, when the comparator's output is held low. pass is driven only while sel is high, so this has no effect outside the handshake.
+The reset switch closes when ack rises while the cell is selected. A latch of two NAND gates then keeps it closed, whatever ack does, until sel_hold falls. sel_hold rises with sel and falls about 10 ns after it, through a starved inverter whose pull-down runs through a long NMOS biased from vbn. While the switch is still closed the comparator powers down, its holds pull the first stage back to vbn and its tail is clamped, and the switch absorbs the charge that this couples into the node. The node therefore holds vrs within about 1 mV, however soon after xsel ack falls (findings C2 and D1 of the design review). The hold lasts about 5 ns at the top of the bias range and longer at its bottom, where the vbn line is lower. The latch is transparent whenever passen is low, also while the cell is idle, when the comparator's output is held low. pass is driven only while sel is high, so this has no effect outside the handshake.
 
 Cells
 -----
@@ -125,10 +125,14 @@ The sizes are the boundaries of the LEF views, and the areas and wiring capacita
      - 5.85 x 9.18
      - 53.7
      - 9.7
+   * - starved_inverter
+     - 7.75 x 9.18
+     - 71.1
+     - 9.3
    * - comparator
      - 39.19 x 26.81
      - 1050.7
-     - 208.2
+     - 208.3
 
 Timing capacitor (mim_array)
 ----------------------------
@@ -279,9 +283,12 @@ The comparator is a PMOS pair with an NMOS current-mirror load, a common-source 
    * - MHLN, MHLP, MHFN, MHFP
      - 2 x 0.5
      - transmission gates that hold the load gate line and the first-stage output at vbn
-   * - MTC, M2H
+   * - MTC
+     - 2 x 0.5
+     - clamp of the tail to vbn while idle
+   * - M2H
      - 0.42 x 0.5
-     - clamp of the tail to vbn, and hold of the second-stage output at vss
+     - hold of the second-stage output at vss
    * - replica
      - mim_array and reset_switch
      - vth sampled onto a copy of the timing capacitor while the cell is idle
@@ -305,7 +312,7 @@ While the cell is idle the current sources are cut, the tail is clamped to vbn, 
      - the tail and second-stage power switches, one gate after the replica has opened
    * - sel_delayed
      - two 2 um inverters from sel, about 2 ns at both edges
-     - the cell's reset gate, and ready
+     - ready
    * - ready, ready_b
      - NAND of sel and sel_delayed, and its inverter
      - the holds at vbn and the second stage's hold, released about 2 ns after select and engaged as soon as sel falls
@@ -331,51 +338,51 @@ The comparator testbench (benches/comparator.sp) runs on the filter cell's schem
      - Reject delay (ns)
      - Offset sigma, 40 samples (mV)
    * - tt
-     - 4.28
-     - 6.01
-     - 0
-     - 3.55
+     - 3.43
+     - 3.85
+     - 6.96
+     - 3.43
    * - ss_hot
-     - 3.34
-     - 8.14
-     - 0
-     - 3.54
+     - 1.81
+     - 4.86
+     - 6.07
+     - 3.41
    * - ff_cold
-     - 7.79
-     - 3.64
-     - 5.52
-     - 3.61
+     - 5.62
+     - 3.22
+     - 6.34
+     - 3.49
    * - ss_cold
-     - 3.69
-     - 4.55
-     - 0
+     - 0.43
+     - 3.66
+     - 6.75
      - not sampled
    * - ff_hot
-     - 6.74
-     - 8.25
-     - 0
+     - 7.40
+     - 4.05
+     - 6.64
      - not sampled
    * - sf
-     - 8.38
-     - 4.76
-     - 0
+     - 6.36
+     - 3.85
+     - 7.51
      - not sampled
    * - fs
-     - 3.69
-     - 7.66
-     - 0
+     - 0.73
+     - 4.07
+     - 5.39
      - not sampled
    * - tt_3v3
-     - 5.80
-     - 3.90
-     - 6.37
+     - 3.97
+     - 3.48
+     - 7.21
      - not sampled
 
-The trip point lies 3 mV to 9 mV above vth at every corner. comparator_offset reads 3.61 mV at worst (ff_cold) against its 5 mV, and comparator_delay 8.25 ns (ff_hot) against its 20 ns. The spread of the trip point comes mostly from the pair, and the kit's mismatch for these devices (14.2 mV um for the pfet and 9.6 mV um for the nfet, from 40 samples of single devices) is larger than the budget first assumed, which is why the pair is 48 um2 per side (finding C5 of the design review). A reject decision is often immediate, because an idle comparator already reads reject, but at ff_cold and tt_3v3 its output rises briefly before it settles low, and then the reject sign is the slower one. A reject delay of 0 means that cmp_out never left the low side.
+The trip point, taken on the level held on the node, lies 0.4 mV to 7.4 mV above vth. comparator_offset reads 3.49 mV at worst (ff_cold) against its 5 mV, and comparator_delay 7.51 ns (sf) against its 20 ns. The spread of the trip point comes mostly from the pair, and the kit's mismatch for these devices (14.2 mV um for the pfet and 9.6 mV um for the nfet, from 40 samples of single devices) is larger than the budget first assumed, which is why the pair is 48 um2 per side (finding C5 of the design review). The reject sign is the slower one: when the holds open, both first-stage nodes dip before the tail has settled, and cmp_out rises for a few ns before it settles low. The latch passes that pulse to pass before passen rises, and the verdict latched at passen is right. The reference design shows such glitches when the cell is turned on as well ("Design of a Spatiotemporal Correlation Filter for Event-based Sensors", section V, Fig. 8).
 
-A run outside CI took the comparator's extracted netlist ("rc", from ``signoff extract``) into the same schematic of the filter cell, at every corner. The slowest decision took 15.0 ns (ff_hot), 14.8 ns at ss_hot and 12.2 ns at tt, with the trip point 4 mV to 9 mV above vth. The comparator's own wiring is what adds the time, mostly on the tail (30 fF) and on the load gate line and the first-stage output (24 fF and 21 fF). The rows on the extracted filter cell come with its layout.
+A run outside CI took the comparator's extracted netlist ("rc", from ``signoff extract``) into the same schematic of the filter cell, at every corner. The slowest decision took 12.7 ns (ss_hot, pass), and the reject sign took up to 11.3 ns (sf), with the trip point -0.2 mV to 8.0 mV from vth. The comparator's own wiring is what adds the time, mostly on the tail (30 fF) and on the load gate line and the first-stage output (24 fF and 21 fF). The rows on the extracted filter cell come with its layout.
 
-One comparator run at tt, 13 decisions on the schematic, takes 10.8 s of CPU (``signoff sim signoff/filter_cell.toml comparator --schematic --corner tt --samples 0``), of which about 5.5 s is ngspice loading the kit's models. The whole ``signoff run`` took 26.9 CPU minutes (3 min 46 s on 8 cores), most of it the 128 comparator runs. With the comparator's "rc" netlist in place of its schematic a run took 120 s to 150 s, and with a "c" extraction about 25 s, which the cell's layout must weigh against its CI time.
+One comparator run at tt, 13 decisions on the schematic, takes 13.8 s of CPU (``signoff sim signoff/filter_cell.toml comparator --schematic --corner tt --samples 0``), of which about 5.5 s is ngspice loading the kit's models. The whole ``signoff run`` took 44.5 CPU minutes (5 min 46 s on 8 cores), most of it the 128 comparator runs, each slower when eight share the machine. With the comparator's "rc" netlist in place of its schematic a run took 155 s to 225 s, and with a "c" extraction about 25 s, which the cell's layout must weigh against its CI time.
 
 Layout
 ~~~~~~
@@ -396,9 +403,6 @@ The pair lies along the bottom, with the replica MIM over its left end. Above it
      - right
    * - cmp_out
      - metal 2
-     - top
-   * - sel_delayed
-     - metal 3
      - top
    * - vdd, vss
      - metal 1 rails of the gate row
@@ -438,8 +442,12 @@ The gate cells are drawn at 0.5 um length, with every device in one row: the PMO
      - 1
      - 2
      - qb = NOT d while en is high, holding while en is low
+   * - starved_inverter
+     - 0.42, in series with 0.42 x 4 on bias
+     - 1
+     - out = NOT in, falling about 8 ns after in rises with bias at vbn and a NAND input as its load
 
-The filter cell uses a NAND and an inverter for sel and sel_b, a NAND and an inverter for the reset, an inverter for passen, the latch (transparent while passen is low) and the tri-state driver on pass. The unit tests run every gate in ngspice at tt on the built netlists and check each truth table, the tri-state driver's floating output and the latch's hold.
+The filter cell uses a NAND and an inverter for sel and sel_b, the starved inverter for sel_hold, an inverter on ack, two NAND gates latching the reset and an inverter driving the switch, an inverter for passen, the latch (transparent while passen is low) and the tri-state driver on pass. The unit tests run every gate in ngspice at tt on the built netlists and check each truth table, the tri-state driver's floating output, the latch's hold and the starved inverter's slow fall (8.3 ns against 0.2 ns for its rise). They also release the filter cell's schematic with ack falling 10 ns after xsel and together with it, at vth = 0.5 V and at vth = 0.9 V with vrs = 1.15 V, and check that the node holds vrs within 3 mV (it holds within 0.8 mV to 1.3 mV) and that the switch stays closed about 11 ns after sel falls.
 
 Sign-off
 --------

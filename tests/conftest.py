@@ -15,6 +15,7 @@ DESCRIPTION = ROOT / "designs" / "filter_cell.toml"
 CASES = Path(__file__).resolve().parent / "cases"
 
 CELLS = ("mim_array", "mirror", "diff_pair", "reset_switch", "inverter", "delay_inverter", "nand2", "latch", "tristate",
+         "starved_inverter",
          "comparator", "filter_cell")
 SCHEMATIC_ONLY = ("filter_cell",)
 VIEWS = ("spice", "gds", "lef")

@@ -21,8 +21,9 @@ OFFSET_TOLERANCE_MV = 0.2
 DELAY_TOLERANCE_NS = 0.2
 
 
-def run_standin(run: Path, offset_mv: float, idle: int, cell: Path = STANDIN) -> str:
-    lines = (f".param standin_offset_mv={offset_mv} standin_delay={HAND_DELAY_NS}n standin_idle={idle}",)
+def run_standin(run: Path, offset_mv: float, idle: int, cell: Path = STANDIN, drop_mv: float = 0) -> str:
+    lines = (f".param standin_offset_mv={offset_mv} standin_delay={HAND_DELAY_NS}n standin_idle={idle} "
+             f"standin_drop={drop_mv / 1000}",)
     return run_ngspice(bench_deck(BENCH, [cell], models(), lines), run)
 
 
@@ -50,6 +51,15 @@ def test_slower_reject_is_taken(tmp_path: Path) -> None:
     assert found["delay_reject_ns"] == pytest.approx(HAND_DELAY_NS, abs=DELAY_TOLERANCE_NS)
     assert found["delay_pass_ns"] == 0
     assert found["delay_ns"] == found["delay_reject_ns"]
+
+
+def test_offset_is_taken_from_the_held_level(tmp_path: Path) -> None:
+    found = figures(run_standin(tmp_path / "run", 7.3, 0, drop_mv=5.0), ("offset_mv",))
+    print(found)
+
+    # The reset leaves the node 5 mV below vrs, so the trip point in vrs lies 5 mV higher, but the offset is the
+    # comparator's own
+    assert found["offset_mv"] == pytest.approx(7.3, abs=OFFSET_TOLERANCE_MV)
 
 
 @pytest.mark.parametrize("offset_mv", [30.5, -30.5], ids=["above", "below"])

@@ -23,7 +23,11 @@ EXPECTED = {
     "inverter": tuple(1 - level for level in STEPS["a"]),
     "delay_inverter": tuple(1 - level for level in STEPS["a"]),
     "nand2": tuple(1 - (a & b) for a, b in zip(STEPS["a"], STEPS["b"])),
+    "starved_inverter": tuple(1 - level for level in STEPS["a"]),
 }
+
+# Bias of the starved inverter, near vbn at the testbenches' operating point
+BIAS_V = 1.26
 
 DECK = """\
 * logic cells
@@ -37,11 +41,22 @@ xdriver d driver_out en enb vdd 0 tristate
 cdriver driver_out 0 100f
 rdriver driver_out 0 10meg
 xlatch d latch_out en enb vdd 0 latch
+xstarved a starved_out bias vdd 0 starved_inverter
+xstarved_load starved_out vdd starved_load vdd 0 nand2
+vbias bias 0 {bias}
 
 .control
 set num_threads=1
 tran 0.1n {stop}n
 {measures}
+meas tran a_rises when v(a)={half} rise=1
+meas tran a_falls when v(a)={half} fall=1
+meas tran out_falls when v(starved_out)={half} fall=1
+meas tran out_rises when v(starved_out)={half} rise=1
+let starved_fall_ns = 1e9 * (out_falls - a_rises)
+let starved_rise_ns = 1e9 * (out_rises - a_falls)
+print starved_fall_ns
+print starved_rise_ns
 .endc
 .end
 """
@@ -59,11 +74,14 @@ def deck() -> str:
     sources = [f"v{name} {name} 0 {pwl(levels)}" for name, levels in STEPS.items()]
     sources.append(f"venb enb 0 {pwl(tuple(1 - level for level in STEPS['en']))}")
     nodes = {"inverter": "inv_out", "delay_inverter": "delay_out", "nand2": "nand_out", "tristate": "driver_out",
-             "latch": "latch_out"}
+             "latch": "latch_out", "starved_inverter": "starved_out"}
     measures = [f"meas tran {cell}_{step} find v({node}) at={step * STEP_NS + 90}n"
                 for cell, node in nodes.items() for step in range(len(STEPS["a"]))]
-    return DECK.format(high=HIGH, sources="\n".join(sources), stop=len(STEPS["a"]) * STEP_NS,
-                       measures="\n".join(measures))
+    return DECK.format(high=HIGH, half=HIGH / 2, bias=BIAS_V, sources="\n".join(sources),
+                       stop=len(STEPS["a"]) * STEP_NS, measures="\n".join(measures))
+
+
+GATES = ("inverter", "delay_inverter", "nand2", "tristate", "latch", "starved_inverter")
 
 
 @pytest.fixture(scope="module")
@@ -72,10 +90,10 @@ def levels(tmp_path_factory: pytest.TempPathFactory) -> dict[str, float]:
     result = run_build(DESCRIPTION, folder / "out")
     assert result.returncode == 0, result.stderr
     spice = folder / "out" / "spice"
-    cells = [spice / f"{cell}.spice" for cell in ("inverter", "delay_inverter", "nand2", "tristate", "latch")]
+    cells = [spice / f"{cell}.spice" for cell in GATES]
     text = "\n".join([f".lib {models()} tt", ".temp 27", *(f".include {cell}" for cell in cells), deck()])
-    names = tuple(f"{cell}_{step}" for cell in ("inverter", "delay_inverter", "nand2", "tristate", "latch")
-                  for step in range(len(STEPS["a"])))
+    names = tuple(f"{cell}_{step}" for cell in GATES for step in range(len(STEPS["a"])))
+    names += ("starved_fall_ns", "starved_rise_ns")
     return figures(run_ngspice(text, folder / "run"), names)
 
 
@@ -108,3 +126,11 @@ def test_latch_follows_while_enabled_and_holds_otherwise(levels: dict[str, float
     assert logic_level(levels["latch_4"]) == 1
     assert logic_level(levels["latch_5"]) == 0
     assert logic_level(levels["latch_6"]) == 0
+
+
+def test_starved_inverter_falls_slowly_and_rises_at_once(levels: dict[str, float]) -> None:
+    # Loaded by a NAND input, as in the filter cell, the bias device lets the output fall over several ns, while
+    # the pull-up is an ordinary inverter's
+    print(f"fall {levels['starved_fall_ns']:.3g} ns, rise {levels['starved_rise_ns']:.3g} ns")
+    assert 3 < levels["starved_fall_ns"] < 50
+    assert levels["starved_rise_ns"] < 1

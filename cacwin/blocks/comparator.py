@@ -16,13 +16,13 @@ from cacwin.primitives.switch import ResetSwitch
 
 PORTS = (Port("vcap", "INPUT", "ANALOG"), Port("vth", "INPUT", "ANALOG"), Port("vbp", "INPUT", "ANALOG"),
          Port("vbn", "INPUT", "ANALOG"), Port("sel", "INPUT", "SIGNAL"), Port("sel_b", "INPUT", "SIGNAL"),
-         Port("cmp_out", "OUTPUT", "SIGNAL"), Port("sel_delayed", "OUTPUT", "SIGNAL"), Port("vdd", "INOUT", "POWER"),
-         Port("vss", "INOUT", "GROUND"))
+         Port("cmp_out", "OUTPUT", "SIGNAL"), Port("vdd", "INOUT", "POWER"), Port("vss", "INOUT", "GROUND"))
 
-# Switch sizes in nm: the load source switches, the power-gating switches' length, the holds at vbn and the
-# small clamps
+# Switch sizes in nm: the load source switches, the power-gating switches' length, the holds at vbn, the tail
+# clamp and the second stage's hold
 LOAD_SWITCH_W = 2000
 HOLD_W = 2000
+TAIL_CLAMP_W = 2000
 CLAMP_W = 420
 SWITCH_L = 500
 
@@ -83,8 +83,7 @@ class Comparator:
     the load sources are open, the load gate line and the first-stage output are held at vbn, the second-stage
     output is held low and the replica node samples vth. At select the replica opens and the load sources close,
     the current sources follow one gate later, and the holds open once sel_delayed has risen behind two slow
-    inverters (ready = sel AND sel_delayed). At release the holds engage at once, while sel_delayed, which gates
-    the cell's reset switch, falls about 2 ns later, so the holds' swing never reaches an isolated capacitor.
+    inverters (ready = sel AND sel_delayed). At release the holds engage at once.
     """
 
     load_w: float
@@ -108,7 +107,7 @@ class Comparator:
         source_w, source_l = tech.nm(self.source_w), tech.nm(self.source_l)
         return {
             "tail and power gating": [
-                mos("MTC", "n", "tail", "sel_b", "vbn", "vss", CLAMP_W, SWITCH_L),
+                mos("MTC", "n", "tail", "sel_b", "vbn", "vss", TAIL_CLAMP_W, SWITCH_L),
                 *(mos(f"MTS{unit}", "p", "tail_source", "enable_b", "vdd", "vdd", source_w, SWITCH_L)
                   for unit in range(TAIL_UNITS)),
                 *(mos(f"MT{unit}", "p", "tail", "vbp", "tail_source", "vdd", source_w, source_l)
@@ -163,7 +162,7 @@ class Comparator:
         load_w, load_l = tech.nm(self.load_w), tech.nm(self.load_l)
         second_w, second_l = tech.nm(self.second_w), tech.nm(self.second_l)
         source_w, source_l = tech.nm(self.source_w), tech.nm(self.source_l)
-        nmos = [Finger("MTC", CLAMP_W, SWITCH_L, "sel_b", "tail", "vbn"),
+        nmos = [Finger("MTC", TAIL_CLAMP_W, SWITCH_L, "sel_b", "tail", "vbn"),
                 Finger("M2H", CLAMP_W, SWITCH_L, "ready_b", "vss", "second"),
                 Finger("M2N", second_w, second_l, "first", "second", "vss"),
                 Finger("MSA", LOAD_SWITCH_W, SWITCH_L, "sel", "vss", "load_a"),
@@ -384,15 +383,10 @@ class Comparator:
                 drawing.rect(tech.MET2, Rect(column.x0, y + DROP_VIA, column.x1, column.y0))
             _metal3(drawing, column.cx, y + DROP_VIA, heights[net], upright=True)
 
-        # Take cmp_out straight up to the top side, and sel_delayed up on metal 3 across the upper track
+        # Take cmp_out straight up to the top side
         out = columns["cmp_out"][0]
         drawing.rect(tech.MET2, Rect(out.x0, out.y1, out.x1, top))
         drawing.pin("cmp_out", tech.MET2, Rect(out.x0, top - PORT_LENGTH, out.x1, top))
-        delayed = columns["sel_delayed"]
-        delayed_x = snap((min(column.x1 for column in delayed) + max(column.x0 for column in delayed)) // 2)
-        _metal3(drawing, delayed_x, y + LOWER_TRACK, top - VIA2_PAD // 2)
-        drawing.pin("sel_delayed", tech.MET3, Rect(delayed_x - VIA2_PAD // 2, top - PORT_LENGTH,
-                                                    delayed_x + VIA2_PAD // 2, top))
 
         # Run the rings' outer sides into supply rails along the row, out to the left side
         vss, vdd = supplies["vss"], supplies["vdd"]

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from cacwin.blocks.comparator import Comparator
 from cacwin.layout import Drawing, Port
 from cacwin.netlist import Subcircuit, instance
-from cacwin.primitives.logic import Inverter, Latch, Nand2, Tristate
+from cacwin.primitives.logic import Inverter, Latch, Nand2, StarvedInverter, Tristate
 from cacwin.primitives.mim_array import MimArray
 from cacwin.primitives.mirror import Mirror
 from cacwin.primitives.switch import ResetSwitch
@@ -23,10 +23,11 @@ PORTS = (Port("vdd", "INOUT", "POWER"), Port("vss", "INOUT", "GROUND"), Port("vr
 class FilterCell:
     """The timing capacitor with its discharge mirror and reset switch, the comparator and the handshake logic.
 
-    sel is xsel AND ysel, and reset is ack AND the comparator's sel_delayed, which follows sel about 2 ns late,
-    so that the reset switch opens only after the comparator has powered down. The latch is transparent while
-    passen is low and holds the comparator's verdict while passen is high, and the tri-state driver puts it on
-    pass while sel is high.
+    sel is xsel AND ysel. The reset switch closes when ack rises while the cell is selected, and a NAND latch keeps
+    it closed, whatever ack does, until sel_hold falls. sel_hold follows sel up at once and down only after a
+    starved inverter, biased from vbn, has discharged (about 10 ns), so the switch holds the node at vrs while the
+    comparator powers down and its holds settle. The latch is transparent while passen is low and holds the
+    comparator's verdict while passen is high, and the tri-state driver puts it on pass while sel is high.
     """
 
     mirror: Mirror
@@ -37,6 +38,7 @@ class FilterCell:
     nand: Nand2
     latch: Latch
     driver: Tristate
+    hold: StarvedInverter
     name: str = "filter_cell"
     ports: tuple[Port, ...] = PORTS
 
@@ -54,13 +56,16 @@ class FilterCell:
         circuit.group("comparator").append(
             instance("COMPARATOR", self.comparator, {"vcap": "vcap", "vth": "vth", "vbp": "vbp", "vbn": "vbn",
                                                       "sel": "sel", "sel_b": "sel_b", "cmp_out": "cmp_out",
-                                                   "sel_delayed": "sel_delayed", **supplies}))
+                                                   **supplies}))
 
         # Select, reset and verdict logic
         circuit.group("handshake logic").extend([
             instance("SELECT", self.nand, {"a": "xsel", "b": "ysel", "out": "sel_b", **supplies}),
             instance("SEL", self.inverter, {"in": "sel_b", "out": "sel", **supplies}),
-            instance("ACK", self.nand, {"a": "sel_delayed", "b": "ack", "out": "reset_b", **supplies}),
+            instance("HOLD", self.hold, {"in": "sel_b", "out": "sel_hold", "bias": "vbn", **supplies}),
+            instance("ACKBUF", self.inverter, {"in": "ack", "out": "ack_b", **supplies}),
+            instance("KEEP", self.nand, {"a": "ack_b", "b": "reset_b", "out": "keep", **supplies}),
+            instance("ACK", self.nand, {"a": "sel_hold", "b": "keep", "out": "reset_b", **supplies}),
             instance("RESETBUF", self.inverter, {"in": "reset_b", "out": "reset", **supplies}),
             instance("PASSEN", self.inverter, {"in": "passen", "out": "passen_b", **supplies}),
             instance("LATCH", self.latch, {"d": "cmp_out", "qb": "verdict_b", "en": "passen_b", "enb": "passen",

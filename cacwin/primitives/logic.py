@@ -15,6 +15,8 @@ INVERTER_PORTS = (Port("in", "INPUT", "SIGNAL"), Port("out", "OUTPUT", "SIGNAL")
 NAND2_PORTS = (Port("a", "INPUT", "SIGNAL"), Port("b", "INPUT", "SIGNAL"), Port("out", "OUTPUT", "SIGNAL"), *SUPPLIES)
 TRISTATE_PORTS = (Port("in", "INPUT", "SIGNAL"), Port("out", "OUTPUT TRISTATE", "SIGNAL"), Port("en", "INPUT", "SIGNAL"),
                   Port("enb", "INPUT", "SIGNAL"), *SUPPLIES)
+STARVED_PORTS = (Port("in", "INPUT", "SIGNAL"), Port("out", "OUTPUT", "SIGNAL"), Port("bias", "INPUT", "ANALOG"),
+                 *SUPPLIES)
 LATCH_PORTS = (Port("d", "INPUT", "SIGNAL"), Port("qb", "OUTPUT", "SIGNAL"), Port("en", "INPUT", "SIGNAL"),
                Port("enb", "INPUT", "SIGNAL"), *SUPPLIES)
 
@@ -206,6 +208,47 @@ class Inverter:
         cell.tie(up.straps[1])
         cell.tie(down.straps[1])
         cell.pin("in", cell.land_gate(up, 0), cell.land_gate(down, 0))
+        cell.pin("out", cell.land(up.straps[0].cx, up.straps[0].cy), cell.land(down.straps[0].cx, down.straps[0].cy))
+        return cell.finish()
+
+
+@dataclass(frozen=True)
+class StarvedInverter:
+    """An inverter whose pull-down runs through a long NMOS on a bias line, so its output rises at once and falls
+    slowly, at a rate set by the bias."""
+
+    wn: float = 0.42
+    wp: float = 1.0
+    l: float = 0.5
+    wb: float = 0.42
+    lb: float = 4.0
+    name: str = "starved_inverter"
+    ports: tuple[Port, ...] = STARVED_PORTS
+
+    def subcircuit(self) -> Subcircuit:
+        circuit = circuit_of(self.name, self.ports)
+        wn, wp, l = tech.nm(self.wn), tech.nm(self.wp), tech.nm(self.l)
+        circuit.group("pull-up").append(mos("MP", "p", "out", "in", "vdd", "vdd", wp, l))
+        circuit.group("starved pull-down").extend([mos("MN", "n", "out", "in", "mid", "vss", wn, l),
+                                                   mos("MB", "n", "mid", "bias", "vss", "vss", tech.nm(self.wb),
+                                                       tech.nm(self.lb))])
+        return circuit
+
+    def draw(self) -> Drawing:
+        l = tech.nm(self.l)
+        if self.wb != self.wn:
+            raise ValueError(f"{self.name}: the bias device shares the input device's diffusion, so wb must equal wn")
+        cell = GateLayout(self.name, FingerRow("p", tech.nm(self.wp), l, ("in",), ("out", "vdd"), ("bottom",), "vdd"),
+                          FingerRow("n", tech.nm(self.wn), l, ("in", "bias"), ("out", "mid", "vss"), ("top", "top"),
+                                    "vss", (l, tech.nm(self.lb))))
+        up, down = cell.pmos, cell.nmos
+
+        # Tie the PMOS source down to the near side of its ring, because the ring reaches far past it over the
+        # long NMOS row and a sideways tie would cross the output
+        cell.tie_across(up.straps[1])
+        cell.tie(down.straps[2])
+        cell.pin("in", cell.land_gate(up, 0), cell.land_gate(down, 0))
+        cell.pin("bias", cell.land_gate(down, 1))
         cell.pin("out", cell.land(up.straps[0].cx, up.straps[0].cy), cell.land(down.straps[0].cx, down.straps[0].cy))
         return cell.finish()
 

@@ -18,7 +18,8 @@ All transistors are nfet_g5v0d10v5 and pfet_g5v0d10v5. Every cell below has a SP
 | nand2 | two-input NAND | a, b, out, vdd, vss | yes |
 | latch | transmission-gate latch, transparent while en is high, output inverted | d, qb, en, enb, vdd, vss | yes |
 | tristate | tri-state inverter, driving while en is high | in, out, en, enb, vdd, vss | yes |
-| comparator | power-gated two-stage comparator with its replica node (a second mim_array sampled through a second reset_switch) | vcap, vth, vbp, vbn, sel, sel_b, cmp_out, sel_delayed, vdd, vss | yes |
+| starved_inverter | inverter whose output falls slowly through an NMOS on a bias line, which keeps the reset switch closed after select falls | in, out, bias, vdd, vss | yes |
+| comparator | power-gated two-stage comparator with its replica node (a second mim_array sampled through a second reset_switch) | vcap, vth, vbp, vbn, sel, sel_b, cmp_out, vdd, vss | yes |
 | filter_cell | mirror, capacitor, reset switch, comparator and handshake logic | vdd, vss, vrs, vth, ssn, iref, div0, div1, vbp, vbn, xsel, ysel, ack, passen, pass | no |
 
 The mirror divides iref by N = 1, 2, 4 or 8 for div = 0, 1, 2 or 3 (div1 is the upper bit). Every source of the mirror is on ssn. Each gate cell sits in an n-tap ring over a p-tap ring of a common height, so gate cells can be placed side by side. The ring of each cell is the only tie of its well or substrate.
