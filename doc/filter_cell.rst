@@ -453,5 +453,3 @@ Sign-off
 --------
 
 ``signoff run signoff/filter_cell.toml`` passes lock, drc, lvs, pex, lef, rebuilt and faults for every drawn cell, and the spec rows reset_settling and mirror_division_n1 to mirror_division_n8. comparator_offset and comparator_delay are met on the filter cell's schematic, and stay open in signoff/pending for its layout. The pattern, window and droop rows are open because their testbenches are not written yet, and cell_width and cell_height because the cell has no layout.
-
-The whole of ``CI=true bash .ci/run`` (the unit tests, mypy, the build and the signoff run) took 14 min 6 s on 2 cores in a fresh clone, of which the unit tests took 88 s.
