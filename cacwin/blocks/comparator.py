@@ -29,6 +29,11 @@ SWITCH_L = 500
 # Units of the PMOS current source in the tail; the second stage has one
 TAIL_UNITS = 2
 
+# Drawing order of the own transistors from left to right, each with its source on the left where flipped
+NMOS_ORDER = (("MTC", False), ("M2H", True), ("M2N", False), ("MSA", True), ("MLA", True), ("MHFN", False),
+              ("MHLN", True), ("MLB", False), ("MSB", False))
+PMOS_ORDER = (("MHLP", False), ("MHFP", True), ("M2P", False), ("M2S", False))
+
 # Nets of the own transistors routed below the islands toward the pair, and above them toward the gate row
 QUIET = ("first", "line", "tail", "vbn", "vbp", "tail_source")
 SWITCHED = ("sel", "sel_b", "ready", "ready_b", "enable_b", "second")
@@ -159,28 +164,22 @@ class Comparator:
 
     def fingers(self) -> tuple[list[Finger], list[Finger]]:
         """The own transistors in the order in which they are drawn, NMOS and PMOS, each from left to right."""
-        load_w, load_l = tech.nm(self.load_w), tech.nm(self.load_l)
-        second_w, second_l = tech.nm(self.second_w), tech.nm(self.second_l)
-        source_w, source_l = tech.nm(self.source_w), tech.nm(self.source_l)
-        nmos = [Finger("MTC", TAIL_CLAMP_W, SWITCH_L, "sel_b", "tail", "vbn"),
-                Finger("M2H", CLAMP_W, SWITCH_L, "ready_b", "vss", "second"),
-                Finger("M2N", second_w, second_l, "first", "second", "vss"),
-                Finger("MSA", LOAD_SWITCH_W, SWITCH_L, "sel", "vss", "load_a"),
-                Finger("MLA", load_w, load_l, "line", "load_a", "first"),
-                Finger("MHFN", HOLD_W, SWITCH_L, "ready_b", "first", "vbn"),
-                Finger("MHLN", HOLD_W, SWITCH_L, "ready_b", "vbn", "line"),
-                Finger("MLB", load_w, load_l, "line", "line", "load_b"),
-                Finger("MSB", LOAD_SWITCH_W, SWITCH_L, "sel", "load_b", "vss")]
-        pmos = [Finger("MHLP", HOLD_W, SWITCH_L, "ready", "line", "vbn"),
-                Finger("MHFP", HOLD_W, SWITCH_L, "ready", "vbn", "first"),
-                Finger("M2P", source_w, source_l, "vbp", "second", "second_source"),
-                Finger("M2S", source_w, SWITCH_L, "enable_b", "second_source", "vdd")]
+        devices = {device.name: device for members in self.devices().values() for device in members}
+
+        def finger(name: str, flipped: bool) -> Finger:
+            drain, gate, source, _ = devices[name].nets
+            params = dict(devices[name].params)
+            left, right = (source, drain) if flipped else (drain, source)
+            return Finger(name, tech.nm(params["w"]), tech.nm(params["l"]), gate, left, right)
+
+        nmos = [finger(name, flipped) for name, flipped in NMOS_ORDER]
+        pmos = [finger(name, flipped) for name, flipped in PMOS_ORDER]
 
         # Chain the tail units after the second stage, every unit's switch at vdd
         for unit in range(TAIL_UNITS):
-            switch = Finger(f"MTS{unit}", source_w, SWITCH_L, "enable_b", "vdd", "tail_source")
-            source = Finger(f"MT{unit}", source_w, source_l, "vbp", "tail_source", "tail")
-            pmos += [switch, source] if unit % 2 == 0 else [source.flipped(), switch.flipped()]
+            order = ((f"MTS{unit}", True), (f"MT{unit}", True)) if unit % 2 == 0 else \
+                ((f"MT{unit}", False), (f"MTS{unit}", False))
+            pmos += [finger(name, flipped) for name, flipped in order]
         return nmos, pmos
 
     def draw(self) -> Drawing:
