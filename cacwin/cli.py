@@ -47,35 +47,37 @@ INVERTER = Inverter(wn=1.0, wp=2.0, l=0.5)
 DELAY_INVERTER = Inverter(wn=0.42, wp=0.42, l=2.0, name="delay_inverter")
 
 
-def cells(description: Description) -> list[Cell]:
-    """Every cell that the description defines, in build order."""
+def cells(description: Description, suffix: str = "") -> list[Cell]:
+    """Every cell that the description defines, in build order; suffix ends the names of the cells it sizes."""
     mim, mirror, pair = description.mim_array, description.mirror, description.diff_pair
     switch, comparator = description.reset_switch, description.comparator
-    capacitor = MimArray(mim.unit_w, mim.unit_l, mim.columns, mim.rows)
-    discharge = Mirror(mirror.unit_w, mirror.unit_l, mirror.output_parallel, mirror.switch_w, mirror.switch_l)
-    inputs = DiffPair(pair.w, pair.l, pair.fingers)
-    reset = ResetSwitch(switch.w, switch.l)
+    capacitor = MimArray(mim.unit_w, mim.unit_l, mim.columns, mim.rows, name=f"mim_array{suffix}")
+    discharge = Mirror(mirror.unit_w, mirror.unit_l, mirror.output_parallel, mirror.switch_w, mirror.switch_l,
+                       name=f"mirror{suffix}")
+    inputs = DiffPair(pair.w, pair.l, pair.fingers, name=f"diff_pair{suffix}")
+    reset = ResetSwitch(switch.w, switch.l, name=f"reset_switch{suffix}")
     nand, latch, driver, hold = Nand2(), Latch(), Tristate(), StarvedInverter()
     block = Comparator(comparator.load_w, comparator.load_l, comparator.second_w, comparator.second_l,
                        comparator.source_w, comparator.source_l, inputs, capacitor, reset, INVERTER, DELAY_INVERTER,
-                       nand)
-    top = FilterCell(discharge, capacitor, reset, block, INVERTER, nand, latch, driver, hold)
+                       nand, name=f"comparator{suffix}")
+    top = FilterCell(discharge, capacitor, reset, block, INVERTER, nand, latch, driver, hold, name=f"filter_cell{suffix}")
     return [capacitor, discharge, inputs, reset, INVERTER, DELAY_INVERTER, nand, latch, driver, hold, block, top]
 
 
-def write_views(cell: Cell, folder: Path) -> None:
+def write_views(cell: Cell, folder: Path, suffix: str = "") -> None:
     """Write a cell's SPICE, and its GDS and LEF where it has a layout."""
     drawing = cell.draw()
-    netlist.write_spice([cell.subcircuit()], f"{cell.name}: {TITLES[cell.name]}", folder / "spice" / f"{cell.name}.spice")
+    title = TITLES[cell.name.removesuffix(suffix)]
+    netlist.write_spice([cell.subcircuit()], f"{cell.name}: {title}", folder / "spice" / f"{cell.name}.spice")
     if drawing is not None:
         drawing.write_gds(str(folder / "gds" / f"{cell.name}.gds"))
         lef.write_lef(drawing, cell.ports, folder / "lef" / f"{cell.name}.lef")
 
 
-def build(description_path: Path, out: Path) -> list[str]:
+def build(description_path: Path, out: Path, suffix: str = "") -> list[str]:
     """Write every view into a staging folder, then move the views into out; returns the cell names."""
     description = load(description_path)
-    chosen = cells(description)
+    chosen = cells(description, suffix)
     out.mkdir(parents=True, exist_ok=True)
     staging = Path(tempfile.mkdtemp(prefix=".staging-", dir=out))
     try:
@@ -83,7 +85,7 @@ def build(description_path: Path, out: Path) -> list[str]:
             (staging / view).mkdir()
         for cell in chosen:
             print(f"cacwin: drawing {cell.name}", flush=True)
-            write_views(cell, staging)
+            write_views(cell, staging, suffix)
 
         # Swap each view folder into place, keeping the old one until the new one is there
         for view in VIEWS:
@@ -102,10 +104,14 @@ def main(argv: list[str] | None = None) -> int:
     command = commands.add_parser("build", help="write SPICE, GDS and LEF of every cell into the output folder")
     command.add_argument("description", nargs="?", default="designs/filter_cell.toml", type=Path)
     command.add_argument("--out", default=Path("build"), type=Path, help="output folder (default: build)")
+    command.add_argument("--suffix", default="", help="end of the names of the cells that the description sizes")
     arguments = parser.parse_args(argv)
+    if arguments.suffix and not arguments.suffix.replace("_", "").isalnum():
+        print(f"cacwin: error: --suffix {arguments.suffix!r} must be letters, digits and underscores", file=sys.stderr)
+        return 2
 
     try:
-        names = build(arguments.description, arguments.out)
+        names = build(arguments.description, arguments.out, arguments.suffix)
     except DescriptionError as error:
         print(f"cacwin: error: {error}", file=sys.stderr)
         return 2

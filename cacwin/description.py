@@ -29,7 +29,13 @@ MIM_SIDE = (tech.MIM_SIDE_MIN_UM, tech.MIM_SIDE_MAX_UM)
 
 # Widths beyond these only add leakage to the capacitor node or area to the comparator
 SWITCH_W_MAX_UM = 20.0
-BLOCK_W_MAX_UM = 20.0
+
+# A cell's ring is its only tap, so every diffusion must lie within the latch-up reach of 15 um of it. A mirror
+# switch, a comparator transistor under a tall replica capacitor and a finger of the pair reach that far
+# at these widths.
+MIRROR_SWITCH_W_MAX_UM = 20.0
+BLOCK_W_MAX_UM = 10.0
+PAIR_FINGER_MAX_UM = 26.0
 
 
 @dataclass(frozen=True)
@@ -45,16 +51,15 @@ class MirrorSpec:
     unit_w: float = size(*WIDTH, "um", "width of one mirror unit")
     unit_l: float = size(*LENGTH, "um", "length of one mirror unit")
     output_parallel: int = count(2, 8, "parallel chains of two series units in M1", 2, "so that the layout is symmetric")
-    switch_w: float = size(*WIDTH, "um", "width of a drain switch")
+    switch_w: float = size(tech.MOS_W_MIN_UM, MIRROR_SWITCH_W_MAX_UM, "um", "width of a drain switch")
     switch_l: float = size(*LENGTH, "um", "length of a drain switch")
 
 
 @dataclass(frozen=True)
 class DiffPairSpec:
-    w: float = size(tech.MOS_W_MIN_UM * 4, tech.MOS_W_MAX_UM, "um", "width of one side of the pair")
+    w: float = size(tech.MOS_W_MIN_UM * 2, tech.MOS_W_MAX_UM, "um", "width of one side of the pair")
     l: float = size(*LENGTH, "um", "length of the pair's gates")
-    fingers: int = count(4, 16, "fingers of each side", 4,
-                         "so that each side's fingers pair up on shared drains and sit common-centroid")
+    fingers: int = count(2, 16, "fingers of each side", 2, "so that both sides sit common-centroid about the middle")
 
 
 @dataclass(frozen=True)
@@ -160,6 +165,9 @@ def check_fit(description: Description) -> None:
     if finger < tech.MOS_W_MIN_UM:
         raise DescriptionError(f"{where}: diff_pair.w / diff_pair.fingers = {finger:g} um is under the kit's "
                                f"least width {tech.MOS_W_MIN_UM:g} um")
+    if finger > PAIR_FINGER_MAX_UM:
+        raise DescriptionError(f"{where}: diff_pair.w / diff_pair.fingers = {finger:g} um is over {PAIR_FINGER_MAX_UM:g} um, "
+                               f"so the middle of a finger would lie beyond the latch-up reach of its ring")
     if not on_grid(finger):
         raise DescriptionError(f"{where}: diff_pair.w / diff_pair.fingers = {finger:g} um is off the "
                                f"{tech.GRID / 1000:g} um grid, so the fingers cannot be drawn at that width")

@@ -79,6 +79,9 @@ NWELL_OVER_MV_DIFF = 330
 TAP_WIDTH = 290
 TAP_LICON_END = 120
 
+# Latch-up: every diffusion within this distance of a tap of the other kind (LU.2, LU.3)
+LATCH_UP_REACH = 15000
+
 # Poly
 POLY_TO_TAP = 55
 POLY_ENDCAP = 130

@@ -140,8 +140,8 @@ The comparator, the reset switch and the logic were designed on the kit's models
    * - C1
      - High
      - diff_pair with 2, 6, 10 or 14 fingers per side drew an odd group of side-a fingers whose last finger had its drain on the tail, so it conducted nothing. With 6 fingers side a had 4 working fingers against 6 on side b, and with 2 it had none. LVS passed, because the schematic came from the same pattern.
-     - The fingers pair up on shared drains and each side's pairs sit common-centroid, which needs a multiple of 4. Other counts are refused with one line, and so is a finger width off the grid, which was rounded before.
-     - A test of every allowed count that checks each finger of each side lies between tail and its own drain and that the centroids meet, and refusal tests for 2, 5 and 6 fingers.
+     - At first the counts other than multiples of 4 were refused. Now the row alternates tail and drain, and an outer group of an odd number of fingers starts and ends on side a's drain next to the dummies, so every even count from 2 to 16 is drawn common-centroid. A finger width off the grid is refused with one line, where it was rounded before.
+     - A test of every even count from 2 to 16 that checks each finger of each side lies between tail and its own drain and that the centroids meet, and the size cases switch_grid_a (6 fingers), switch_grid_b (10) and switch_grid_d (2) in ``signoff run signoff/sizes.toml``.
    * - C2
      - High
      - When a selected cell is released, the first-stage output on the vcap side swings from near 0 V to vbn as its hold engages, and couples through the pair's gate-drain overlap into the node. The reset switch opened first, so every reset level rose by about 24 mV at tt, and in the testbench the -30 mV end of the bracket passed.
@@ -214,6 +214,50 @@ The comparator's sequencing and sizes above changed the plan, so the revised des
      - The corner-crossing study.
 
 The same reading found these cases sound: the kick at the floor (the replica stays 124 mV to 188 mV above the node, for ssn from 0 V to 0.7 V and five biases), the headroom of the tail at vth = 0.9 V, the comparator at 3.6 V and ff_cold, the idle current at ff_hot (162 pA to 216 pA from vbn and 1.1 nA to 1.4 nA from vdd per cell), the 35 ns reading of the verdict (within 0.7 mV of a 400 ns one), the testbench's reject delay of 0 (cmp_out never leaves the low side), the order of the replica's switch and dummy at select, and early, late, stuck or row-wide passen and ack, the last by reasoning from the netlist without a simulation.
+
+Sizes inside the stated ranges
+------------------------------
+
+Eight descriptions drawn at random inside the README's ranges were built and signed off for DRC, LVS and the LEF check, and six failed. Each of those six, a description with every key at the low end and one with every key at the high end are now kept in tests/cases/sizes and signed off on every run of ``make test`` through ``signoff run signoff/sizes.toml``. Building and signing off the high end found Z4 to Z7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+   * - Z1
+     - A mirror.switch_l that is an odd multiple of 5 nm centred the switch row half a grid step off, and the build stopped with a traceback (switch_grid_a to switch_grid_d).
+     - The row's left edge is snapped to the grid after centring.
+     - The four switch_grid cases.
+   * - Z2
+     - diff_pair with 2, 6 or 10 fingers per side was refused since C1.
+     - The odd outer groups are drawn as C1 says.
+     - switch_grid_a, switch_grid_b, switch_grid_d and mirror_wide_metal.
+   * - Z3
+     - A mirror unit wider than about 3.2 um joined its source columns to the source row with a block of metal 1 over 3 um wide, which needs 0.28 um to its neighbours (m1.3ab, met1.3a and met1.3b) and had less (mirror_wide_metal, switch_grid_b and switch_grid_c).
+     - The joining bar is at most 3 um wide.
+     - mirror_wide_metal, switch_grid_b, switch_grid_c and high.
+   * - Z4
+     - Where the replica capacitor reaches right of the sampling switch, the metal 2 from the switch's node to the capacitor's top plate crossed the tail's channel track and shorted the replica node to the tail (mirror_wide_metal, switch_grid_d).
+     - The node now rises to metal 4 at the switch and runs to the plate on metal 4, as wide as its via pad.
+     - mirror_wide_metal, switch_grid_d and the committed comparator, which changed by this route alone.
+   * - Z5
+     - Where the gate row ends left of the NMOS islands, as under a large replica capacitor, the joints from the vss rail missed the NMOS ring, and the ring reached vss only through the substrate (high).
+     - The vss rail runs on over the NMOS ring.
+     - high.
+   * - Z6
+     - A mirror with long units and its switches over M1 left the tops of its columns more than 15 um from the ring (LU.2), and so did a tall switch row. The committed description has its switches beside the array and passes.
+     - The mirror draws a p-tap strip across its ring just above the array when the ring alone would leave either out of reach, and mirror.switch_w is at most 20 um.
+     - high, with units of 100 um x 20 um and 20 um switches.
+   * - Z7
+     - Comparator transistors of 20 um under a 120 um replica capacitor lay up to 22 um from their ring (LU.2 and LU.3), because the capacitor lifts the ring's top side far above the islands. A finger of the pair over about 27 um is out of reach in the same way.
+     - The comparator's widths are at most 10 um and a finger of the pair at most 26 um, each refused above that with one line.
+     - high, with 10 um transistors under the largest capacitor, and switch_grid_d with 25.61 um fingers.
+
+After these fixes, eight more descriptions drawn with the seed 20261222 (uniform on the grid inside every range) passed DRC, LVS and the LEF check in a run of ``signoff run --only drc,lvs,lef`` outside CI. They are not kept in the size list. The pair_contact case (ct.4 in diff_pair) already passed on main before these fixes. The narrowing of gate_contact's row of mcons on long gates, added with the comparator, is the likely cure. Each case's capacitor array is also held to its hand-calculated capacitance at tt, so that the size list has a testbench row (sizes_capacitance, within 5% under and 10% over).
 
 Fault guard_ring_removed
 ------------------------

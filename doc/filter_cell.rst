@@ -239,7 +239,7 @@ The switch drop stays under the 10 mV that the plan allows at every corner. The 
 Input pair (diff_pair)
 ----------------------
 
-Each side is 48 um x 1 um, drawn as twelve fingers of 4 um. The fingers run d, six of side a, twelve of side b, six of side a and d from left to right (d a dummy with its gate on vdd, a the side with gate inp and drain outp, b the side with gate inn and drain outn). Neighbouring fingers of one side share a drain, and both centroids fall on the middle of the row. This needs a multiple of 4 fingers per side, so other counts are refused. The gates of side a are contacted above the row and those of side b below it. The drains run up to metal 2 tracks above the row and the sources down to the tail track below it. The n-tap ring is on vdd and is the only tie of the well, which the fault guard_ring_removed tests.
+Each side is 48 um x 1 um, drawn as twelve fingers of 4 um. The fingers run d, six of side a, twelve of side b, six of side a and d from left to right (d a dummy with its gate on vdd, a the side with gate inp and drain outp, b the side with gate inn and drain outn). Neighbouring fingers of one side share a drain, and both centroids fall on the middle of the row. Other even counts from 2 to 16 are drawn too, with side a's drain at both ends of the row where each outer group holds an odd number of fingers. The gates of side a are contacted above the row and those of side b below it. The drains run up to metal 2 tracks above the row and the sources down to the tail track below it. The n-tap ring is on vdd and is the only tie of the well, which the fault guard_ring_removed tests.
 
 Reset switch (reset_switch)
 ---------------------------

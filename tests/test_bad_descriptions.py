@@ -34,16 +34,20 @@ KEY_CASES = [
     ({"mim_array.unit_l": "0.995"}, "mim_array.unit_l"),
     ({"mirror.output_parallel": "3"}, "mirror.output_parallel"),
     ({"diff_pair.fingers": "5"}, "diff_pair.fingers"),
+    ({"diff_pair.w": "0.835", "diff_pair.fingers": "2"}, "diff_pair.w"),
     ({"diff_pair.w": "1.675", "diff_pair.fingers": "4"}, "diff_pair.w"),
     ({"mim_array.unit_w": "3.902"}, "mim_array.unit_w"),
-    ({"diff_pair.fingers": "6"}, "diff_pair.fingers"),
-    ({"diff_pair.fingers": "2"}, "diff_pair.fingers"),
+    ({"diff_pair.fingers": "0"}, "diff_pair.fingers"),
+    ({"diff_pair.fingers": "18"}, "diff_pair.fingers"),
+    ({"diff_pair.w": "52.01", "diff_pair.fingers": "2"}, "diff_pair.w"),
+    ({"mirror.switch_w": "20.005"}, "mirror.switch_w"),
     ({"diff_pair.w": "37.275", "diff_pair.fingers": "8"}, "diff_pair.w"),
     ({"reset_switch.w": "1.005"}, "reset_switch.w"),
     ({"reset_switch.w": "0.835"}, "reset_switch.w"),
     ({"comparator.load_l": "20.005"}, "comparator.load_l"),
     ({"comparator.source_w": "0.415"}, "comparator.source_w"),
-    ({"comparator.second_w": "20.005"}, "comparator.second_w"),
+    ({"comparator.second_w": "10.005"}, "comparator.second_w"),
+    ({"comparator.load_w": "10.005"}, "comparator.load_w"),
 ]
 
 

@@ -8,7 +8,7 @@ from cacwin.netlist import Device
 from cacwin.primitives.diff_pair import DiffPair
 
 
-@pytest.mark.parametrize("fingers", [4, 8, 12, 16])
+@pytest.mark.parametrize("fingers", [2, 4, 6, 8, 10, 12, 14, 16])
 def test_every_finger_conducts_and_centroids_meet(fingers: int) -> None:
     pair = DiffPair(4.0 * fingers, 1.0, fingers)
     devices = [element for element in pair.subcircuit().elements() if isinstance(element, Device)]

@@ -19,23 +19,25 @@ RANGES = {
     "mirror.unit_w": ("0.42", "100.0"),
     "mirror.unit_l": ("0.5", "20.0"),
     "mirror.output_parallel": ("2", "8"),
-    "mirror.switch_w": ("0.42", "100.0"),
+    "mirror.switch_w": ("0.42", "20.0"),
     "mirror.switch_l": ("0.5", "20.0"),
-    "diff_pair.w": ("1.68", "100.0"),
+    "diff_pair.w": ("0.84", "100.0"),
     "diff_pair.l": ("0.5", "20.0"),
-    "diff_pair.fingers": ("4", "16"),
+    "diff_pair.fingers": ("2", "16"),
     "reset_switch.w": ("0.84", "20.0"),
     "reset_switch.l": ("0.5", "20.0"),
-    "comparator.load_w": ("0.42", "20.0"),
+    "comparator.load_w": ("0.42", "10.0"),
     "comparator.load_l": ("0.5", "20.0"),
-    "comparator.second_w": ("0.42", "20.0"),
+    "comparator.second_w": ("0.42", "10.0"),
     "comparator.second_l": ("0.5", "20.0"),
-    "comparator.source_w": ("0.42", "20.0"),
+    "comparator.source_w": ("0.42", "10.0"),
     "comparator.source_l": ("0.5", "20.0"),
 }
 
-# Four fingers keep each finger of the narrowest pair at the kit's 0.42 um, and the widest pair's fingers on the grid
-COMPANIONS = {("diff_pair.w", "1.68"): {"diff_pair.fingers": "4"}, ("diff_pair.w", "100.0"): {"diff_pair.fingers": "4"}}
+# Two fingers keep each finger of the narrowest pair at the kit's 0.42 um, and four keep the widest pair's fingers on
+# the grid and within the latch-up reach of the ring
+COMPANIONS = {("diff_pair.w", "0.84"): {"diff_pair.fingers": "2"}, ("diff_pair.w", "100.0"): {"diff_pair.fingers": "4"},
+              ("diff_pair.fingers", "2"): {"diff_pair.w": "40.0"}}
 
 LIMIT_CASES = [(key, literal) for key, ends in RANGES.items() for literal in ends]
 

@@ -276,7 +276,8 @@ class Comparator:
         vcap = drawing.rect(tech.MET2, Rect(0, inp.cy - RISER_PAD // 2, inp.cx, inp.cy + RISER_PAD // 2))
         drawing.pin("vcap", tech.MET2, Rect(0, vcap.y0, PORT_LENGTH, vcap.y1))
 
-        # Join the pair's other input and the switch's node to the MIM's top plate on metal 4 over the plate
+        # Join the pair's other input and the switch's node to the MIM's top plate on metal 4, which crosses the
+        # channel tracks where the MIM reaches past the switch
         top, node = replica["top"].rect, sample["node"].rect
         half = VIA2_RUN // 2 - tech.VIA2_CUT.below_end + tech.VIA2_CUT.below_enclosure
         drawing.via(tech.VIA1_CUT, inn.cx, inn.cy, horizontal=False)
@@ -284,8 +285,10 @@ class Comparator:
             drawing.rect(tech.MET2, Rect(inn.cx, inn.cy - half, stack_x, inn.cy + half))
         signals.append(_stack(drawing, stack_x, inn.cy))
         _metal4(drawing, [(stack_x, inn.cy), (stack_x, top.cy), (top.cx, top.cy)])
-        drawing.rect(tech.MET2, Rect(min(node.cx, top.cx), node.cy - half, max(node.cx, top.cx), node.cy + half))
-        signals.append(_stack(drawing, top.cx, node.cy))
+        pad = _stack(drawing, node.cx, node.cy)
+        signals.append(pad)
+        drawing.rect(tech.MET4, Rect(min(pad.x0, top.cx - STACK_PAD // 2), pad.y0, max(pad.x1, top.cx + STACK_PAD // 2),
+                                     pad.y1))
         _metal4(drawing, [(top.cx, node.cy), (top.cx, top.cy)])
 
         # Bring the switch's level and gate out to the left side, and its gates up to their tracks
@@ -387,9 +390,11 @@ class Comparator:
         drawing.rect(tech.MET2, Rect(out.x0, out.y1, out.x1, top))
         drawing.pin("cmp_out", tech.MET2, Rect(out.x0, top - PORT_LENGTH, out.x1, top))
 
-        # Run the rings' outer sides into supply rails along the row, out to the left side
+        # Run the rings' outer sides into supply rails along the row, out to the left side, and the vss rail on
+        # over the NMOS ring where the row ends short of it
         vss, vdd = supplies["vss"], supplies["vdd"]
-        vss_rail = drawing.rect(tech.MET1, Rect(0, vss.y0, width - vss.x0, vss.y0 + WIRE))
+        rail_end = max(width - vss.x0, nmos_metal.x0 + 2 * JOINT_INSET)
+        vss_rail = drawing.rect(tech.MET1, Rect(0, vss.y0, rail_end, vss.y0 + WIRE))
         vdd_rail = drawing.rect(tech.MET1, Rect(0, vdd.y1 - WIRE, width, vdd.y1))
         drawing.pin("vss", tech.MET1, Rect(0, vss_rail.y0, PORT_LENGTH, vss_rail.y1))
         drawing.pin("vdd", tech.MET1, Rect(0, vdd_rail.y0, PORT_LENGTH, vdd_rail.y1))
@@ -400,8 +405,8 @@ class Comparator:
         drawing.rect(tech.MET1, Rect(drop, pmos_metal.y1 - WIRE, drop + POWER_WIRE, vdd_rail.y1))
         if drop + POWER_WIRE > pmos_metal.x1:
             drawing.rect(tech.MET1, Rect(pmos_metal.x1 - WIRE, pmos_metal.y1 - WIRE, drop + POWER_WIRE, pmos_metal.y1))
-        reach = (max(nmos_metal.x0, vss.x0) + JOINT_INSET, min(nmos_metal.x1, width - vss.x0) - JOINT_INSET)
-        for x in (reach[0], snap((reach[0] + reach[1]) // 2), reach[1]):
+        reach = (max(nmos_metal.x0, vss.x0) + JOINT_INSET, min(nmos_metal.x1, rail_end) - JOINT_INSET)
+        for x in sorted({reach[0], snap((reach[0] + reach[1]) // 2), reach[1]}):
             drawing.rect(tech.MET1, Rect(x - POWER_WIRE // 2, nmos_metal.y1 - WIRE, x + POWER_WIRE // 2, vss_rail.y1))
 
     def _gate_cells(self) -> dict[str, Drawing]:

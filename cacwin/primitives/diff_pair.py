@@ -22,8 +22,9 @@ TRACK_CLEARANCE = 300
 class DiffPair:
     """Two PMOS sides of w x l, each split into fingers, in a common-centroid row with dummies at both ends.
 
-    Side a (gate inp, drain outp) takes the outer finger pairs and side b (gate inn, drain outn) the inner ones, so
-    both centroids fall on the middle of the row and each side has as many fingers of either current direction.
+    Side a (gate inp, drain outp) takes the outer fingers and side b (gate inn, drain outn) the inner ones, so both
+    centroids fall on the middle of the row and each side has as many fingers of either current direction. Where
+    each outer group holds an odd number of fingers, the dummies sit against side a's drain and tail.
     """
 
     w: float
@@ -39,15 +40,17 @@ class DiffPair:
 
     def row(self) -> FingerRow:
         gate_net = {"a": "inp", "b": "inn", "d": "vdd"}
-        drain_net = {"a": "outp", "b": "outn"}
+        drain_net = {"a": "outp", "b": "outn", "d": "tail"}
         pattern = self.pattern()
         gates = tuple(gate_net[finger] for finger in pattern)
-        diffusions = ["tail"]
-        for index in range(len(pattern)):
-            left, right = pattern[index], pattern[index + 1] if index + 1 < len(pattern) else "d"
-            # A diffusion is a drain between two fingers of one side that already share a source on the left
-            shared = left == right and left != "d" and diffusions[-1] == "tail"
-            diffusions.append(drain_net[left] if shared else "tail")
+
+        # Alternate tail and drain along the row, so each drain lies between two fingers of one side. An outer
+        # group of an odd number of fingers starts with side a's drain against the left dummy, which keeps every
+        # finger between tail and its drain.
+        diffusions = ["tail", "outp" if self.fingers // 2 % 2 else "tail"]
+        for finger in pattern[1:-1]:
+            diffusions.append(drain_net[finger] if diffusions[-1] == "tail" else "tail")
+        diffusions.append("tail")
         contacts = tuple("bottom" if finger == "b" else "top" for finger in pattern)
         return FingerRow("p", tech.nm(self.w / self.fingers), tech.nm(self.l), gates, tuple(diffusions), contacts, "vdd")
 

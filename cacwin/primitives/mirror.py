@@ -23,6 +23,12 @@ TRACK_PITCH = 500
 TRACK_CLEARANCE = 400
 SWITCH_CLEARANCE = 300
 
+# Widest metal 1 that keeps the ordinary spacing (m1.3ab)
+WIDE_METAL = 3000
+
+# Margin kept inside the latch-up reach, for the corners of the diffusion
+LATCH_UP_MARGIN = 1000
+
 
 @dataclass(frozen=True)
 class Column:
@@ -132,14 +138,17 @@ class Mirror:
         middle = [li for column, li in zip(columns, bottoms) if column.bottom == "mid"]
         drawing.rect(tech.LI, Rect(middle[0].x0, middle[0].y0, middle[-1].x1, middle[0].y1))
 
-        # Strap the top contacts, taking the source columns down to the source row
+        # Strap the top contacts, taking the source columns down to the source row on bars narrow enough to keep
+        # the spacing of ordinary metal 1
         tops = {}
         for index, (column, contacts) in enumerate(zip(columns, ends)):
             li = contacts["top"]
             vias = drawing.cuts(mcon, li.grown(-mcon.above_end, 0), rows=1)
             strip = drawing.rect(tech.MET1, vias.grown(mcon.above_end, mcon.above_enclosure))
             if column.top == "ssn":
-                drawing.rect(tech.MET1, Rect(strip.x0, ssn.y0, strip.x1, strip.y1))
+                bar = min(strip.width, WIDE_METAL)
+                x0 = snap(strip.cx - bar // 2)
+                drawing.rect(tech.MET1, Rect(x0, ssn.y0, x0 + bar, strip.y1))
             else:
                 tops[index] = strip
 
@@ -162,7 +171,7 @@ class Mirror:
         bottom_pin = tech.POLY_LICON_TO_DIFF + licon.size + mcon.above_end
         switch_y = heights["d4"] + TRACK_PITCH // 2 + SWITCH_CLEARANCE + bottom_pin
         if switches.width - END_DIFFUSION <= self.switch_room():
-            switch_x = snap((array.x0 + array.x1) // 2) - switches.width // 2
+            switch_x = snap((array.x0 + array.x1 - switches.width) // 2)
         else:
             switch_x = sides[1].x1 + tech.SPACE[tech.MET1]
         placed = switches.draw(drawing, switch_x, switch_y)
@@ -182,7 +191,24 @@ class Mirror:
             if net in ("out", "iref"):
                 drawing.pin(net, tech.MET2, rect)
 
-        # Surround the mirror with its p-tap ring
-        GuardRing("p", "vss").surround(drawing)
+        # Surround the mirror with its p-tap ring, and add a tap strip across it over the array when the ring
+        # alone leaves the tops of the columns or the switches beyond the latch-up reach
+        ring = GuardRing("p", "vss")
+        inner = ring.surround(drawing)
+        reach = tech.LATCH_UP_REACH - LATCH_UP_MARGIN
+        lowest_switch = switch_y - bottom_pin
+        if min(array.y1 - inner.y0, inner.y1 - array.y1) > reach or inner.y1 - lowest_switch > reach:
+            self._tap_strip(drawing, inner, array.y1 + tech.MV_NDIFF_TO_PTAP)
         drawing.finish()
         return drawing
+
+    @staticmethod
+    def _tap_strip(drawing: Drawing, inner: Rect, y: int) -> None:
+        """Draw a p-tap strip from side to side of the ring at height y, joined to the ring's sides on tap and li."""
+        licon, width = tech.LICON_DIFF, tech.TAP_WIDTH
+        tap = drawing.rect(tech.TAP, Rect(inner.x0 - width, y, inner.x1 + width, y + width))
+        margin = (width - licon.size) // 2
+        end = max(tech.TAP_LICON_END, margin + licon.above_end) + licon.space + licon.size
+        drawing.cuts(licon, Rect(inner.x0 + end, y + margin, inner.x1 - end, y + width - margin), rows=1)
+        drawing.rect(tech.LI, Rect(inner.x0 - width + margin, y + margin, inner.x1 + width - margin, y + width - margin))
+        drawing.rect(tech.PSDM, tap.grown(tech.IMPLANT_ENCLOSURE, tech.IMPLANT_ENCLOSURE))

@@ -1,0 +1,46 @@
+* Capacitance of the capacitor array of every size case
+* Each array's top plate is driven by 1 V of AC at 1 MHz with its bottom plate grounded, and its
+* capacitance, wiring included, is the imaginary part of the current over 2 pi f.
+
+xcommitted top_committed 0 mim_array_committed
+vcommitted top_committed 0 dc 0 ac 1
+xhigh top_high 0 mim_array_high
+vhigh top_high 0 dc 0 ac 1
+xlow top_low 0 mim_array_low
+vlow top_low 0 dc 0 ac 1
+xmirror_wide_metal top_mirror_wide_metal 0 mim_array_mirror_wide_metal
+vmirror_wide_metal top_mirror_wide_metal 0 dc 0 ac 1
+xpair_contact top_pair_contact 0 mim_array_pair_contact
+vpair_contact top_pair_contact 0 dc 0 ac 1
+xswitch_grid_a top_switch_grid_a 0 mim_array_switch_grid_a
+vswitch_grid_a top_switch_grid_a 0 dc 0 ac 1
+xswitch_grid_b top_switch_grid_b 0 mim_array_switch_grid_b
+vswitch_grid_b top_switch_grid_b 0 dc 0 ac 1
+xswitch_grid_c top_switch_grid_c 0 mim_array_switch_grid_c
+vswitch_grid_c top_switch_grid_c 0 dc 0 ac 1
+xswitch_grid_d top_switch_grid_d 0 mim_array_switch_grid_d
+vswitch_grid_d top_switch_grid_d 0 dc 0 ac 1
+
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let c_committed_ff = -1e15 * imag(i(vcommitted)) / (2 * pi * 1e6)
+echo "c_committed_ff = $&c_committed_ff"
+let c_high_ff = -1e15 * imag(i(vhigh)) / (2 * pi * 1e6)
+echo "c_high_ff = $&c_high_ff"
+let c_low_ff = -1e15 * imag(i(vlow)) / (2 * pi * 1e6)
+echo "c_low_ff = $&c_low_ff"
+let c_mirror_wide_metal_ff = -1e15 * imag(i(vmirror_wide_metal)) / (2 * pi * 1e6)
+echo "c_mirror_wide_metal_ff = $&c_mirror_wide_metal_ff"
+let c_pair_contact_ff = -1e15 * imag(i(vpair_contact)) / (2 * pi * 1e6)
+echo "c_pair_contact_ff = $&c_pair_contact_ff"
+let c_switch_grid_a_ff = -1e15 * imag(i(vswitch_grid_a)) / (2 * pi * 1e6)
+echo "c_switch_grid_a_ff = $&c_switch_grid_a_ff"
+let c_switch_grid_b_ff = -1e15 * imag(i(vswitch_grid_b)) / (2 * pi * 1e6)
+echo "c_switch_grid_b_ff = $&c_switch_grid_b_ff"
+let c_switch_grid_c_ff = -1e15 * imag(i(vswitch_grid_c)) / (2 * pi * 1e6)
+echo "c_switch_grid_c_ff = $&c_switch_grid_c_ff"
+let c_switch_grid_d_ff = -1e15 * imag(i(vswitch_grid_d)) / (2 * pi * 1e6)
+echo "c_switch_grid_d_ff = $&c_switch_grid_d_ff"
+.endc
+.end

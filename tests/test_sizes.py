@@ -1,0 +1,58 @@
+"""Size cases signed off by signoff/sizes.toml"""
+
+from __future__ import annotations
+
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from conftest import CASES, DESCRIPTION, ROOT, run_build
+
+SIZED = ("mim_array", "mirror", "diff_pair", "reset_switch", "comparator")
+GATES = ("inverter", "delay_inverter", "nand2")
+
+
+def test_configuration_lists_every_case() -> None:
+    cases = sorted(path.stem for path in (CASES / "sizes").glob("*.toml"))
+    print("size cases:", ", ".join(cases))
+    assert "low" in cases and "high" in cases
+    listed = tomllib.loads((ROOT / "signoff" / "sizes.toml").read_text())["library"]["cells"]
+    expected = [f"{cell}_{case}" for case in ["committed", *cases] for cell in SIZED] + list(GATES)
+    assert sorted(listed) == sorted(expected)
+
+
+def test_capacitance_bench_and_rows_cover_every_case() -> None:
+    cases = ["committed", *sorted(path.stem for path in (CASES / "sizes").glob("*.toml"))]
+    deck = (ROOT / "benches" / "sizes_capacitance.sp").read_text()
+    rows = [row["name"] for row in tomllib.loads((ROOT / "signoff" / "sizes.toml").read_text())["spec"]]
+    for case in cases:
+        assert f" mim_array_{case}\n" in deck, case
+        assert f'echo "c_{case}_ff = ' in deck, case
+    assert sorted(rows) == sorted(f"capacitance_{case}" for case in cases)
+
+
+def test_every_case_is_accepted(tmp_path: Path) -> None:
+    for path in sorted((CASES / "sizes").glob("*.toml")):
+        print("building", path.name)
+        result = run_build(path, tmp_path / path.stem)
+        assert result.returncode == 0, result.stderr
+
+
+def test_suffix_names_only_the_sized_cells(tmp_path: Path) -> None:
+    result = subprocess.run([sys.executable, "-m", "cacwin", "build", str(DESCRIPTION), "--out", str(tmp_path),
+                             "--suffix", "_case"], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    names = sorted(path.stem for path in (tmp_path / "spice").glob("*.spice"))
+    assert [name for name in names if name.endswith("_case")] == sorted(
+        f"{cell}_case" for cell in (*SIZED, "filter_cell"))
+    comparator = (tmp_path / "spice" / "comparator_case.spice").read_text()
+    assert " diff_pair_case\n" in comparator and " mim_array_case\n" in comparator and " nand2\n" in comparator
+
+
+def test_bad_suffix_is_refused(tmp_path: Path) -> None:
+    result = subprocess.run([sys.executable, "-m", "cacwin", "build", str(DESCRIPTION), "--out", str(tmp_path),
+                             "--suffix", "_a/b"], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 2
+    assert len(result.stderr.splitlines()) == 1 and "--suffix" in result.stderr
+    assert not tmp_path.exists() or not any(tmp_path.iterdir())

@@ -30,7 +30,7 @@ You build every view with
 
     make
 
-which runs `python -m cacwin build designs/filter_cell.toml` and writes the views into build/:
+which runs `python -m cacwin build designs/filter_cell.toml` and writes the views into build/. On a fresh clone, `make` first makes the virtual environment .venv with `python3 -m venv` and installs the package there with its test tools, so `make` and `make test` are all the set-up you need.
 
 | folder | contents |
 |---|---|
@@ -46,7 +46,7 @@ A description that cannot be built stops the build before anything is written. Y
 
     make test
 
-runs the unit tests (pytest), `mypy --strict` on cacwin/, the build and `signoff run signoff/filter_cell.toml`, and fails when any of them fails. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met yet.
+runs the unit tests (pytest), `mypy --strict` on cacwin/, the build, `signoff run signoff/filter_cell.toml` and the sign-off of the size cases (below), and fails when any of them fails. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met yet.
 
 The benches are plain ngspice decks in benches/, run by signoff at every corner of their rows:
 
@@ -72,7 +72,7 @@ The specification's benches all run at N = 8, so the project's own rows mirror_d
 | Magic, Netgen and KLayout | called by signoff |
 | the sky130A kit under $PDK_ROOT | models, DRC decks and extraction rules |
 
-signoff is required. .ci/run makes a fresh virtual environment, installs the package with its test tools, runs `make test` with an empty home folder and prints signoff/pending.
+signoff is required. .ci/run removes the virtual environment, runs `make test` with an empty home folder (which makes the environment afresh) and prints signoff/pending.
 
 ## Description
 
@@ -85,13 +85,19 @@ designs/filter_cell.toml is the one description of the cell. Every key must be p
 | mim_array.columns, rows | units across and up | 1 to 4 |
 | mirror.unit_w, unit_l | width and length of one mirror unit | 0.42 to 100 um, 0.5 to 20 um |
 | mirror.output_parallel | parallel chains of two series units in M1 | 2 to 8, even |
-| mirror.switch_w, switch_l | size of a drain switch | 0.42 to 100 um, 0.5 to 20 um |
-| diff_pair.w | total width of one side of the pair | 1.68 to 100 um, at least 0.42 um per finger and w / fingers on the grid |
+| mirror.switch_w, switch_l | size of a drain switch | 0.42 to 20 um, 0.5 to 20 um |
+| diff_pair.w | total width of one side of the pair | 0.84 to 100 um, with w / fingers from 0.42 to 26 um and on the grid |
 | diff_pair.l | gate length of the pair | 0.5 to 20 um |
-| diff_pair.fingers | fingers of each side | 4 to 16, a multiple of 4 |
+| diff_pair.fingers | fingers of each side | 2 to 16, even |
 | reset_switch.w, l | size of the reset switch, whose dummy has half the width | 0.84 to 20 um with w / 2 on the grid, 0.5 to 20 um |
-| comparator.load_w, load_l | size of each NMOS mirror load of the first stage | 0.42 to 20 um, 0.5 to 20 um |
-| comparator.second_w, second_l | size of the second stage's NMOS | 0.42 to 20 um, 0.5 to 20 um |
-| comparator.source_w, source_l | size of one PMOS current-source unit that mirrors vbp (two in the tail, one in the second stage) | 0.42 to 20 um, 0.5 to 20 um |
+| comparator.load_w, load_l | size of each NMOS mirror load of the first stage | 0.42 to 10 um, 0.5 to 20 um |
+| comparator.second_w, second_l | size of the second stage's NMOS | 0.42 to 10 um, 0.5 to 20 um |
+| comparator.source_w, source_l | size of one PMOS current-source unit that mirrors vbp (two in the tail, one in the second stage) | 0.42 to 10 um, 0.5 to 20 um |
 
-The pair's fingers pair up on shared drains, and each side's pairs sit common-centroid about the middle of the row, which needs a multiple of 4 fingers. Counts of 2, 6, 10 and 14 cannot be drawn that way and are refused. A finger width off the 0.005 um grid is refused rather than rounded, so the drawn pair always equals the description.
+Side a of the pair takes the outer fingers and side b the inner ones, so both sit common-centroid about the middle of the row. Where each outer group has an odd number of fingers (2, 6, 10 or 14 fingers a side), the row starts and ends on side a's drain next to the dummies. A finger width off the 0.005 um grid is refused rather than rounded, so the drawn pair always equals the description.
+
+Each cell's tap ring is its only tie, and the latch-up rules (LU.2 and LU.3) need every diffusion within 15 um of a tap. That sets the upper ends of three ranges. A finger of the pair wider than 26 um, a mirror switch wider than 20 um and a comparator transistor wider than 10 um would reach beyond 15 um (the comparator's ring grows tall under a large replica capacitor), so they are refused. Where the mirror's ring alone would leave the tops of its columns or its switches out of reach, the mirror draws a p-tap strip across the ring above the array.
+
+### Size cases
+
+tests/cases/sizes holds descriptions that sign-off builds on every run of `make test`: every key at the low end of its range (low.toml), every key at the high end (high.toml), and six descriptions drawn at random inside the ranges, which once failed. `make sizes` builds each of them, and the committed description, with the names of its sized cells ending in the case's name (mirror_low, comparator_switch_grid_a), and gathers the views in build/sizes/views. `make signoff-sizes` then runs `signoff run signoff/sizes.toml`, which checks DRC, LVS, extraction and the LEF of every such cell. You add a case by adding its description to tests/cases/sizes and its five cells to signoff/sizes.toml.
