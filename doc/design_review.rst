@@ -3,7 +3,7 @@ Design review of the filter cell
 
 The plan of the filter cell was reviewed once, before any design work, from the requirements and the plan alone. Three readings each hunted one kind of failure through the whole design: normal operation, limits and mode changes, and the budgets. Every finding was worked out from the kit's model numbers, and nothing was simulated. The plan was then changed as each fix below says, and no requirement was eased. R1 was found by all three readings.
 
-Today the cells mim_array, mirror, diff_pair, reset_switch, the gate cells and the comparator are drawn and pass DRC, LVS, extraction, the LEF check and the rebuilt check in the signoff run. The filter cell exists as a schematic, and the comparator rows are met on it. The pattern, window and droop testbenches are not written yet, so the findings that they cover are still open. When you land one of the parts named in the last column, replace its entry with the run that now covers the finding.
+Today the cells mim_array, mirror, diff_pair, reset_switch, the gate cells and the comparator are drawn and pass DRC, LVS, extraction, the LEF check and the rebuilt check in the signoff run. The filter cell exists as a schematic, and the rows of the pattern, window, comparator and droop testbenches are met on it. The findings that need the cell's layout or the corner-crossing study are still open. When you land one of the parts named in the last column, replace its entry with the run that now covers the finding.
 
 Findings
 --------
@@ -21,22 +21,22 @@ Findings
      - High
      - When the comparator is powered, the channel of the Vcap-side input forms and moves Vcap by about 0.12 V at balance, and by up to 0.25 V with the node at its floor near ssn. With ssn = 0.4 V and vth = 0.5 V the floor then reads above vth, and the first event after a pause is passed.
      - The input pair is short and wide and works in moderate inversion (diff_pair is drawn at 20 um x 1 um per side). vth reaches the comparator through a replica node, which is a matched MIM array and a copy of the reset switch that samples vth while the cell is idle and opens at select, so both inputs take the same kick at balance. vth must stay at least 0.2 V above ssn, and the budget keeps a margin of 50 mV at the floor after the kick.
-     - Not yet. The pattern testbench at every corner, where e1 meets the node at its floor, comes with the issue "Pattern, window and droop benches on the cell's schematic". The case ssn = vth - 0.2 V comes with the corner-crossing study (unbuilt:study:corner_crossings).
+     - pattern_corners at all eight corners and pattern_yield at tt, ss_hot and ff_cold, on the filter cell's schematic, where e1 meets the node at its floor, 200 mV below vth. e1 is rejected in every run, and the least margin of the three decisions is 91.7 mV at ss_hot without mismatch and 67.7 mV with it (``signoff run signoff/filter_cell.toml``, items pattern_corners/schematic and pattern_yield/schematic). The margin is read before the kick. The case ssn = vth - 0.2 V comes with the corner-crossing study (unbuilt:study:corner_crossings).
    * - R2
      - High
      - The first plan counted 165 fF on the node, of which 80 fF is gate capacitance that exists only while the comparator is powered. The window is set by the charge that the node gives up, so with the MIM of that plan dT came to about 77 us at ff_cold, below the 80 us minimum of window_mean.
-     - The MIM array is sized until the window testbench reads 100.6 us at tt, which is expected near 130 fF of MIM, and the corner budget is worked on charge. The drawn mim_array (four units of 3.9 um x 3.9 um) is the starting size.
-     - Not yet. window_mean at all eight corners and the sizing of the MIM come with the issue "Pattern, window and droop benches on the cell's schematic".
+     - The MIM array is sized until the window testbench reads 100.6 us at tt, which is expected near 130 fF of MIM, and the corner budget is worked on charge. The units are now 4.06 um x 4.06 um (141.8 fF), from the first 3.9 um.
+     - window_mean at all eight corners on the filter cell's schematic: 100.34 us at tt, and 87.87 us (ff_hot) to 118.58 us (ss_cold) over the corners (``signoff run``, item window_mean/schematic). ss_cold keeps 1.4 us of margin, and the layout's wiring will lengthen every window, so the MIM is sized again on the extracted cell.
    * - R3
      - High
      - From the idle state the first stage must recharge the gate line of its load (70 fC to 90 fC from the 10 uA tail), and its output always starts from the same side. A decision at 10 mV then takes 25 ns to 55 ns, against the 20 ns of comparator_delay.
      - A switch holds the load gate line at vbn while the cell is idle and opens at select. The loads are about 2 um x 8 um. The target is 12 ns at ss_hot on the schematic, and a regenerative latch is added after the first stage if that is missed. The delay testbench takes every decision from an idle cell.
-     - comparator_delay at all eight corners, on the filter cell's schematic, with every decision taken after 100 us of idle. The slowest decision takes 7.51 ns (sf) and 6.07 ns at ss_hot (``signoff run signoff/filter_cell.toml``, item comparator_delay/schematic), under the 12 ns target without a latch. C7 below gives the figures with the comparator's own layout extracted. The holds as first sized were too weak, which C4 below records. The rows on the extracted cell come with its layout.
+     - comparator_delay at all eight corners, on the filter cell's schematic, with every decision taken after 100 us of idle. The slowest decision takes 7.50 ns (sf) and 6.00 ns at ss_hot (``signoff run signoff/filter_cell.toml``, item comparator_delay/schematic), under the 12 ns target without a latch. C7 below gives the figures with the comparator's own layout extracted. The holds as first sized were too weak, which C4 below records. The rows on the extracted cell come with its layout.
    * - R4
      - High
      - A bisection cannot report a point outside its bracket. The first window testbench halved 8 times to a resolution of 0.1%, so its bracket was only 26% wide. The mirror_ratio_doubled copy (dT about 50 us) would have read the lower end, near 88 us, and passed window_mean. An offset outside its bracket would likewise give a sigma near zero.
      - The window testbench first checks 25 us (must pass) and 250 us (must reject), prints the failing end as dt_us if one fails, and then halves 12 times. The comparator testbench first checks that -30 mV and +30 mV decide opposite ways, and prints no figure if they do not, so the run fails.
-     - Not yet. The tests of the window bisection on stand-in cells just under 25 us and just over 250 us come with the issue "Pattern, window and droop benches on the cell's schematic". The comparator testbench checks its ends, and tests run it on stand-in cells whose trip points lie 0.5 mV outside either end (no figure is printed) and inside the bracket (the offset reads within 0.2 mV of the stand-in's). The fault mirror_ratio_doubled is still unbuilt, because it needs the window testbench.
+     - Tests of the window testbench on stand-in cells whose window lies at 24.5 us and 252 us (the failing end is printed, 25 and 250), at 25.5 us and 249 us, and inside the bracket (within 0.06 us of the hand value). The comparator testbench checks its ends, and tests run it on stand-in cells whose trip points lie 0.5 mV outside either end (no figure is printed) and inside the bracket (the offset reads within 0.2 mV of the stand-in's). The fault mirror_ratio_doubled is caught by window_mean, which reads 38.98 us to 54.03 us on the schematic of the patched copy.
    * - R5
      - High
      - The first comparator testbench reset the node to vth plus or minus 10 mV with the comparator powered. The tail is cut about 1 ns before the reset switch opens, so the stored level moved by -7 mV to +19 mV, and the 10 mV cases flipped or gave no result.
@@ -46,17 +46,17 @@ Findings
      - Medium
      - The first spread budget took n UT as 27 mV at -40 C, but the model's nfactor and cit give n near 1.1 and n UT near 22 mV. window_spread then came to 6.4% to 7.0% at ff_cold against the 8% limit, and a sigma from 40 samples carries an error of about 11%. Doubling every unit would not fit in 40 um x 40 um.
      - M1 is a two-by-two series-parallel group of units, with the W/L of one unit and four times its area, which brings the budget to about 3.8% at the cold corner against a design target of 6.5%. The mirror is drawn this way, with M1 as two chains of two series units in the middle of the array and the reference units placed around it. A floorplan of the whole cell comes before its layout.
-     - Not yet. window_spread at tt, ss_hot and ff_cold comes with the issue "Pattern, window and droop benches on the cell's schematic". The floorplan in the datasheet comes with the filter cell's layout.
+     - window_spread at tt, ss_hot and ff_cold on the filter cell's schematic: 1.86%, 1.71% and 2.26% from 40 samples (``signoff run``, item window_spread/schematic). The floorplan in the datasheet comes with the filter cell's layout.
    * - R7
      - Medium
      - At vrs = 1.21 V the NMOS reset switch keeps only 0.12 V of overdrive at ss_cold (Vt near 1.37 V with body effect), and at 1.3 V, still inside the first plan's range, it has none.
      - The testbenches use vth = 0.50 V and vrs = 1.11 V, and vrs must stay at or below 1.15 V at 2.7 V. The switch is sized so that the node settles within 1 mV in 50 ns at ss_cold, and the testbenches hold ack for 100 ns.
-     - Not yet. The pattern and window testbenches at ss_cold come with the issue "Pattern, window and droop benches on the cell's schematic". The case vrs = 1.15 V comes with the corner-crossing study.
+     - pattern_corners and window_mean at ss_cold on the filter cell's schematic (correct, and 118.58 us), with 100 ns of ack in both testbenches, and reset_settling at 15.7 ns at worst (ss_hot) on the extracted reset switch and capacitor. The case vrs = 1.15 V comes with the corner-crossing study.
    * - R8
      - Medium
      - The node droops, so its slope is negative. A leak_pa taken from the signed slope met its single maximum only because it was negative, whatever the leak. A fixed 165 fF also misreads the leak at the capacitor corners.
      - The droop testbench prints C times the magnitude of the slope, with C measured in the same run as the charge drawn from vrs over a 0.1 V reset step.
-     - Not yet. The droop row and the tests of the droop arithmetic on a falling, a rising and a still node come with the issue "Pattern, window and droop benches on the cell's schematic".
+     - droop at all eight corners on the filter cell's schematic, 0.053 pA to 0.071 pA, with C read in the same run (164.8 fF to 213.0 fF). Tests of the droop testbench on stand-in cells leaking 20 pA, 1.1 pA, 0.9 pA, -1.1 pA (a rising node) and 0.05 pA read each leak within 3% as a positive figure, and a still node reads under the 1.1 fA that gmin leaks (S2 of the second reading). The schematic has no drain junctions, so W2 below applies.
    * - R9
      - Medium
      - At iref = 20 uA the gate line of the mirror needs 2.83 V, above the 2.7 V supply. At 85 C the reference drains leak about 4 pA, which is more than an iref of 800 fA.
@@ -66,7 +66,7 @@ Findings
      - Medium
      - The testbenches need about 5,000 handshakes and 400 ngspice starts. At 1 core-second per handshake CI would end near 60 to 65 minutes on 2 cores, at or over its 60-minute limit.
      - Each window trial ends at the second event's passen. The cost per handshake is measured on the first extracted netlist and recorded per testbench. If CI passes 45 minutes, the idle stretches get a larger maximum time step first, and rows, corners and samples stay as they are.
-     - Not yet. The issue "Pattern, window and droop benches on the cell's schematic" records the CPU time of one run of each testbench at tt and of the whole signoff run. Those testbenches run on the schematic, so the cost on the first extracted netlist can be measured only once the filter cell's layout exists.
+     - The datasheet records the CPU time of one run of each testbench at tt on the schematic (comparator 13.8 s, window 9.1 s, pattern 3.3 s, droop 3.4 s) and the whole signoff run (74 CPU minutes). About 5.5 s of each run is the loading of the kit's models, which no time step can shorten. The cost on the extracted netlist comes with the filter cell's layout.
 
 Findings after the review
 -------------------------
@@ -161,7 +161,7 @@ The comparator, the reset switch and the logic were designed on the kit's models
      - Medium
      - Forty mismatch samples of single devices give 14.2 mV um for the pfet_g5v0d10v5 and 9.6 mV um for the nfet_g5v0d10v5, against the 12 and 8.2 mV um of the budget. With the planned 30 um2 pair and 1 um x 2 um loads the offset sigma read 5.2 mV at tt, over the 5 mV of comparator_offset.
      - A pair of 48 um x 1 um per side in 12 fingers, and loads of 4 um x 4 um. The kick at the floor grows with the pair's area. With the node at ssn = 0.3 V the kick on the node exceeds that on the replica by 81 mV to 92 mV at tt, ss_hot, ff_cold and ss_cold, which leaves 112 mV to 125 mV of the 200 mV from ssn to vth, against the 50 mV of the budget (the testbench's trial at x = -0.2 V, run alone outside CI).
-     - comparator_offset at tt, ss_hot and ff_cold, 3.41 mV to 3.49 mV on the schematic. The kick at the floor at every corner comes with the pattern testbench.
+     - comparator_offset at tt, ss_hot and ff_cold, 3.40 mV to 3.45 mV on the schematic. The pattern testbench meets e1 at the floor at every corner, where the node lies 200 mV below vth before the kick, and rejects it in all 120 sampled runs.
    * - C6
      - Low
      - The delay was read between the simulator's time steps, which grow to several ns where nothing moves fast. A stand-in whose output switched 7 ns after select read 8.1 ns.
@@ -171,7 +171,7 @@ The comparator, the reset switch and the logic were designed on the kit's models
      - Medium
      - With the comparator's own layout extracted ("rc") in place of its schematic, the slowest decision grew from 10.2 ns to 16.6 ns at ss_hot, 83% of comparator_delay before the rest of the cell's wiring. The wiring adds 30 fF to the tail and 24 fF and 21 fF to the load gate line and the first-stage output. Shorting every extracted resistor changed the figure by less than 0.3 ns, so the capacitance causes it.
      - The second stage's NMOS went from 2 um x 2 um to 1 um x 1 um, the same W/L, which takes about 9 fF of gate off the first-stage output. Its mismatch reaches the input divided by the first stage's gain.
-     - comparator_delay on the schematic (7.51 ns at worst after D1's fix below). With the comparator extracted the slowest decision now takes 12.7 ns (ss_hot), 8.2 ns at tt (the comparator testbench with ``signoff extract``'s netlist, run outside CI, after D1's fix; before it, 15.0 ns at ff_hot). The rows on the extracted filter cell come with its layout, and shorter routes for the tail and the first stage are the next step if they are short of margin there.
+     - comparator_delay on the schematic (7.50 ns at worst after D1's fix below). With the comparator extracted the slowest decision now takes 12.7 ns (ss_hot), 8.2 ns at tt (the comparator testbench with ``signoff extract``'s netlist, run outside CI, after D1's fix; before it, 15.0 ns at ff_hot). The rows on the extracted filter cell come with its layout, and shorter routes for the tail and the first stage are the next step if they are short of margin there.
 
 Fault hunt on the revised comparator
 ------------------------------------
@@ -259,10 +259,45 @@ Eight descriptions drawn at random inside the README's ranges were built and sig
 
 After these fixes, eight more descriptions drawn with the seed 20261222 (uniform on the grid inside every range) passed DRC, LVS and the LEF check in a run of ``signoff run --only drc,lvs,lef`` outside CI. They are not kept in the size list. The pair_contact case (ct.4 in diff_pair) already passed on main before these fixes. The narrowing of gate_contact's row of mcons on long gates, added with the comparator, is the likely cure. Each case's capacitor array is also held to its hand-calculated capacitance at tt, so that the size list has a testbench row (sizes_capacitance, within 5% under and 10% over).
 
+Findings of the window, pattern and droop testbenches
+----------------------------------------------------
+
+The testbenches were written as the plan's table defines them and run on the filter cell's schematic, and these cases came up. Each was found by a simulation, which is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 32 23
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - Medium
+     - The window depends on the time since the previous event. From the idle cell the node waits at its floor and the middle node of M1's series chains falls to ssn. After the reset that node recharges over about 50 us, and the upper units carry more than I1 until it has. At tt the node falls to vth 101.5 us after an event from the idle cell, and 109.3 us after an event that came 60 us after the previous one (runs of the window testbench's circuit outside CI). The settled C (vrs - vth) / I1 gives 109.5 us.
+     - None yet. The specification's window is the one from the idle cell, which the rows hold. A mirror whose output transistor has no series node (a single long unit, or units only in parallel) would remove the effect and lose the matching that the two-by-two group gives (R6). The datasheet states the effect.
+     - The listed miss test_window_matches_charge_over_current in tests/misses.md, and test_window_matches_the_fall_to_vth, which holds the testbench within 2% of the node's fall to vth (100.34 us against 101.51 us). The dependence on the previous interval belongs with the sweeps of the datasheet.
+   * - W2
+     - Medium
+     - The schematic gives its transistors no drain areas, so the droop testbench on the schematic leaves out the junction leakage of the node. It reads 0.053 pA to 0.071 pA at every corner, 85 C included, where the plan expects about 0.5 pA to 0.95 pA from the junctions.
+     - None on the schematic. The droop rows are judged again on the extracted cell, whose netlist carries the drain areas.
+     - droop, droop_target and droop_target_hot on the extracted filter cell, with its layout.
+   * - W3
+     - Low
+     - ``let`` in an ngspice control block takes ``>`` as output redirection, so the first versions of the window and pattern testbenches wrote the level to a file named half and compared nothing. The window testbench then treated a rejected 25 us end as passed.
+     - Every comparison in a ``let`` uses ``gt``, and ``vector(3)``, which counts from 0, is multiplied by 0 before use.
+     - The stand-in tests of both testbenches, which read both ends of the bracket and each verdict of the pattern.
+
 Fault guard_ring_removed
 ------------------------
 
 The n-well of diff_pair has no tie but its n-tap ring. The fault guard_ring_removed drops that ring from the layout generator and keeps the well, so the PMOS bodies float. In the signoff run the patched copy fails LVS in diff_pair, whose report puts the PMOS bodies on an unmatched well net of the layout, and in the comparator that places the pair, which signoff names as the catch. The clean design passes. The comparator takes the pair's place from its n-well rather than from its ring, so that the patched copy still builds and reaches LVS.
+
+Fault mirror_ratio_doubled
+--------------------------
+
+The fault mirror_ratio_doubled sets output_parallel to 4 in the description, which doubles M1's W/L, so I1 reads about 2 iref / N. In the signoff run the patched copy fails window_mean on the schematic at every corner, 38.98 us (ff_hot) to 54.03 us, and the clean design passes it.
 
 Fault div_bits_swapped
 ----------------------

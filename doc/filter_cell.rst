@@ -1,7 +1,7 @@
 Filter cell datasheet
 =====================
 
-The filter cell holds a timing capacitor that is reset to vrs on acknowledge, discharged by I1 through a mirror with a programmable ratio and a shifted source, and compared with vth on the next event, as in "Design of a Spatiotemporal Correlation Filter for Event-based Sensors" (section III). An event passes when it arrives within dT = C (vrs - vth) / I1 of the previous one. Every circuit of the cell is drawn and signed off as its own cell, and the filter cell itself exists as a schematic whose comparator rows are met. Its layout, and the pattern, window and droop rows, come later.
+The filter cell holds a timing capacitor that is reset to vrs on acknowledge, discharged by I1 through a mirror with a programmable ratio and a shifted source, and compared with vth on the next event, as in "Design of a Spatiotemporal Correlation Filter for Event-based Sensors" (section III). An event passes when it arrives within dT = C (vrs - vth) / I1 of the previous one. Every circuit of the cell is drawn and signed off as its own cell, and the filter cell itself exists as a schematic on which the rows of the pattern, window, comparator and droop testbenches are met. Its layout comes later.
 
 Every transistor is an nfet_g5v0d10v5 or a pfet_g5v0d10v5. Each cell sits in its own tap rings, and a ring is the only tie of its well or substrate.
 
@@ -137,9 +137,9 @@ The sizes are the boundaries of the LEF views, and the areas and wiring capacita
 Timing capacitor (mim_array)
 ----------------------------
 
-Four cap_mim_m3_1 units of 3.9 um x 3.9 um share one metal 3 bottom plate. Each top plate is contacted by a single column of via3 under a metal 4 strip, and the strips are joined by 0.4 um metal 4 bridges. The model gives 2 fF/um2 x (w + 0.15 um) x (l + 0.15 um) per unit, 131.2 fF for the array. The bottom plate carries a 1 um landing strip on its left for its pin, and the top pin is the first strip.
+Four cap_mim_m3_1 units of 4.06 um x 4.06 um share one metal 3 bottom plate. Each top plate is contacted by a single column of via3 under a metal 4 strip, and the strips are joined by 0.4 um metal 4 bridges. The model gives 2 fF/um2 x (w + 0.15 um) x (l + 0.15 um) per unit, 141.8 fF for the array. The units were sized until the window testbench read 100.6 us within 1% at tt on the cell's schematic (100.34 us with 4.06 um, from 94.19 us with the first 3.9 um units). The bottom plate carries a 1 um landing strip on its left for its pin, and the top pin is the first strip.
 
-Magic's extraction adds 3.7 fF between the plates (figure of the signoff run above). A first version covered the whole array with metal 4 and gave 7.6 fF there, which is why the top plates are now joined by narrow metal only. Note that the window is set by the charge on the whole node, so this wiring adds to the MIM in the extracted netlists that the rows are judged on.
+Magic's extraction gives 7.5 fF of wiring (mim_array.wiring_fF in the signoff run of this design, with the 4.06 um units). A first version covered the whole array with metal 4 and gave 7.6 fF there, which is why the top plates are now joined by narrow metal only. Note that the window is set by the charge on the whole node, so this wiring adds to the MIM in the extracted netlists that the rows are judged on.
 
 Discharge mirror (mirror)
 -------------------------
@@ -338,47 +338,47 @@ The comparator testbench (benches/comparator.sp) runs on the filter cell's schem
      - Reject delay (ns)
      - Offset sigma, 40 samples (mV)
    * - tt
-     - 3.43
+     - 3.25
      - 3.85
      - 6.96
-     - 3.43
+     - 3.40
    * - ss_hot
-     - 1.81
-     - 4.86
-     - 6.07
+     - 1.66
+     - 4.87
+     - 6.00
      - 3.41
    * - ff_cold
-     - 5.62
+     - 5.20
      - 3.22
-     - 6.34
-     - 3.49
+     - 6.33
+     - 3.45
    * - ss_cold
-     - 0.43
+     - 0.36
      - 3.66
-     - 6.75
+     - 6.74
      - not sampled
    * - ff_hot
-     - 7.40
+     - 6.94
      - 4.05
-     - 6.64
+     - 6.62
      - not sampled
    * - sf
-     - 6.36
+     - 5.93
      - 3.85
-     - 7.51
+     - 7.50
      - not sampled
    * - fs
-     - 0.73
+     - 0.61
      - 4.07
-     - 5.39
+     - 5.38
      - not sampled
    * - tt_3v3
-     - 3.97
+     - 3.71
      - 3.48
-     - 7.21
+     - 7.22
      - not sampled
 
-The trip point, taken on the level held on the node, lies 0.4 mV to 7.4 mV above vth. comparator_offset reads 3.49 mV at worst (ff_cold) against its 5 mV, and comparator_delay 7.51 ns (sf) against its 20 ns. The spread of the trip point comes mostly from the pair, and the kit's mismatch for these devices (14.2 mV um for the pfet and 9.6 mV um for the nfet, from 40 samples of single devices) is larger than the budget first assumed, which is why the pair is 48 um2 per side (finding C5 of the design review). The reject sign is the slower one: when the holds open, both first-stage nodes dip before the tail has settled, and cmp_out rises for a few ns before it settles low. The latch passes that pulse to pass before passen rises, and the verdict latched at passen is right. The reference design shows such glitches when the cell is turned on as well ("Design of a Spatiotemporal Correlation Filter for Event-based Sensors", section V, Fig. 8).
+The trip point, taken on the level held on the node, lies 0.4 mV to 6.9 mV above vth. comparator_offset reads 3.45 mV at worst (ff_cold) against its 5 mV, and comparator_delay 7.50 ns (sf) against its 20 ns. The spread of the trip point comes mostly from the pair, and the kit's mismatch for these devices (14.2 mV um for the pfet and 9.6 mV um for the nfet, from 40 samples of single devices) is larger than the budget first assumed, which is why the pair is 48 um2 per side (finding C5 of the design review). The reject sign is the slower one: when the holds open, both first-stage nodes dip before the tail has settled, and cmp_out rises for a few ns before it settles low. The latch passes that pulse to pass before passen rises, and the verdict latched at passen is right. The reference design shows such glitches when the cell is turned on as well ("Design of a Spatiotemporal Correlation Filter for Event-based Sensors", section V, Fig. 8).
 
 A run outside CI took the comparator's extracted netlist ("rc", from ``signoff extract``) into the same schematic of the filter cell, at every corner. The slowest decision took 12.7 ns (ss_hot, pass), and the reject sign took up to 11.3 ns (sf), with the trip point -0.2 mV to 8.0 mV from vth. The comparator's own wiring is what adds the time, mostly on the tail (30 fF) and on the load gate line and the first-stage output (24 fF and 21 fF). The rows on the extracted filter cell come with its layout.
 
@@ -409,6 +409,147 @@ The pair lies along the bottom, with the replica MIM over its left end. Above it
      - left
 
 Note that this block and the mirror together are taller than the 40 um of the filter cell (26.81 um and 23.98 um). The floorplan of the cell must fold them side by side, shorten the mirror's units, or both, and it comes with the cell's layout.
+
+Window, pattern and droop
+-------------------------
+
+Three testbenches in benches/ run on the filter cell's schematic at the operating point of the specification (vdd = 2.7 V, vrs = 1.11 V, vth = 0.5 V, ssn = 0.3 V, N = 8, the comparator bias of the comparator testbench, and 100 fF with 10 Mohm on pass). Every event is a four-phase handshake: select, passen 30 ns later, ack for 100 ns from 40 ns, and select falling at 130 ns. pass is read while passen is high.
+
+- window.sp (I1 = 1 nA) gives two events from the idle cell at its DC operating point and reads the second verdict. It first checks that 25 us passes and 250 us rejects, and prints the failing end as dt_us otherwise. It then halves the bracket 12 times, to 0.055 us. Each trial moves the second event by altering its pulse sources, so the netlist is parsed once per run.
+- pattern.sp (I1 = 100 pA, dT = 1.0065 ms) starts from the DC operating point with iref on, so e1 meets the node at its floor. e2 follows at 0.5 dT and e3 at 1.5 dT after e2. correct is 1 when e1 and e3 are rejected and e2 passed. margin_mv is the least distance of vcap from vth 1 ns before the three select edges, positive on the side of the right verdict.
+- droop.sp (iref = 0) resets the node to 1.01 V, steps vrs to 1.11 V while the switch is still closed and takes C as the charge that vrs gives over the step over 0.1 V, from a first transient on fine steps. A second transient then holds the deselected cell for 100 ms. leak_pa is C times 0.1 V over the time of the node's first 0.1 V move either way, from 1.1 us after select falls, or C times its whole move if it moves less. idle_na sums the mean currents drawn from vdd, vbp, vbn, vrs and vth over the hold, each through its own ammeter. gmin is 1e-15 S and abstol 1e-16 A.
+
+The tables give the ROW/schematic items of ``signoff run signoff/filter_cell.toml`` on this design (8 cores), with spec/values.csv for the corners, and the nominal runs of the same testbenches through ``signoff sim`` for the figures that no row reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dt_us (us)
+     - Window sigma/mean, 40 samples
+     - correct
+     - margin_mv (mV)
+     - Least margin, 40 samples (mV)
+   * - tt
+     - 100.34
+     - 1.86%
+     - 1
+     - 162.1
+     - 145.7
+   * - ss_hot
+     - 113.63
+     - 1.71%
+     - 1
+     - 91.7
+     - 67.7
+   * - ff_cold
+     - 91.55
+     - 2.26%
+     - 1
+     - 189.9
+     - 181.8
+   * - ss_cold
+     - 118.58
+     - not sampled
+     - 1
+     - 108.7
+     - not sampled
+   * - ff_hot
+     - 87.87
+     - not sampled
+     - 1
+     - 182.3
+     - not sampled
+   * - sf
+     - 99.79
+     - not sampled
+     - 1
+     - 163.0
+     - not sampled
+   * - fs
+     - 101.22
+     - not sampled
+     - 1
+     - 159.2
+     - not sampled
+   * - tt_3v3
+     - 98.58
+     - not sampled
+     - 1
+     - 167.7
+     - not sampled
+
+window_mean holds from 87.87 us (ff_hot) to 118.58 us (ss_cold) against 80 us to 120 us, and window_spread reads 2.26% at worst against 8%. Every one of the 120 sampled pattern runs is correct, so pattern_yield reads 1. ss_cold keeps only 1.4 us under the 120 us limit on the schematic. The layout adds wiring to the node, which lengthens the window at every corner, so the MIM must be sized again on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - C from the reset step (fF)
+     - leak_pa (pA)
+     - idle_na (nA)
+   * - tt
+     - 192.5
+     - 0.056
+     - 0.023
+   * - ss_hot
+     - 188.3
+     - 0.053
+     - 0.201
+   * - ff_cold
+     - 164.8
+     - 0.054
+     - 0.002
+   * - ss_cold
+     - 213.0
+     - 0.056
+     - 0.002
+   * - ff_hot
+     - 181.5
+     - 0.071
+     - 1.282
+   * - sf
+     - 192.7
+     - 0.057
+     - 0.191
+   * - fs
+     - 193.0
+     - 0.057
+     - 0.004
+   * - tt_3v3
+     - 192.9
+     - 0.058
+     - 0.027
+
+droop (1 pA) and the own row droop_target (0.1 pA at 27 C and below) are met at every corner. Note that the schematic gives its transistors no drain areas, so these figures leave out the junction leakage of the node, about 0.5 pA to 0.95 pA at 85 C by the plan's estimate. The droop rows on the extracted cell, which has those junctions, are the ones that count, and droop_target_hot will not hold there. The longest window within 10% is about 0.1 C (vrs - vth) / leak_pa, which gives about 0.2 s at 27 C on the schematic. idle_current, a stretch row, is missed at ss_hot, ff_hot and sf, where the comparator's off transistors draw up to 1.12 nA from vdd and 0.16 nA from vbn. droop_long_window (0.01 pA, stretch) is missed at every corner.
+
+The window depends on the time since the previous event. From the idle cell the node waits at its floor, and the middle node of M1's series chains falls to ssn. After the reset it recharges over about 50 us (from 0.304 V to 0.325 V at tt), and until then the upper units carry more than I1. At tt the node falls to vth 101.5 us after an event from the idle cell, but 109.3 us after an event that came 60 us after the previous one, when the series node has settled (runs of the window testbench's circuit outside CI). The specification's window is the one from the idle cell, and within a burst of events the window is up to 9% longer. The node's capacitance at 1 kHz is 188 fF to 206 fF between vth and vrs and the settled I1 is 1.045 nA to 1.063 nA, so C (vrs - vth) / I1 gives 109.5 us (tests/test_window_hand.py, a listed miss in tests/misses.md).
+
+Cost of the testbenches
+~~~~~~~~~~~~~~~~~~~~~~~
+
+One run of each testbench at tt on the schematic, through ``signoff sim signoff/filter_cell.toml BENCH --schematic --corner tt --samples 0`` on an otherwise idle machine, takes the CPU time below. About 5.5 s of each is ngspice loading the kit's models, which is most of the cost of the shorter testbenches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs in signoff run
+     - CPU per run at tt (s)
+   * - comparator
+     - 128
+     - 13.8
+   * - window
+     - 128
+     - 9.1
+   * - pattern
+     - 128
+     - 3.3
+   * - droop
+     - 8
+     - 3.4
+
+The whole ``signoff run signoff/filter_cell.toml`` took 74 CPU minutes, 9 min 49 s on 8 cores, of which the spec check took 558 s and the faults 30 s.
 
 Logic cells
 -----------
@@ -452,4 +593,4 @@ The filter cell uses a NAND and an inverter for sel and sel_b, the starved inver
 Sign-off
 --------
 
-``signoff run signoff/filter_cell.toml`` passes lock, drc, lvs, pex, lef, rebuilt and faults for every drawn cell, and the spec rows reset_settling and mirror_division_n1 to mirror_division_n8. comparator_offset and comparator_delay are met on the filter cell's schematic, and stay open in signoff/pending for its layout. The pattern, window and droop rows are open because their testbenches are not written yet, and cell_width and cell_height because the cell has no layout.
+``signoff run signoff/filter_cell.toml`` passes lock, drc, lvs, pex, lef, rebuilt and faults for every drawn cell, and the spec rows reset_settling and mirror_division_n1 to mirror_division_n8. pattern_yield, pattern_corners, window_spread, window_mean, comparator_offset, comparator_delay, droop and the own row droop_target are met on the filter cell's schematic, and stay open in signoff/pending for its layout, as do cell_width and cell_height. The fault mirror_ratio_doubled is caught by window_mean (38.98 us to 54.03 us on the schematic).

@@ -7,6 +7,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import pytest
+
 from conftest import CASES, DESCRIPTION, ROOT, run_build
 
 SIZED = ("mim_array", "mirror", "diff_pair", "reset_switch", "comparator")
@@ -30,6 +32,25 @@ def test_capacitance_bench_and_rows_cover_every_case() -> None:
         assert f" mim_array_{case}\n" in deck, case
         assert f'echo "c_{case}_ff = ' in deck, case
     assert sorted(rows) == sorted(f"capacitance_{case}" for case in cases)
+
+
+def hand_capacitance_ff(description: Path) -> float:
+    """The kit's typical density, 2.00 fF/um2 and 0.19 fF/um, on units narrowed by m3_dw = 0.025 um."""
+    mim = tomllib.loads(description.read_text())["mim_array"]
+    width, length = mim["unit_w"] - 0.025, mim["unit_l"] - 0.025
+    return float(mim["columns"] * mim["rows"] * (2.0 * width * length + 0.19 * 2 * (width + length)))
+
+
+def test_capacitance_rows_follow_the_descriptions() -> None:
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "sizes.toml").read_text())["spec"]}
+    paths = {"committed": DESCRIPTION, **{path.stem: path for path in (CASES / "sizes").glob("*.toml")}}
+    for case, path in paths.items():
+        hand = hand_capacitance_ff(path)
+        row = rows[f"capacitance_{case}"]
+        print(case, round(hand, 2), row["min"], row["max"])
+        assert row["min"] == pytest.approx(0.95 * hand, abs=0.01), case
+        assert row["max"] == pytest.approx(1.10 * hand, abs=0.01), case
+        assert f"{hand:.2f} fF" in row["about"], case
 
 
 def test_every_case_is_accepted(tmp_path: Path) -> None:

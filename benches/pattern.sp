@@ -1,0 +1,87 @@
+* Event pattern of the filter cell
+* I1 = 100 pA (iref = 800 pA at N = 8), so dT = 165 fF x 0.61 V / 100 pA = 1.0065 ms. The cell starts
+* from its DC operating point with iref on, so e1 meets the node at its floor. e2 follows e1 by 0.5 dT
+* and e3 follows e2 by 1.5 dT. Each event is a four-phase handshake (select, passen 30 ns later, ack
+* for 100 ns from 40 ns, select falling at 130 ns), and pass is read 100 ns after each select edge,
+* while passen is high. correct is 1 when e1 and e3 are rejected and e2 is passed. margin_mv is the
+* smallest distance of vcap from vth 1 ns before the three select edges, counted positive on the side
+* of the right verdict.
+
+.param t1=1u t2={1u + 503.25u} t3={1u + 503.25u + 1509.75u}
+
+xdut vdd vss vrs vth ssn iref div0 div1 vbp vbn xsel ysel ack passen pass filter_cell
+
+* Supplies, levels and the mirror at N = 8
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vssn ssn 0 0.3
+vvrs vrs 0 1.11
+vvth vth 0 0.5
+iiref 0 iref 800p
+vdiv0 div0 0 {vdd}
+vdiv1 div1 0 {vdd}
+
+* Comparator bias, as the array periphery will give it, with its shared lines loaded
+ibp vbp 0 10u
+xbp vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2
+cbp vbp vdd 5p
+ibn vdd vbn 5u
+xbn vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
+cbn vbn vss 5p
+
+* Three handshakes
+vxsel xsel 0 pwl(0 0 {t1} 0 {t1 + 1n} {vdd} {t1 + 130n} {vdd} {t1 + 131n} 0
++ {t2} 0 {t2 + 1n} {vdd} {t2 + 130n} {vdd} {t2 + 131n} 0
++ {t3} 0 {t3 + 1n} {vdd} {t3 + 130n} {vdd} {t3 + 131n} 0)
+vysel ysel 0 pwl(0 0 {t1} 0 {t1 + 1n} {vdd} {t1 + 130n} {vdd} {t1 + 131n} 0
++ {t2} 0 {t2 + 1n} {vdd} {t2 + 130n} {vdd} {t2 + 131n} 0
++ {t3} 0 {t3 + 1n} {vdd} {t3 + 130n} {vdd} {t3 + 131n} 0)
+vpassen passen 0 pwl(0 0 {t1 + 30n} 0 {t1 + 31n} {vdd} {t1 + 131n} {vdd} {t1 + 132n} 0
++ {t2 + 30n} 0 {t2 + 31n} {vdd} {t2 + 131n} {vdd} {t2 + 132n} 0
++ {t3 + 30n} 0 {t3 + 31n} {vdd} {t3 + 131n} {vdd} {t3 + 132n} 0)
+vack ack 0 pwl(0 0 {t1 + 40n} 0 {t1 + 41n} {vdd} {t1 + 140n} {vdd} {t1 + 141n} 0
++ {t2 + 40n} 0 {t2 + 41n} {vdd} {t2 + 140n} {vdd} {t2 + 141n} 0
++ {t3 + 40n} 0 {t3 + 41n} {vdd} {t3 + 140n} {vdd} {t3 + 141n} 0)
+
+* Pass line load
+cpass pass vss 100f
+rpass pass vss 10meg
+
+.option gmin=1e-15
+
+.control
+set num_threads=1
+tran 0.1n 2014.5u 0 5u
+let half = v(vdd)[0] / 2
+
+* Read each verdict, and the node against vth just before each select edge
+let verdicts = vector(3) * 0
+let margins = vector(3) * 0
+let expected = vector(3) eq 1
+let starts = vector(3) * 0
+let starts[0] = 1u
+let starts[1] = 504.25u
+let starts[2] = 2014u
+let event = 0
+while event < 3
+  let t_read = starts[event] + 100n
+  let t_before = starts[event] - 1n
+  meas tran level find v(pass) at=$&t_read
+  meas tran node find v(xdut.vcap) at=$&t_before
+  meas tran threshold find v(vth) at=$&t_before
+  let verdicts[event] = level gt half
+  let margins[event] = (2 * expected[event] - 1) * (node - threshold)
+  let event = event + 1
+end
+let correct = (1 - verdicts[0]) * verdicts[1] * (1 - verdicts[2])
+let margin_mv = 1000 * vecmin(margins)
+let e1_passed = verdicts[0]
+let e2_passed = verdicts[1]
+let e3_passed = verdicts[2]
+echo "e1_passed = $&e1_passed"
+echo "e2_passed = $&e2_passed"
+echo "e3_passed = $&e3_passed"
+echo "margin_mv = $&margin_mv"
+echo "correct = $&correct"
+.endc
+.end

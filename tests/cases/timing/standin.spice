@@ -1,0 +1,25 @@
+* Stand-in filter cell with an ideal discharge, comparator and latch
+* The test deck sets standin_cap (the node), standin_offset_mv (trip point above vth),
+* standin_leak (a constant current out of the node), standin_rdd and standin_rth (resistors from
+* vdd and vth to vss). While sel and ack are high the node is reset to vrs. The node discharges
+* into ssn with iref / 8, which stops within 20 mV of ssn. The verdict (vdd when vcap - vth is
+* above the offset) is held while passen is high and driven on pass while sel is high.
+
+.subckt filter_cell vdd vss vrs vth ssn iref div0 div1 vbp vbn xsel ysel ack passen pass
+bsel sel vss v = 0.25 * (1 + tanh((v(xsel) - v(vdd) / 2) / 0.02)) * (1 + tanh((v(ysel) - v(vdd) / 2) / 0.02))
+breset reset vss v = v(sel) * 0.5 * (1 + tanh((v(ack) - v(vdd) / 2) / 0.02))
+breset_path vcap vrs i = v(reset) * 1e-3 * (v(vcap) - v(vrs))
+cnode vcap vss {standin_cap}
+viref iref vss 0
+bdischarge vcap ssn i = i(viref) / 8 * 0.5 * (1 + tanh((v(vcap) - v(ssn) - 0.02) / 0.0005))
+ileak vcap vss {standin_leak}
+bverdict verdict vss v = v(vdd) * (v(vcap) - v(vth) > standin_offset_mv / 1000)
+slatch verdict held passen vss open_high
+cheld held vss 1p
+bdrive drive vss v = v(held)
+sdrive drive pass sel vss closed
+rdd vdd vss {standin_rdd}
+rth vth vss {standin_rth}
+.model closed sw vt=0.5 vh=0.1 ron=100 roff=1e16
+.model open_high sw vt=1.35 vh=0.1 ron=1e16 roff=100
+.ends filter_cell

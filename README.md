@@ -6,11 +6,11 @@ The first block is the discharge-compare-reset cell of a spatiotemporal correlat
 
 ## Cells
 
-All transistors are nfet_g5v0d10v5 and pfet_g5v0d10v5. Every cell below has a SPICE view. The cells marked drawn also have a layout and a LEF abstract and pass DRC, LVS, extraction and the LEF check in sign-off. The filter cell exists as a schematic so far, and its rows are met on that schematic.
+All transistors are nfet_g5v0d10v5 and pfet_g5v0d10v5. Every cell below has a SPICE view. The cells marked drawn also have a layout and a LEF abstract and pass DRC, LVS, extraction and the LEF check in sign-off. The filter cell exists as a schematic so far, and the rows of its testbenches are met on that schematic.
 
 | cell | contents | ports | drawn |
 |---|---|---|---|
-| mim_array | 2 x 2 cap_mim_m3_1 units on one metal 3 bottom plate, top plates joined on metal 4 | top, bottom | yes |
+| mim_array | 2 x 2 cap_mim_m3_1 units of 4.06 um x 4.06 um on one metal 3 bottom plate, top plates joined on metal 4 | top, bottom | yes |
 | mirror | discharge transistor M1 (two chains of two series units), reference bank of eight units in groups of 1, 1, 2 and 4, drain switches on div0 and div1, dummy columns at both ends, p-tap ring | iref, out, ssn, div0, div1, vss | yes |
 | diff_pair | comparator PMOS input pair, common-centroid fingers with dummies at both ends, n-tap ring | inp, inn, outp, outn, tail, vdd | yes |
 | reset_switch | NMOS switch from level to node with a half-width dummy on node, p-tap ring | node, level, gate, gate_b, vss | yes |
@@ -52,9 +52,13 @@ The benches are plain ngspice decks in benches/, run by signoff at every corner 
 
 | bench | cell | figures | rows |
 |---|---|---|---|
+| pattern.sp | filter_cell | correct, margin_mv (and e1_passed, e2_passed, e3_passed) | pattern_yield, pattern_corners |
+| window.sp | filter_cell | dt_us | window_spread, window_mean |
+| droop.sp | filter_cell | leak_pa, idle_na (and capacitance_ff) | droop, droop_long_window, idle_current, droop_target (own), droop_target_hot (own) |
 | comparator.sp | filter_cell | offset_mv, delay_ns (and delay_pass_ns, delay_reject_ns) | comparator_offset, comparator_delay |
 | reset.sp | reset_switch and mim_array | settle_ns | reset_settling (own) |
 | mirror.sp | mirror | error_n1_pct to error_n8_pct, drop_mv | mirror_division_n1 to mirror_division_n8 (own) |
+| sizes_capacitance.sp | mim_array of each size case | c_CASE_ff | capacitance_CASE in signoff/sizes.toml |
 
 The specification's benches all run at N = 8, so the project's own rows mirror_division_n1 to mirror_division_n8 in signoff/filter_cell.toml hold the error of I1 against iref / N within plus or minus 10% at each div code and every corner. The own row reset_settling holds the reset of the node within 1 mV in 50 ns. A bench whose cell has no layout yet runs on the schematic, and its rows show as ROW/schematic items. You can run one bench alone, for example on the schematic at one corner, with
 
