@@ -1,6 +1,6 @@
 # cacwin views and checks
-VENV ?= .venv
-PYTHON ?= $(VENV)/bin/python
+VENV = .venv
+PYTHON = $(VENV)/bin/python
 DESCRIPTION ?= designs/filter_cell.toml
 CONFIG ?= signoff/filter_cell.toml
 SIZES := $(sort $(basename $(notdir $(wildcard tests/cases/sizes/*.toml))))

@@ -4,8 +4,9 @@
 * 0.1 V, taken from a first transient up to the release. A second transient repeats the handshake and
 * then deselects the cell for 100 ms. From 1.1 us after select falls, leak_pa is C times
 * 0.1 V over the time that vcap takes to move its first 0.1 V either way, or C times its whole move
-* over the hold if it moves less. idle_na is the sum of the mean currents that the cell draws over
-* the hold from vdd, vbp, vbn, vrs and vth, each through its own ammeter.
+* over the hold if it moves less, and no leak is printed unless the node started the hold at vrs.
+* idle_na is the sum of the mean currents that the cell draws over the hold from vdd, vbp, vbn, vrs
+* and vth, each through its own ammeter.
 
 .param t_select=1u t_step=2u t_release=3u
 
@@ -59,13 +60,16 @@ meas tran charge integ i(vmrs) from=1.9u to=2.9u
 let capacitance = charge / 0.1
 destroy all
 
-* Hold for 100 ms
+* Hold for 100 ms, timed from the fall of select
 tran 1n 100.0041m 0 200u
+let half = v(vdd)[0] / 2
+meas tran t_fall when v(xsel)=$&half fall=1
+let t_start = t_fall + 1.1u
+let t_stop = t_fall + 100m
 
 * First 0.1 V move of the node after release, or its whole move over the hold
-let t_start = 4.1u
-let t_stop = 100.0041m
 meas tran start_level find v(xdut.vcap) at=$&t_start
+meas tran reset_level find v(vrs) at=$&t_start
 let index = vector(length(time))
 let moved = (abs(v(xdut.vcap) - start_level) ge 0.1) * (time gt t_start)
 let first = vecmin(index + length(time) * (1 - moved))
@@ -80,16 +84,28 @@ else
   let leak_pa = 1e12 * capacitance * abs(end_level - start_level) / (t_stop - t_start)
 end
 
-* Mean currents drawn over the hold
+* Mean currents drawn over the hold; a pin that takes current back draws none
 meas tran vdd_mean avg i(vmdd) from=$&t_start to=$&t_stop
 meas tran vbp_mean avg i(vmbp) from=$&t_start to=$&t_stop
 meas tran vbn_mean avg i(vmbn) from=$&t_start to=$&t_stop
 meas tran vrs_mean avg i(vmrs) from=$&t_start to=$&t_stop
 meas tran vth_mean avg i(vmth) from=$&t_start to=$&t_stop
-let idle_na = 1e9 * (abs(vdd_mean) + abs(vbp_mean) + abs(vbn_mean) + abs(vrs_mean) + abs(vth_mean))
+let drawn = vdd_mean * (vdd_mean gt 0) + vbp_mean * (vbp_mean gt 0) + vbn_mean * (vbn_mean gt 0)
+let idle_na = 1e9 * (drawn + vrs_mean * (vrs_mean gt 0) + vth_mean * (vth_mean gt 0))
 let capacitance_ff = 1e15 * capacitance
 echo "capacitance_ff = $&capacitance_ff"
-echo "leak_pa = $&leak_pa"
 echo "idle_na = $&idle_na"
+
+* Print the leak only for a node that the reset brought to vrs and whose capacitance was measured
+let reset_error = abs(start_level - reset_level)
+if capacitance_ff lt 10
+  echo "the reset step drew no charge from vrs, so the node's capacitance is unknown"
+else
+  if reset_error gt 0.02
+    echo "the node was not reset to vrs"
+  else
+    echo "leak_pa = $&leak_pa"
+  end
+end
 .endc
 .end

@@ -4,8 +4,9 @@
 * and e3 follows e2 by 1.5 dT. Each event is a four-phase handshake (select, passen 30 ns later, ack
 * for 100 ns from 40 ns, select falling at 130 ns), and pass is read 100 ns after each select edge,
 * while passen is high. correct is 1 when e1 and e3 are rejected and e2 is passed. margin_mv is the
-* smallest distance of vcap from vth 1 ns before the three select edges, counted positive on the side
-* of the right verdict.
+* smallest distance of vcap from the comparator's sampled vth (its replica node) 29 ns after the three
+* select edges, after the kick of the comparator's power-up, counted positive on the side of the
+* right verdict.
 
 .param t1=1u t2={1u + 503.25u} t3={1u + 503.25u + 1509.75u}
 
@@ -54,23 +55,21 @@ set num_threads=1
 tran 0.1n 2014.5u 0 5u
 let half = v(vdd)[0] / 2
 
-* Read each verdict, and the node against vth just before each select edge
+* Read each verdict, and the node against the sampled vth 1 ns before passen rises
 let verdicts = vector(3) * 0
 let margins = vector(3) * 0
 let expected = vector(3) eq 1
-let starts = vector(3) * 0
-let starts[0] = 1u
-let starts[1] = 504.25u
-let starts[2] = 2014u
 let event = 0
 while event < 3
-  let t_read = starts[event] + 100n
-  let t_before = starts[event] - 1n
+  let count = event + 1
+  meas tran start when v(xsel)=$&half rise=$&count
+  let t_read = start + 100n
+  let t_decision = start + 29n
   meas tran level find v(pass) at=$&t_read
-  meas tran node find v(xdut.vcap) at=$&t_before
-  meas tran threshold find v(vth) at=$&t_before
+  meas tran node find v(xdut.vcap) at=$&t_decision
+  meas tran sampled find v(xdut.xcomparator.replica) at=$&t_decision
   let verdicts[event] = level gt half
-  let margins[event] = (2 * expected[event] - 1) * (node - threshold)
+  let margins[event] = (2 * expected[event] - 1) * (node - sampled)
   let event = event + 1
 end
 let correct = (1 - verdicts[0]) * verdicts[1] * (1 - verdicts[2])

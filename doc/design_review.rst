@@ -21,7 +21,7 @@ Findings
      - High
      - When the comparator is powered, the channel of the Vcap-side input forms and moves Vcap by about 0.12 V at balance, and by up to 0.25 V with the node at its floor near ssn. With ssn = 0.4 V and vth = 0.5 V the floor then reads above vth, and the first event after a pause is passed.
      - The input pair is short and wide and works in moderate inversion (diff_pair is drawn at 20 um x 1 um per side). vth reaches the comparator through a replica node, which is a matched MIM array and a copy of the reset switch that samples vth while the cell is idle and opens at select, so both inputs take the same kick at balance. vth must stay at least 0.2 V above ssn, and the budget keeps a margin of 50 mV at the floor after the kick.
-     - pattern_corners at all eight corners and pattern_yield at tt, ss_hot and ff_cold, on the filter cell's schematic, where e1 meets the node at its floor, 200 mV below vth. e1 is rejected in every run, and the least margin of the three decisions is 91.7 mV at ss_hot without mismatch and 67.7 mV with it (``signoff run signoff/filter_cell.toml``, items pattern_corners/schematic and pattern_yield/schematic). The margin is read before the kick. The case ssn = vth - 0.2 V comes with the corner-crossing study (unbuilt:study:corner_crossings).
+     - pattern_corners at all eight corners and pattern_yield at tt, ss_hot and ff_cold, on the filter cell's schematic, where e1 meets the node at its floor, 200 mV below vth. e1 is rejected in every run (``signoff run signoff/filter_cell.toml``, items pattern_corners/schematic and pattern_yield/schematic). After the kick of the comparator's power-up, e1's node lies 136 mV (tt), 145 mV (ss_hot) and 139 mV (ss_cold) below the sampled vth without mismatch (``signoff sim signoff/filter_cell.toml pattern --schematic``), against the 50 mV of the budget. The least margin of the three events falls on e3 instead (W4). The case ssn = vth - 0.2 V comes with the corner-crossing study (unbuilt:study:corner_crossings).
    * - R2
      - High
      - The first plan counted 165 fF on the node, of which 80 fF is gate capacitance that exists only while the comparator is powered. The window is set by the charge that the node gives up, so with the MIM of that plan dT came to about 77 us at ff_cold, below the 80 us minimum of window_mean.
@@ -256,8 +256,20 @@ Eight descriptions drawn at random inside the README's ranges were built and sig
      - Comparator transistors of 20 um under a 120 um replica capacitor lay up to 22 um from their ring (LU.2 and LU.3), because the capacitor lifts the ring's top side far above the islands. A finger of the pair over about 27 um is out of reach in the same way.
      - The comparator's widths are at most 10 um and a finger of the pair at most 26 um, each refused above that with one line.
      - high, with 10 um transistors under the largest capacitor, and switch_grid_d with 25.61 um fingers.
+   * - Z8
+     - Where the sampling switch is wide, its gate_b rose on metal 3 within 0.16 um of a column that drops from the gate row (m3.2 and met3.2 in two uniform draws).
+     - gate_b jogs left on metal 2 until its metal 3 clears every drop column and the sel_b landing.
+     - gate_b_column (the uniform draw with a 18.88 um x 5.555 um switch).
+   * - Z9
+     - The tie of the replica's bottom plate runs on metal 2 along the bottom of the NMOS ring, and with the risers of small transistors lowest the ring came within 0.115 um of the lowest channel track (m2.2 and met2.2 in two draws at the ends of the ranges).
+     - The rings' bottom is lowered until the tie keeps 0.14 um from the lowest track. The committed comparator grew by 25 nm.
+     - plate_tie (a draw with 0.42 um comparator transistors and the narrowest pair).
+   * - Z10
+     - With Z3's narrow bars, the bottom row of cuts of a wide source column at the array's ends had only the source row's metal 1 round it, short of the 0.06 um end enclosure of mcon (m1.5 and met1.5).
+     - Each row of cuts on the source row gets its own metal 1 with the ends enclosed.
+     - mirror_end_contact (a uniform draw with 74.41 um units).
 
-After these fixes, eight more descriptions drawn with the seed 20261222 (uniform on the grid inside every range) passed DRC, LVS and the LEF check in a run of ``signoff run --only drc,lvs,lef`` outside CI. They are not kept in the size list. The pair_contact case (ct.4 in diff_pair) already passed on main before these fixes. The narrowing of gate_contact's row of mcons on long gates, added with the comparator, is the likely cure. Each case's capacitor array is also held to its hand-calculated capacitance at tt, so that the size list has a testbench row (sizes_capacitance, within 5% under and 10% over).
+After these fixes, eight more descriptions drawn with the seed 20261222 (uniform on the grid inside every range) passed DRC, LVS and the LEF check in a run of ``signoff run --only drc,lvs,lef`` outside CI. A further draw of sixteen, ten with every key at one end of its range chosen at random (seed 7311) and six uniform (seed 5527), failed in five cells and found Z8 to Z10. The three cases named in the table are kept in the size list, and the other descriptions of these draws are not. The pair_contact case (ct.4 in diff_pair) already passed on main before these fixes. The narrowing of gate_contact's row of mcons on long gates, added with the comparator, is the likely cure. Each case's capacitor array is also held to its hand-calculated capacitance at tt, so that the size list has a testbench row (sizes_capacitance, within 5% under and 10% over).
 
 Findings of the window, pattern and droop testbenches
 ----------------------------------------------------
@@ -283,11 +295,58 @@ The testbenches were written as the plan's table defines them and run on the fil
      - The schematic gives its transistors no drain areas, so the droop testbench on the schematic leaves out the junction leakage of the node. It reads 0.053 pA to 0.071 pA at every corner, 85 C included, where the plan expects about 0.5 pA to 0.95 pA from the junctions.
      - None on the schematic. The droop rows are judged again on the extracted cell, whose netlist carries the drain areas.
      - droop, droop_target and droop_target_hot on the extracted filter cell, with its layout.
+   * - W4
+     - Low
+     - At ss_hot the window is 13% longer than the testbench's dT, so e3 comes at 1.33 times the cell's own window, with the node near 0.38 V. The power-up kick lifts the node by about 140 mV there and the replica by about 70 mV, so e3 is rejected with 52 mV to spare, and 34 mV in the worst of 40 samples. No row fails.
+     - None. The margin is printed as margin_mv.
+     - pattern_yield at ss_hot, and margin_mv in the datasheet.
    * - W3
      - Low
      - ``let`` in an ngspice control block takes ``>`` as output redirection, so the first versions of the window and pattern testbenches wrote the level to a file named half and compared nothing. The window testbench then treated a rejected 25 us end as passed.
      - Every comparison in a ``let`` uses ``gt``, and ``vector(3)``, which counts from 0, is multiplied by 0 before use.
      - The stand-in tests of both testbenches, which read both ends of the bracket and each verdict of the pattern.
+
+A reading of the three testbenches by a helper that had not written them hunted faults with worked cases on stand-ins and on the schematic at tt. It found the cases below, and the fixes were checked with the stand-in tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 32 23
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - Medium
+     - A cell whose reset never closes, or whose reset charge does not pass through vrs, gave C = 0 and so leak_pa = 0, which meets both droop rows. A stand-in leaking 20 pA read 0.
+     - No leak_pa is printed unless the step drew charge (C of at least 10 fF) and the node started the hold within 20 mV of vrs.
+     - test_droop_of_a_node_never_reset_leaves_no_leak.
+   * - H2
+     - Medium
+     - margin_mv compared vcap with the vth pin 1 ns before select, before the power-up kick moves both vcap and the sampled vth, so it read 162 mV at tt where the decisions kept 103 mV. With e2 moved to 1060 us, e2 was rejected and margin_mv still read +1.6 mV.
+     - margin_mv compares vcap with the comparator's replica node 29 ns after select, just before passen.
+     - test_pattern_reads_the_kicked_sample, on a stand-in whose sampled vth is kicked by 30 mV at select.
+   * - H3
+     - Medium
+     - The idle current test loaded only vdd and vth, so a testbench that left out vbp, vbn and vrs passed it.
+     - A test loads each of the five pins in turn with 1 nA.
+     - test_idle_current_counts_each_pin.
+   * - H4
+     - Low
+     - idle_na added the magnitude of each pin's mean current, so 0.72 nA from vdd into vbn counted twice.
+     - A pin into which the cell gives current back counts as drawing none.
+     - test_idle_current_counts_a_current_between_pins_once.
+   * - H5
+     - Low
+     - A node that settles toward a level less than 0.1 V from its start (10 Gohm to 1.05 V, 6 pA at release) reads its average move over 100 ms, 0.098 pA, which meets droop_target. Such a node would never reach vth at I1 = 1 pA.
+     - None. This is leak_pa as the plan defines it, and changing the figure is a change of the specification's testbench.
+     - The listed miss test_droop_of_a_settling_node in tests/misses.md.
+   * - H6
+     - Low
+     - The read times of the pattern and droop testbenches were written a second time in their control blocks, so moving an event would have moved the reads away from it.
+     - Both read their events from the measured edges of xsel. The window testbench still places its first event at 1 us in both places.
+     - The stand-in tests of both testbenches.
 
 Fault guard_ring_removed
 ------------------------

@@ -130,7 +130,7 @@ The sizes are the boundaries of the LEF views, and the areas and wiring capacita
      - 71.1
      - 9.3
    * - comparator
-     - 39.19 x 26.81
+     - 39.19 x 26.84
      - 1050.7
      - 208.3
 
@@ -387,7 +387,7 @@ One comparator run at tt, 13 decisions on the schematic, takes 13.8 s of CPU (``
 Layout
 ~~~~~~
 
-The pair lies along the bottom, with the replica MIM over its left end. Above it a band holds the replica's sampling switch, the NMOS devices in one p-tap ring and the PMOS devices in an n-tap ring whose well joins the pair's. The NMOS are placed symmetrically about the holds, MLA on one side and MLB on the other. The gate cells (the two buffers, the two delay stages, the NAND, the ready inverter and the enable inverter) sit in one row at the top. A channel below the device band carries only the quiet nets (the first-stage output, the load gate line, the tail, vbn, vbp and the tail source) toward the pair, and a channel above it carries the switching nets toward the gate row, so no switching net runs beside vcap, the replica, the first-stage output or the load gate line. Only the MIM's own bottom-plate tie uses metal 3 under the MIM. The block is 39.19 um x 26.81 um, and about 11.6 um x 9.2 um to the right of the gate row is empty.
+The pair lies along the bottom, with the replica MIM over its left end. Above it a band holds the replica's sampling switch, the NMOS devices in one p-tap ring and the PMOS devices in an n-tap ring whose well joins the pair's. The NMOS are placed symmetrically about the holds, MLA on one side and MLB on the other. The gate cells (the two buffers, the two delay stages, the NAND, the ready inverter and the enable inverter) sit in one row at the top. A channel below the device band carries only the quiet nets (the first-stage output, the load gate line, the tail, vbn, vbp and the tail source) toward the pair, and a channel above it carries the switching nets toward the gate row, so no switching net runs beside vcap, the replica, the first-stage output or the load gate line. Only the MIM's own bottom-plate tie uses metal 3 under the MIM. The block is 39.19 um x 26.84 um, and about 11.6 um x 9.2 um to the right of the gate row is empty.
 
 .. list-table::
    :header-rows: 1
@@ -408,7 +408,7 @@ The pair lies along the bottom, with the replica MIM over its left end. Above it
      - metal 1 rails of the gate row
      - left
 
-Note that this block and the mirror together are taller than the 40 um of the filter cell (26.81 um and 23.98 um). The floorplan of the cell must fold them side by side, shorten the mirror's units, or both, and it comes with the cell's layout.
+Note that this block and the mirror together are taller than the 40 um of the filter cell (26.84 um and 23.98 um). The floorplan of the cell must fold them side by side, shorten the mirror's units, or both, and it comes with the cell's layout.
 
 Window, pattern and droop
 -------------------------
@@ -416,10 +416,10 @@ Window, pattern and droop
 Three testbenches in benches/ run on the filter cell's schematic at the operating point of the specification (vdd = 2.7 V, vrs = 1.11 V, vth = 0.5 V, ssn = 0.3 V, N = 8, the comparator bias of the comparator testbench, and 100 fF with 10 Mohm on pass). Every event is a four-phase handshake: select, passen 30 ns later, ack for 100 ns from 40 ns, and select falling at 130 ns. pass is read while passen is high.
 
 - window.sp (I1 = 1 nA) gives two events from the idle cell at its DC operating point and reads the second verdict. It first checks that 25 us passes and 250 us rejects, and prints the failing end as dt_us otherwise. It then halves the bracket 12 times, to 0.055 us. Each trial moves the second event by altering its pulse sources, so the netlist is parsed once per run.
-- pattern.sp (I1 = 100 pA, dT = 1.0065 ms) starts from the DC operating point with iref on, so e1 meets the node at its floor. e2 follows at 0.5 dT and e3 at 1.5 dT after e2. correct is 1 when e1 and e3 are rejected and e2 passed. margin_mv is the least distance of vcap from vth 1 ns before the three select edges, positive on the side of the right verdict.
-- droop.sp (iref = 0) resets the node to 1.01 V, steps vrs to 1.11 V while the switch is still closed and takes C as the charge that vrs gives over the step over 0.1 V, from a first transient on fine steps. A second transient then holds the deselected cell for 100 ms. leak_pa is C times 0.1 V over the time of the node's first 0.1 V move either way, from 1.1 us after select falls, or C times its whole move if it moves less. idle_na sums the mean currents drawn from vdd, vbp, vbn, vrs and vth over the hold, each through its own ammeter. gmin is 1e-15 S and abstol 1e-16 A.
+- pattern.sp (I1 = 100 pA, dT = 1.0065 ms) starts from the DC operating point with iref on, so e1 meets the node at its floor. e2 follows at 0.5 dT and e3 at 1.5 dT after e2. correct is 1 when e1 and e3 are rejected and e2 passed. margin_mv is the least distance of vcap from the comparator's sampled vth (its replica node) 29 ns after the three select edges, after the kick of the comparator's power-up, positive on the side of the right verdict. The replica node must therefore be labelled in the cell's layout, as vcap must.
+- droop.sp (iref = 0) resets the node to 1.01 V, steps vrs to 1.11 V while the switch is still closed and takes C as the charge that vrs gives over the step over 0.1 V, from a first transient on fine steps. A second transient then holds the deselected cell for 100 ms. leak_pa is C times 0.1 V over the time of the node's first 0.1 V move either way, from 1.1 us after select falls, or C times its whole move if it moves less. No leak_pa is printed, so the run fails, if the step drew no charge or the node did not start the hold within 20 mV of vrs. idle_na sums the mean currents drawn from vdd, vbp, vbn, vrs and vth over the hold, each through its own ammeter, and a pin into which the cell gives current back counts as drawing none. gmin is 1e-15 S and abstol 1e-16 A.
 
-The tables give the ROW/schematic items of ``signoff run signoff/filter_cell.toml`` on this design (8 cores), with spec/values.csv for the corners, and the nominal runs of the same testbenches through ``signoff sim`` for the figures that no row reads.
+The tables give the ROW/schematic items of ``signoff run signoff/filter_cell.toml`` on this design (8 cores), with spec/values.csv for the corners. The margins and the idle currents, which no binding row reads, come from ``signoff sim signoff/filter_cell.toml pattern --schematic`` and ``signoff sim signoff/filter_cell.toml droop --schematic`` on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -434,52 +434,52 @@ The tables give the ROW/schematic items of ``signoff run signoff/filter_cell.tom
      - 100.34
      - 1.86%
      - 1
-     - 162.1
-     - 145.7
+     - 103.0
+     - 88.7
    * - ss_hot
      - 113.63
      - 1.71%
      - 1
-     - 91.7
-     - 67.7
+     - 52.3
+     - 33.8
    * - ff_cold
      - 91.55
      - 2.26%
      - 1
-     - 189.9
-     - 181.8
+     - 120.7
+     - 113.6
    * - ss_cold
      - 118.58
      - not sampled
      - 1
-     - 108.7
+     - 62.0
      - not sampled
    * - ff_hot
      - 87.87
      - not sampled
      - 1
-     - 182.3
+     - 120.2
      - not sampled
    * - sf
      - 99.79
      - not sampled
      - 1
-     - 163.0
+     - 98.8
      - not sampled
    * - fs
      - 101.22
      - not sampled
      - 1
-     - 159.2
+     - 107.7
      - not sampled
    * - tt_3v3
      - 98.58
      - not sampled
      - 1
-     - 167.7
+     - 101.8
      - not sampled
 
-window_mean holds from 87.87 us (ff_hot) to 118.58 us (ss_cold) against 80 us to 120 us, and window_spread reads 2.26% at worst against 8%. Every one of the 120 sampled pattern runs is correct, so pattern_yield reads 1. ss_cold keeps only 1.4 us under the 120 us limit on the schematic. The layout adds wiring to the node, which lengthens the window at every corner, so the MIM must be sized again on the extracted cell.
+window_mean holds from 87.87 us (ff_hot) to 118.58 us (ss_cold) against 80 us to 120 us, and window_spread reads 2.26% at worst against 8%. Every one of the 120 sampled pattern runs is correct, so pattern_yield reads 1. The least margin falls on e3 at the slow corners: at ss_hot the window is 13% longer than the dT of the testbench, so e3 comes at 1.33 times the cell's own window, and the power-up kick lifts the low node by about 140 mV against 70 mV on the replica. e3 then keeps 52 mV, and 34 mV in the worst of 40 samples. ss_cold keeps only 1.4 us under the 120 us limit on the schematic. The layout adds wiring to the node, which lengthens the window at every corner, so the MIM must be sized again on the extracted cell.
 
 .. list-table::
    :header-rows: 1
@@ -499,11 +499,11 @@ window_mean holds from 87.87 us (ff_hot) to 118.58 us (ss_cold) against 80 us to
    * - ff_cold
      - 164.8
      - 0.054
-     - 0.002
+     - 0.001
    * - ss_cold
      - 213.0
      - 0.056
-     - 0.002
+     - 0.001
    * - ff_hot
      - 181.5
      - 0.071

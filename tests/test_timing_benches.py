@@ -12,6 +12,8 @@ from conftest import CASES, ROOT, MeasurementError, bench_deck, figures, models,
 BENCHES = ROOT / "benches"
 STANDIN = CASES / "timing" / "standin.spice"
 UNLABELLED = CASES / "timing" / "standin_unlabelled.spice"
+NO_RESET = CASES / "timing" / "standin_no_reset.spice"
+SETTLING = CASES / "timing" / "standin_settling.spice"
 
 # Levels of the benches
 VRS, VTH, SSN = 1.11, 0.5, 0.3
@@ -25,10 +27,11 @@ LATCH_S = 30.5e-9
 FLOOR = SSN + 0.017
 
 
-def run_standin(run: Path, bench: str, cap_ff: float = 165.0, offset_mv: float = 0.0, leak_pa: float = 0.0,
-                rdd: float = 1e15, rth: float = 1e15, cell: Path = STANDIN) -> str:
-    lines = (f".param standin_cap={cap_ff}f standin_offset_mv={offset_mv} standin_leak={leak_pa}p "
-             f"standin_rdd={rdd} standin_rth={rth}",)
+def run_standin(run: Path, bench: str, cap_ff: float = 165.0, offset_mv: float = 0.0, kick_mv: float = 0.0,
+                leak_pa: float = 0.0, loads: dict[str, float] | None = None, cell: Path = STANDIN) -> str:
+    currents = {"idd": 0.0, "ibp": 0.0, "ibn": 0.0, "irs": 0.0, "ith": 0.0, **(loads or {})}
+    lines = (f".param standin_cap={cap_ff}f standin_offset_mv={offset_mv} standin_kick={kick_mv / 1000} "
+             f"standin_leak={leak_pa}p " + " ".join(f"standin_{name}={value}" for name, value in currents.items()),)
     return run_ngspice(bench_deck(BENCHES / f"{bench}.sp", [cell], models(), lines), run)
 
 
@@ -81,18 +84,20 @@ def test_window_without_the_cell_fails(tmp_path: Path) -> None:
 
 PATTERN_FIGURES = ("correct", "margin_mv", "e1_passed", "e2_passed", "e3_passed")
 
-# dT of the bench, and the times from the end of each reset to 1 ns before the next select edge
+# dT of the bench, and the times from the end of each reset to the reading 29 ns after the next select edge
 PATTERN_DT_S = 1.0065e-3
-E2_AFTER_RESET_S = 0.5 * PATTERN_DT_S - RESET_END_S - 1e-9
-E3_AFTER_RESET_S = 1.5 * PATTERN_DT_S - RESET_END_S - 1e-9
+E2_AFTER_RESET_S = 0.5 * PATTERN_DT_S - RESET_END_S + 29e-9
+E3_AFTER_RESET_S = 1.5 * PATTERN_DT_S - RESET_END_S + 29e-9
 
 
-def hand_margins_mv(cap_ff: float) -> tuple[float, float, float]:
-    """Margins of e1 (node at its floor), e2 and e3, positive on the side of the right verdict."""
+def hand_margins_mv(cap_ff: float, kick_mv: float = 0.0) -> tuple[float, float, float]:
+    """Margins of e1 (node at its floor), e2 and e3 against the kicked sampled vth, positive on the side of the
+    right verdict."""
     slope = 100e-12 / (cap_ff * 1e-15)
     e2 = max(VRS - slope * E2_AFTER_RESET_S, FLOOR)
     e3 = max(VRS - slope * E3_AFTER_RESET_S, FLOOR)
-    return 1000 * (VTH - FLOOR), 1000 * (e2 - VTH), 1000 * (VTH - e3)
+    sampled = VTH + kick_mv / 1000
+    return 1000 * (sampled - FLOOR), 1000 * (e2 - sampled), 1000 * (sampled - e3)
 
 
 @pytest.mark.parametrize("cap_ff", [100.0, 200.0], ids=["e2_least", "e3_least"])
@@ -116,6 +121,17 @@ def test_pattern_wrong_window(tmp_path: Path, cap_ff: float, verdicts: tuple[int
     assert (found["e1_passed"], found["e2_passed"], found["e3_passed"]) == verdicts
     assert found["correct"] == 0
     assert found["margin_mv"] < 0
+
+
+def test_pattern_reads_the_kicked_sample(tmp_path: Path) -> None:
+    found = figures(run_standin(tmp_path / "run", "pattern", cap_ff=100.0, kick_mv=30.0), PATTERN_FIGURES)
+    margins = hand_margins_mv(100.0, kick_mv=30.0)
+    print(found, margins)
+
+    # A kick of 30 mV on the sampled vth takes 30 mV from e2's margin, the least
+    assert found["correct"] == 1
+    assert found["margin_mv"] == pytest.approx(min(margins), abs=4)
+    assert found["margin_mv"] == pytest.approx(hand_margins_mv(100.0)[1] - 30.0, abs=4)
 
 
 def test_pattern_without_vcap_fails(tmp_path: Path) -> None:
@@ -146,12 +162,40 @@ def test_droop_of_a_still_node(tmp_path: Path) -> None:
     assert 0 <= found["leak_pa"] < 2e-3
 
 
-def test_idle_current_sums_the_pins(tmp_path: Path) -> None:
-    found = figures(run_standin(tmp_path / "run", "droop", rdd=2.7e9, rth=1e9), DROOP_FIGURES)
+@pytest.mark.parametrize("pin", ["idd", "ibp", "ibn", "irs", "ith"])
+def test_idle_current_counts_each_pin(tmp_path: Path, pin: str) -> None:
+    found = figures(run_standin(tmp_path / "run", "droop", loads={pin: 1e-9}), ("idle_na",))
+    print(pin, found)
+    assert found["idle_na"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_idle_current_counts_a_current_between_pins_once(tmp_path: Path) -> None:
+    deck = bench_deck(BENCHES / "droop.sp", [STANDIN], models(), (
+        ".param standin_cap=165f standin_offset_mv=0 standin_kick=0 standin_leak=0p standin_idd=0 standin_ibp=0 "
+        "standin_ibn=0 standin_irs=0 standin_ith=0",
+        "ibetween vdd_cell vbn_cell 1n"))
+    found = figures(run_ngspice(deck, tmp_path / "run"), ("idle_na",))
     print(found)
 
-    # 1 nA from vdd and 0.5 nA from vth
-    assert found["idle_na"] == pytest.approx(1.5, rel=0.01)
+    # The cell draws 1 nA from vdd and gives it back into vbn, which draws nothing
+    assert found["idle_na"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_droop_of_a_node_never_reset_leaves_no_leak(tmp_path: Path) -> None:
+    output = run_standin(tmp_path / "run", "droop", leak_pa=20.0, cell=NO_RESET)
+    assert "capacitance is unknown" in output
+    with pytest.raises(MeasurementError):
+        figures(output, ("leak_pa",))
+
+
+@pytest.mark.xfail(strict=True, reason="a node that settles within 0.1 V of its start reads its average move over "
+                                       "100 ms, as the plan defines leak_pa, and not its leak at release")
+def test_droop_of_a_settling_node(tmp_path: Path) -> None:
+    found = figures(run_standin(tmp_path / "run", "droop", cell=SETTLING), DROOP_FIGURES)
+    print(found)
+
+    # 6 pA flows at release (1.11 V - 1.05 V over 10 Gohm)
+    assert found["leak_pa"] > 3
 
 
 def test_droop_without_vcap_fails(tmp_path: Path) -> None:

@@ -226,7 +226,8 @@ class Comparator:
         sample_local = _by_net(placed_pins(sample_cell, 0, 0))
         gate_cells = self._gate_cells()
         drops = self._drops(gate_cells)
-        entries = [*landings.items(), ("sel", sample_local["gate_b"].rect.cx)]
+        sel_x = _clear_of(sample_local["gate_b"].rect.cx, [landings["sel_b"], *(column.cx for column in drops.values())])
+        entries = [*landings.items(), ("sel", sel_x)]
         for net, x in entries + [(net, column.cx) for net, column in drops.items()]:
             spans[net].append((x - VIA2_RUN // 2, x + VIA2_RUN // 2))
         for net in ("vbn", "vbp"):
@@ -240,8 +241,13 @@ class Comparator:
         depth = {net: -reach - (max(below.values()) - row) * TRACK_PITCH for net, row in below.items()}
         lowest = min(_ring_inner(kind, rows, xs, depth).y0 for kind, rows, xs in (("p", nmos_rows, nmos_xs),
                                                                                     ("n", pmos_rows, pmos_xs)))
+
+        # Lower the rings where the plate's tie, which runs along their bottom on metal 2, would crowd the lowest track
+        half = VIA2_RUN // 2 - tech.VIA2_CUT.below_end + tech.VIA2_CUT.below_enclosure
+        plate_offset = -tech.TAP_WIDTH + (tech.TAP_WIDTH - WIRE) // 2 + WIRE // 2
+        lowest = min(lowest, min(depth.values()) - TRACK_HALF - tech.SPACE[tech.MET2] - half - plate_offset)
         row_y = pair_tap.y1 + NTAP_TO_PTAP + tech.TAP_WIDTH - lowest
-        plate_y = row_y + lowest - tech.TAP_WIDTH + (tech.TAP_WIDTH - WIRE) // 2 + WIRE // 2
+        plate_y = row_y + lowest + plate_offset
 
         # Place the switch clear of the pair's ring, of the MIM and of the plate's tie, and the upper channel over it
         gate_local = sample_local["gate"].rect
@@ -256,7 +262,7 @@ class Comparator:
 
         # Draw the islands with their risers inside their rings
         (nmos_inner, nmos_metal), (pmos_inner, pmos_metal) = _draw_rings(
-            drawing, [("p", nmos_rows, nmos_xs), ("n", pmos_rows, pmos_xs)], row_y, heights)
+            drawing, [("p", nmos_rows, nmos_xs), ("n", pmos_rows, pmos_xs)], row_y, heights, row_y + lowest)
         pmos_well = pmos_inner.grown(tech.TAP_WIDTH + tech.NWELL_OVER_MV_DIFF)
         gate_y = pmos_inner.y1 + tech.TAP_WIDTH + NTAP_TO_PTAP - _box(gate_cells["READY"], tech.TAP).y0
 
@@ -279,7 +285,6 @@ class Comparator:
         # Join the pair's other input and the switch's node to the MIM's top plate on metal 4, which crosses the
         # channel tracks where the MIM reaches past the switch
         top, node = replica["top"].rect, sample["node"].rect
-        half = VIA2_RUN // 2 - tech.VIA2_CUT.below_end + tech.VIA2_CUT.below_enclosure
         drawing.via(tech.VIA1_CUT, inn.cx, inn.cy, horizontal=False)
         if stack_x > inn.cx:
             drawing.rect(tech.MET2, Rect(inn.cx, inn.cy - half, stack_x, inn.cy + half))
@@ -291,12 +296,15 @@ class Comparator:
                                      pad.y1))
         _metal4(drawing, [(top.cx, node.cy), (top.cx, top.cy)])
 
-        # Bring the switch's level and gate out to the left side, and its gates up to their tracks
+        # Bring the switch's level and gate out to the left side, and its gates up to their tracks, gate_b on a jog
+        # to the left where it would crowd a column that drops from the gate row
         level, gate, gate_b = sample["level"].rect, sample["gate"].rect, sample["gate_b"].rect
         drawing.pin("vth", tech.MET2, drawing.rect(tech.MET2, Rect(0, level.y0, level.x1, level.y1)))
         drawing.pin("sel_b", tech.MET2, drawing.rect(tech.MET2, Rect(0, gate.y0, gate.x1, gate.y1)))
         signals.append(_metal3(drawing, landings["sel_b"], gate.cy, heights["sel_b"]))
-        signals.append(_metal3(drawing, gate_b.cx, gate_b.cy, heights["sel"], upright=True))
+        if sel_x < gate_b.cx:
+            drawing.rect(tech.MET2, Rect(sel_x - VIA2_RUN // 2, gate_b.y0, gate_b.cx, gate_b.y1))
+        signals.append(_metal3(drawing, sel_x, gate_b.cy, heights["sel"], upright=sel_x == gate_b.cx))
         drawing.pin("sel", tech.MET2, Rect(0, heights["sel"] - TRACK_HALF, PORT_LENGTH, heights["sel"] + TRACK_HALF))
         for net in ("vbn", "vbp"):
             drawing.pin(net, tech.MET2, Rect(right - PORT_LENGTH, heights[net] - TRACK_HALF, right,
@@ -588,9 +596,9 @@ def _descents(pair: dict[str, Pin], row: FingerRow, capm: Rect, terminals: list[
 
 
 def _draw_rings(drawing: Drawing, groups: list[tuple[str, list[FingerRow], list[int]]], y: int,
-                heights: dict[str, int]) -> list[tuple[Rect, Rect]]:
-    """Draw each group of islands with its risers inside its own tap ring, the rings one height, and tie the
-    supply straps to their ring; returns each ring's inner edge and metal."""
+                heights: dict[str, int], bottom: int) -> list[tuple[Rect, Rect]]:
+    """Draw each group of islands with its risers inside its own tap ring, the rings one height with their inner
+    edges at bottom or lower, and tie the supply straps to their ring; returns each ring's inner edge and metal."""
     drawn = []
     for kind, rows, xs in groups:
         group = Drawing(f"{drawing.name}_{kind}_tap")
@@ -599,7 +607,7 @@ def _draw_rings(drawing: Drawing, groups: list[tuple[str, list[FingerRow], list[
             riser(group, terminal.x, terminal.y, heights[terminal.net])
         ring = GuardRing(kind, "vss" if kind == "p" else "vdd")
         drawn.append((ring, group, ties, ring.inner_around(group)))
-    low, high = min(inner.y0 for *_, inner in drawn), max(inner.y1 for *_, inner in drawn)
+    low, high = min(bottom, *(inner.y0 for *_, inner in drawn)), max(inner.y1 for *_, inner in drawn)
     edges = []
     for ring, group, ties, inner in drawn:
         inner = Rect(inner.x0, low, inner.x1, high)
@@ -637,6 +645,14 @@ def _gate_centres(row: FingerRow, x0: int) -> list[int]:
         centres.append(snap(x + length // 2))
         x += length + INNER_DIFFUSION
     return centres
+
+
+def _clear_of(x: int, columns: list[int]) -> int:
+    """The nearest x at or left of x where a metal 3 column keeps its spacing from every one of columns."""
+    pitch = VIA2_PAD + tech.SPACE[tech.MET3]
+    while any(abs(x - column) < pitch for column in columns):
+        x = snap(min(column for column in columns if abs(x - column) < pitch) - pitch)
+    return x
 
 
 def _metal3(drawing: Drawing, x: int, y0: int, y1: int, upright: bool = False) -> Rect:

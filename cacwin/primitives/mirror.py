@@ -126,12 +126,14 @@ class Mirror:
             vias = drawing.cuts(mcon, li, columns=1)
             sides.append(drawing.rect(tech.MET1, vias.grown(mcon.above_enclosure, mcon.above_end)))
 
-        # Join the sources along the bottom row on metal 1, and the middle nodes of M1 on li
+        # Join the sources along the bottom row on metal 1, each row of cuts enclosed at its ends, and the middle
+        # nodes of M1 on li
         bottoms = [contacts["bottom"] for contacts in ends]
         row_y = bottoms[0]
         for column, li in zip(columns, bottoms):
             if column.bottom == "ssn":
-                drawing.cuts(mcon, li.grown(-mcon.above_end, 0), rows=1)
+                cuts = drawing.cuts(mcon, li.grown(-mcon.above_end, 0), rows=1)
+                drawing.rect(tech.MET1, cuts.grown(mcon.above_end, mcon.above_enclosure))
         ssn = drawing.rect(tech.MET1, Rect(array.x0, row_y.y0 - mcon.above_enclosure + (row_y.height - mcon.size) // 2,
                                            array.x1, row_y.y1 + mcon.above_enclosure - (row_y.height - mcon.size) // 2))
         drawing.pin("ssn", tech.MET1, ssn)

@@ -104,4 +104,4 @@ Each cell's tap ring is its only tie, and the latch-up rules (LU.2 and LU.3) nee
 
 ### Size cases
 
-tests/cases/sizes holds descriptions that sign-off builds on every run of `make test`: every key at the low end of its range (low.toml), every key at the high end (high.toml), and six descriptions drawn at random inside the ranges, which once failed. `make sizes` builds each of them, and the committed description, with the names of its sized cells ending in the case's name (mirror_low, comparator_switch_grid_a), and gathers the views in build/sizes/views. `make signoff-sizes` then runs `signoff run signoff/sizes.toml`, which checks DRC, LVS, extraction and the LEF of every such cell. You add a case by adding its description to tests/cases/sizes and its five cells to signoff/sizes.toml.
+tests/cases/sizes holds descriptions that sign-off builds on every run of `make test`: every key at the low end of its range (low.toml), every key at the high end (high.toml), and nine descriptions drawn at random inside the ranges, which once failed. `make sizes` builds each of them, and the committed description, with the names of its sized cells ending in the case's name (mirror_low, comparator_switch_grid_a), and gathers the views in build/sizes/views. `make signoff-sizes` then runs `signoff run signoff/sizes.toml`, which checks DRC, LVS, extraction and the LEF of every such cell. You add a case by adding its description to tests/cases/sizes and its five cells to signoff/sizes.toml.
