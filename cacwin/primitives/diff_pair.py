@@ -40,7 +40,7 @@ class DiffPair:
 
     def row(self) -> FingerRow:
         gate_net = {"a": "inp", "b": "inn", "d": "vdd"}
-        drain_net = {"a": "outp", "b": "outn", "d": "tail"}
+        drain_net = {"a": "outp", "b": "outn"}
         pattern = self.pattern()
         gates = tuple(gate_net[finger] for finger in pattern)
 

@@ -58,6 +58,17 @@ class GuardRing:
         drawing.rect(tech.HVI, outer.grown(tech.HVI_ENCLOSURE + (tech.NWELL_OVER_MV_DIFF if self.kind == "n" else 0)))
         return outer
 
+    def strip(self, drawing: Drawing, inner: Rect, y: int) -> None:
+        """Draw a tap strip from side to side of a ring drawn around inner, at height y, joined to the ring's sides
+        on tap and li; its cuts keep clear of the cuts of the sides."""
+        licon, width = tech.LICON_DIFF, tech.TAP_WIDTH
+        tap = drawing.rect(tech.TAP, Rect(inner.x0 - width, y, inner.x1 + width, y + width))
+        margin = (width - licon.size) // 2
+        end = max(tech.TAP_LICON_END, margin + licon.above_end) + licon.space + licon.size
+        drawing.cuts(licon, Rect(inner.x0 + end, y + margin, inner.x1 - end, y + width - margin), rows=1)
+        drawing.rect(tech.LI, Rect(inner.x0 - width + margin, y + margin, inner.x1 + width - margin, y + width - margin))
+        drawing.rect(tech.NSDM if self.kind == "n" else tech.PSDM, tap.grown(tech.IMPLANT_ENCLOSURE))
+
     @staticmethod
     def _frame(inner: Rect, outer: Rect) -> tuple[Rect, Rect, Rect, Rect]:
         return (Rect(outer.x0, outer.y0, outer.x1, inner.y0), Rect(outer.x0, inner.y1, outer.x1, outer.y1),

@@ -200,17 +200,6 @@ class Mirror:
         reach = tech.LATCH_UP_REACH - LATCH_UP_MARGIN
         lowest_switch = switch_y - bottom_pin
         if min(array.y1 - inner.y0, inner.y1 - array.y1) > reach or inner.y1 - lowest_switch > reach:
-            self._tap_strip(drawing, inner, array.y1 + tech.MV_NDIFF_TO_PTAP)
+            ring.strip(drawing, inner, array.y1 + tech.MV_NDIFF_TO_PTAP)
         drawing.finish()
         return drawing
-
-    @staticmethod
-    def _tap_strip(drawing: Drawing, inner: Rect, y: int) -> None:
-        """Draw a p-tap strip from side to side of the ring at height y, joined to the ring's sides on tap and li."""
-        licon, width = tech.LICON_DIFF, tech.TAP_WIDTH
-        tap = drawing.rect(tech.TAP, Rect(inner.x0 - width, y, inner.x1 + width, y + width))
-        margin = (width - licon.size) // 2
-        end = max(tech.TAP_LICON_END, margin + licon.above_end) + licon.space + licon.size
-        drawing.cuts(licon, Rect(inner.x0 + end, y + margin, inner.x1 - end, y + width - margin), rows=1)
-        drawing.rect(tech.LI, Rect(inner.x0 - width + margin, y + margin, inner.x1 + width - margin, y + width - margin))
-        drawing.rect(tech.PSDM, tap.grown(tech.IMPLANT_ENCLOSURE, tech.IMPLANT_ENCLOSURE))
