@@ -7,6 +7,7 @@
 
 .param x=0 vth0=0.5 vth_reset=-0.1 grid=0
 .param t_reset=1u t_release=1.15u t_restore=1.2u t_decide=101.3u
+.csparam vth_nominal={vth0} t_grid={t_decide}
 
 xdut vdd vss vrs vth ssn iref div0 div1 vbp vbn xsel ysel ack passen pass filter_cell
 
@@ -63,6 +64,7 @@ let threshold = 0
 let middle = 0
 let step = 0
 let trip = 0
+let vrs_level = 0
 let offset_mv = 0
 let sign = 1
 let settled = 0
@@ -72,8 +74,8 @@ let delay_pass_ns = 0
 let delay_reject_ns = 0
 
 * Check that the ends of the bracket decide opposite ways
-alterparam x = $&low
-reset
+let vrs_level = vth_nominal + low
+alter vvrs = $&vrs_level
 tran 0.1n 101.34u 0 1u
 let half = v(vdd)[0] / 2
 meas tran t_select when v(xsel)=$&half rise=2
@@ -86,8 +88,8 @@ let level_low = level
 let held_low = held
 let threshold = vth_level
 destroy all
-alterparam x = $&high
-reset
+let vrs_level = vth_nominal + high
+alter vvrs = $&vrs_level
 tran 0.1n 101.34u 0 1u
 meas tran t_select when v(xsel)=$&half rise=2
 let t_end = t_select + 35n
@@ -104,8 +106,8 @@ if level_low < half
 * Halve the bracket nine times, to 0.12 mV
     while step < 9
       let middle = (low + high) / 2
-      alterparam x = $&middle
-      reset
+      let vrs_level = vth_nominal + middle
+      alter vvrs = $&vrs_level
       tran 0.1n 101.34u 0 1u
       meas tran t_select when v(xsel)=$&half rise=2
       let t_end = t_select + 35n
@@ -127,11 +129,11 @@ if level_low < half
     echo "offset_mv = $&offset_mv"
 
 * Time each sign at 10 mV beyond the trip point, up to the last sample on the wrong side of vdd/2
-    alterparam grid = 1
+    alter @vgrid[pulse] = [ 0 1 $&t_grid 10p 10p 240p 500p ]
     while sign > -2
       let middle = trip + sign * 0.01
-      alterparam x = $&middle
-      reset
+      let vrs_level = vth_nominal + middle
+      alter vvrs = $&vrs_level
       tran 0.1n 101.34u 0 1u
       meas tran t_select when v(xsel)=$&half rise=2
       let out = v(xdut.cmp_out)

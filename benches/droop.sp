@@ -53,11 +53,14 @@ rpass pass vss 10meg
 .control
 set num_threads=1
 
-* Capacitance from the charge over the reset step, on fine time steps up to the release
+* Capacitance from the charge over the reset step, on fine time steps up to the release. The charge
+* is read off the running integral, because meas integ on the extracted cell returned a quarter of it.
 let capacitance = 0
 tran 1n 2.9u 0 10n
-meas tran charge integ i(vmrs) from=1.9u to=2.9u
-let capacitance = charge / 0.1
+let drawn_charge = integ(i(vmrs))
+meas tran charge_before find drawn_charge at=1.9u
+meas tran charge_after find drawn_charge at=2.9u
+let capacitance = (charge_after - charge_before) / 0.1
 destroy all
 
 * Hold for 100 ms, timed from the fall of select

@@ -34,6 +34,10 @@ SWITCH_W_MAX_UM = 20.0
 # switch, a comparator transistor under a tall replica capacitor and a finger of the pair reach that far
 # at these widths.
 MIRROR_SWITCH_W_MAX_UM = 20.0
+
+# M1's drains on the capacitor node leak about 0.3 pA per um of unit width at 85 C, and the mirror spans at least
+# fourteen units across the cell, so wider units only add leakage and width
+MIRROR_UNIT_W_MAX_UM = 10.0
 BLOCK_W_MAX_UM = 10.0
 PAIR_FINGER_MAX_UM = 26.0
 
@@ -48,7 +52,7 @@ class MimArraySpec:
 
 @dataclass(frozen=True)
 class MirrorSpec:
-    unit_w: float = size(*WIDTH, "um", "width of one mirror unit")
+    unit_w: float = size(tech.MOS_W_MIN_UM, MIRROR_UNIT_W_MAX_UM, "um", "width of one mirror unit")
     unit_l: float = size(*LENGTH, "um", "length of one mirror unit")
     output_parallel: int = count(2, 8, "parallel chains of two series units in M1", 2, "so that the layout is symmetric")
     switch_w: float = size(tech.MOS_W_MIN_UM, MIRROR_SWITCH_W_MAX_UM, "um", "width of a drain switch")

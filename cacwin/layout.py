@@ -143,17 +143,28 @@ class Drawing:
         self.cell.shapes(self.index(layer, tech.LABEL_PURPOSE)).insert(db.Text(net, db.Trans(rect.cx, rect.cy)))
         self.pins.append(Pin(net, layer, rect))
 
-    def place(self, other: Drawing, x: int, y: int, mirror: bool = False) -> list[Pin]:
+    def label(self, net: str, layer: Layer, x: int, y: int) -> None:
+        """Name a net on its metal without making it a port."""
+        self.cell.shapes(self.index(layer, tech.LABEL_PURPOSE)).insert(db.Text(net, db.Trans(x, y)))
+
+    def place(self, other: Drawing, x: int, y: int, mirror: bool = False, flip: bool = False) -> list[Pin]:
         """Place a finished cell as an instance with its boundary's lower left corner at (x, y), mirrored left to
-        right if asked, and return its pins where they land."""
+        right or flipped top to bottom if asked, and return its pins where they land."""
         if other.boundary is None:
             raise ValueError(f"{self.name}: {other.name} must be finished before it is placed")
+        if mirror and flip:
+            raise ValueError(f"{self.name}: {other.name} is either mirrored or flipped, not both")
         if not self.layout.has_cell(other.name):
             self.layout.create_cell(other.name).copy_tree(other.cell)
         cell = self.layout.cell(other.name)
-        trans = db.Trans(db.Trans.M90, x + other.boundary.width, y) if mirror else db.Trans(x, y)
+        if mirror:
+            trans = db.Trans(db.Trans.M90, x + other.boundary.width, y)
+        elif flip:
+            trans = db.Trans(db.Trans.M0, x, y + other.boundary.height)
+        else:
+            trans = db.Trans(x, y)
         self.cell.insert(db.CellInstArray(cell.cell_index(), trans))
-        return placed_pins(other, x, y, mirror)
+        return placed_pins(other, x, y, mirror, flip)
 
     def paste(self, other: Drawing) -> None:
         """Copy the shapes of another drawing's cell into this cell where they lie."""
@@ -180,14 +191,18 @@ class Drawing:
         self.layout.write(path, options)
 
 
-def placed_pins(drawing: Drawing, x: int, y: int, mirror: bool = False) -> list[Pin]:
+def placed_pins(drawing: Drawing, x: int, y: int, mirror: bool = False, flip: bool = False) -> list[Pin]:
     """The pins of a finished cell as they lie once it is placed at (x, y) by Drawing.place."""
     if drawing.boundary is None:
         raise ValueError(f"{drawing.name}: the cell has no boundary yet")
-    width = drawing.boundary.width
+    width, height = drawing.boundary.width, drawing.boundary.height
     pins = []
     for pin in drawing.pins:
-        rect = Rect(width - pin.rect.x1, pin.rect.y0, width - pin.rect.x0, pin.rect.y1) if mirror else pin.rect
+        rect = pin.rect
+        if mirror:
+            rect = Rect(width - rect.x1, rect.y0, width - rect.x0, rect.y1)
+        if flip:
+            rect = Rect(rect.x0, height - rect.y1, rect.x1, height - rect.y0)
         pins.append(Pin(pin.net, pin.layer, rect.moved(x, y)))
     return pins
 
@@ -205,3 +220,51 @@ def track(drawing: Drawing, x0: int, x1: int, cy: int) -> Rect:
     """Draw a horizontal metal 2 track wide enough to land vias along it."""
     half = (tech.VIA1_CUT.size + 2 * tech.VIA1_CUT.above_end) // 2
     return drawing.rect(tech.MET2, Rect(x0, cy - half, x1, cy + half))
+
+
+def by_net(pins: list[Pin]) -> dict[str, Pin]:
+    """Pins by net, for a cell with one pin per net."""
+    return {pin.net: pin for pin in pins}
+
+
+def box(drawing: Drawing, layer: Layer) -> Rect:
+    """The extent of one layer in a drawing."""
+    region = drawing.region(layer)
+    if region.is_empty():
+        raise ValueError(f"{drawing.name} has no {layer.name} to place by")
+    extent = region.bbox()
+    return Rect(extent.left, extent.bottom, extent.right, extent.top)
+
+
+def frame(drawing: Drawing) -> Rect:
+    if drawing.boundary is None:
+        raise ValueError(f"{drawing.name}: the cell has no boundary yet")
+    return drawing.boundary
+
+
+# Pad of a via stack on metal 3 and metal 4, and the width of a metal 4 wire that joins stacks
+STACK_PAD = 400
+
+
+def metal3(drawing: Drawing, x: int, y0: int, y1: int, upright: bool = False) -> Rect:
+    """Run metal 3 from a via2 at (x, y0) to a via2 on a track at (x, y1); upright when y0 is on a column."""
+    drawing.via(tech.VIA2_CUT, x, y0, horizontal=not upright)
+    drawing.via(tech.VIA2_CUT, x, y1)
+    half = (tech.VIA2_CUT.size + 2 * tech.VIA2_CUT.above_enclosure) // 2
+    return drawing.rect(tech.MET3, Rect(x - half, min(y0, y1) - half, x + half, max(y0, y1) + half))
+
+
+def stack(drawing: Drawing, x: int, y: int) -> Rect:
+    """Stack via2 and via3 at a point, with metal 3 and metal 4 pads of the least area; returns the metal 3 pad."""
+    drawing.via(tech.VIA2_CUT, x, y)
+    drawing.via(tech.VIA3_CUT, x, y)
+    pad = with_area(centred(x, y, STACK_PAD, STACK_PAD), tech.MIN_AREA[tech.MET3])
+    drawing.rect(tech.MET4, pad)
+    return drawing.rect(tech.MET3, pad)
+
+
+def metal4(drawing: Drawing, points: list[tuple[int, int]]) -> None:
+    """Run metal 4 as wide as a stack's pad through points joined by horizontal and vertical pieces."""
+    half = STACK_PAD // 2
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        drawing.rect(tech.MET4, Rect(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))

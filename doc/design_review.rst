@@ -267,7 +267,7 @@ Eight descriptions drawn at random inside the README's ranges were built and sig
    * - Z10
      - With Z3's narrow bars, the bottom row of cuts of a wide source column at the array's ends had only the source row's metal 1 round it, short of the 0.06 um end enclosure of mcon (m1.5 and met1.5).
      - Each row of cuts on the source row gets its own metal 1 with the ends enclosed.
-     - mirror_end_contact (a uniform draw with 74.41 um units).
+     - mirror_end_contact (a uniform draw with 74.41 um units, kept with 9.41 um units once the range stopped at 10 um).
 
 After these fixes, eight more descriptions drawn with the seed 20261222 (uniform on the grid inside every range) passed DRC, LVS and the LEF check in a run of ``signoff run --only drc,lvs,lef`` outside CI. A further draw of sixteen, ten with every key at one end of its range chosen at random (seed 7311) and six uniform (seed 5527), failed in five cells and found Z8 to Z10. The three cases named in the table are kept in the size list, and the other descriptions of these draws are not. The pair_contact case (ct.4 in diff_pair) already passed on main before these fixes. The narrowing of gate_contact's row of mcons on long gates, added with the comparator, is the likely cure. Each case's capacitor array is also held to its hand-calculated capacitance at tt, so that the size list has a testbench row (sizes_capacitance, within 5% under and 10% over).
 

@@ -1,7 +1,7 @@
 Filter cell datasheet
 =====================
 
-The filter cell holds a timing capacitor that is reset to vrs on acknowledge, discharged by I1 through a mirror with a programmable ratio and a shifted source, and compared with vth on the next event, as in "Design of a Spatiotemporal Correlation Filter for Event-based Sensors" (section III). An event passes when it arrives within dT = C (vrs - vth) / I1 of the previous one. Every circuit of the cell is drawn and signed off as its own cell, and the filter cell itself exists as a schematic on which the rows of the pattern, window, comparator and droop testbenches are met. Its layout comes later.
+The filter cell holds a timing capacitor that is reset to vrs on acknowledge, discharged by I1 through a mirror with a programmable ratio and a shifted source, and compared with vth on the next event, as in "Design of a Spatiotemporal Correlation Filter for Event-based Sensors" (section III). An event passes when it arrives within dT = C (vrs - vth) / I1 of the previous one. Every circuit of the cell is drawn and signed off as its own cell, and the filter cell is drawn from the same description and signed off on its extracted netlist. It is 39.99 um wide and 65.38 um tall, so it meets the specification's 40 um width but not its 40 um height (see Layout of the filter cell). Every other binding row is met after extraction, except droop at 85 C, which an extraction fault of Magic inflates (see Rows after extraction).
 
 Every transistor is an nfet_g5v0d10v5 or a pfet_g5v0d10v5. Each cell sits in its own tap rings, and a ring is the only tie of its well or substrate.
 
@@ -80,7 +80,7 @@ The reset switch closes when ack rises while the cell is selected. A latch of tw
 Cells
 -----
 
-The sizes are the boundaries of the LEF views, and the areas and wiring capacitances come from ``signoff run signoff/filter_cell.toml`` (figures CELL.area_um2 and CELL.wiring_fF, extracted by Magic with "rc" parasitics, and "c" for mim_array).
+The sizes are the boundaries of the LEF views, and the areas and wiring capacitances come from ``signoff run signoff/filter_cell.toml -j 4`` on this design (figures CELL.area_um2 and CELL.wiring_fF, extracted by Magic with "rc" parasitics, and "c" for mim_array and filter_cell).
 
 .. list-table::
    :header-rows: 1
@@ -90,13 +90,13 @@ The sizes are the boundaries of the LEF views, and the areas and wiring capacita
      - Area (um2)
      - Wiring (fF)
    * - mim_array
-     - 10.2 x 9.2
-     - 93.8
-     - 7.3
+     - 9.30 x 8.30
+     - 77.2
+     - 6.4
    * - mirror
-     - 34.13 x 23.975
-     - 818.3
-     - 54.5
+     - 34.13 x 15.975
+     - 545.2
+     - 40.9
    * - diff_pair
      - 36.25 x 8.22
      - 298.0
@@ -131,20 +131,26 @@ The sizes are the boundaries of the LEF views, and the areas and wiring capacita
      - 9.3
    * - comparator
      - 39.19 x 26.84
-     - 1050.7
-     - 208.3
+     - 1051.7
+     - 207.1
+   * - filter_cell
+     - 39.99 x 65.38
+     - 2614.5
+     - 395.5
 
 Timing capacitor (mim_array)
 ----------------------------
 
-Four cap_mim_m3_1 units of 4.06 um x 4.06 um share one metal 3 bottom plate. Each top plate is contacted by a single column of via3 under a metal 4 strip, and the strips are joined by 0.4 um metal 4 bridges. The model gives 2 fF/um2 x (w + 0.15 um) x (l + 0.15 um) per unit, 141.8 fF for the array. The units were sized until the window testbench read 100.6 us within 1% at tt on the cell's schematic (100.34 us with 4.06 um, from 94.19 us with the first 3.9 um units). The bottom plate carries a 1 um landing strip on its left for its pin, and the top pin is the first strip.
+Four cap_mim_m3_1 units of 3.45 um x 3.45 um share one metal 3 bottom plate. Each top plate is contacted by a single column of via3 under a metal 4 strip, and the strips are joined by 0.4 um metal 4 bridges. The model gives 2 fF/um2 x (w + 0.15 um) x (l + 0.15 um) per unit, 103.7 fF for the array. The bottom plate carries a 1 um landing strip on its left for its pin, and the top pin is the first strip.
 
-Magic's extraction gives 7.5 fF of wiring (mim_array.wiring_fF in the signoff run of this design, with the 4.06 um units). A first version covered the whole array with metal 4 and gave 7.6 fF there, which is why the top plates are now joined by narrow metal only. Note that the window is set by the charge on the whole node, so this wiring adds to the MIM in the extracted netlists that the rows are judged on.
+The units are sized on the window testbench of the extracted filter cell. With the 4.06 um units that met the window at tt on the schematic (100.34 us), the extracted cell read 120.5 us at tt, because the layout adds 27.5 fF of wiring to the node (its pair input, the metal 4 that joins the mirror, the MIM and the switch, and the rise to the comparator). Units of 3.40 um read 96.1 us and units of 3.50 um 99.5 us (``signoff sim signoff/filter_cell.toml window --corner tt --samples 0``). The 3.45 um units read 97.8 us at tt, from 87.4 us at ff_hot to 113.5 us at ss_cold, which leaves 7.4 us and 6.5 us to the rows' bounds at the two ends. Aiming at 100.6 us at tt would leave only 4 us at ss_cold.
+
+Magic's extraction gives 6.4 fF of wiring for the array alone (mim_array.wiring_fF). A first version covered the whole array with metal 4 and gave more, which is why the top plates are joined by narrow metal only.
 
 Discharge mirror (mirror)
 -------------------------
 
-Each unit of the mirror is one column of diffusion, 2 um wide and 16 um long, under a poly sheet that all units share. The sheet is the gate line iref and is contacted down both sides. Every source is on ssn, and the p-tap ring is on vss.
+Each unit of the mirror is one column of diffusion, 2 um wide and 8 um long, under a poly sheet that all units share. The units were 16 um long until the filter cell was drawn, and were shortened to 8 um, as the plan's area budget foresees, which saves 8 um of the cell's height. The sheet is the gate line iref and is contacted down both sides. Every source is on ssn, and the p-tap ring is on vss.
 
 .. list-table::
    :header-rows: 1
@@ -192,7 +198,7 @@ Every group's centroid, and that of M1, falls on the middle of the array. The dr
      - all, d4 through div0 and div1 in series
      - 8
 
-The bench benches/mirror.sp holds I1 near 1 nA at each setting (iref = N x 1 nA, out at 0.8 V, ssn at 0.3 V) and prints the error of I1 against iref / N. It also prints the drop across the quad's two series switches at iref = 0.3 uA and N = 8, the longest path at the top of the iref range. The project's own rows mirror_division_n1 to mirror_division_n8 hold each division error within plus or minus 10% at every corner, because the specification's benches only ever run at N = 8. The table gives ``signoff sim signoff/filter_cell.toml mirror`` on the extracted netlist.
+The bench benches/mirror.sp holds I1 near 1 nA at each setting (iref = N x 1 nA, out at 0.8 V, ssn at 0.3 V) and prints the error of I1 against iref / N. It also prints the drop across the quad's two series switches at iref = 0.3 uA and N = 8, the longest path at the top of the iref range. The project's own rows mirror_division_n1 to mirror_division_n8 hold each division error within plus or minus 10% at every corner, because the specification's benches only ever run at N = 8. The table gives ``signoff run signoff/filter_cell.toml -j 4`` on the extracted mirror of this design (spec/values.csv, and drop_mv from each corner's run.log).
 
 .. list-table::
    :header-rows: 1
@@ -202,39 +208,39 @@ The bench benches/mirror.sp holds I1 near 1 nA at each setting (iref = N x 1 nA,
      - Error at N = 8 (%)
      - Switch drop (mV)
    * - tt
-     - 5.94
-     - 5.94
-     - 1.43
+     - 6.41
+     - 6.41
+     - 1.27
    * - ss_hot
-     - 6.59
-     - 6.64
-     - 1.72
+     - 7.19
+     - 7.23
+     - 1.53
    * - ff_cold
-     - 2.26
-     - 2.26
-     - 1.18
+     - 2.42
+     - 2.42
+     - 1.04
    * - ss_cold
-     - 2.16
-     - 2.17
-     - 3.64
+     - 2.33
+     - 2.33
+     - 2.67
    * - ff_hot
-     - 6.53
-     - 6.63
-     - 1.11
+     - 7.15
+     - 7.25
+     - 1.02
    * - sf
-     - 6.03
-     - 6.03
-     - 0.98
+     - 6.56
+     - 6.56
+     - 0.91
    * - fs
-     - 5.84
-     - 5.84
-     - 2.79
+     - 6.28
+     - 6.28
+     - 2.24
    * - tt_3v3
-     - 5.94
-     - 5.94
-     - 0.62
+     - 6.41
+     - 6.41
+     - 0.60
 
-The switch drop stays under the 10 mV that the plan allows at every corner. The division error does not depend on N, so it does not come from the switches. It comes from M1 being built as series chains, which in the kit's models do not carry the current of one unit of twice the length. The test suite repeats the tt point with M1 built again from kit devices alone (tests/cases/mirror/stack.sp), and both read 5.9% on the schematic. The error is a systematic 2% to 7% shift of I1, larger when hot, against the 2% that the plan's window budget assumed for the mirror. The MIM is sized on the window at tt, which takes up the typical part, and the window rows at every corner will show what remains.
+The switch drop stays under the 10 mV that the plan allows at every corner. The division error does not depend on N, so it does not come from the switches. It comes from M1 being built as series chains, which in the kit's models do not carry the current of one unit of twice the length. The test suite repeats the tt point with M1 built again from kit devices alone (tests/cases/mirror/stack.sp), and both read 6.4% on the schematic. The error is a systematic 2% to 7% shift of I1, larger when hot, against the 2% that the plan's window budget assumed for the mirror. The MIM is sized on the window, which takes up the typical part, and the window rows at every corner show what remains.
 
 Input pair (diff_pair)
 ----------------------
@@ -327,7 +333,7 @@ In the testbenches, as in the array's periphery later, vbp comes from 10 uA into
 Results
 ~~~~~~~
 
-The comparator testbench (benches/comparator.sp) runs on the filter cell's schematic. It resets the node to vrs = vth + x with vth held 0.6 V lower, so the vcap side of the pair is off when the switch opens, restores vth, idles for 100 us and selects the cell once more without ack. It first checks that x = -30 mV rejects and x = +30 mV passes, and prints no figure otherwise. It then halves the bracket nine times, to 0.12 mV, and offset_mv is the trip point. Last, it times a decision at 10 mV above and below the trip point from the select edge until cmp_out stays on the correct side of vdd/2, on a 0.125 ns time grid, and delay_ns is the slower of the two. The table gives the run of ``signoff run signoff/filter_cell.toml`` on this design (the rows' ROW/schematic items, with spec/values.csv for the corners).
+The comparator testbench (benches/comparator.sp) runs on the extracted filter cell. It resets the node to vrs = vth + x with vth held 0.6 V lower, so the vcap side of the pair is off when the switch opens, restores vth, idles for 100 us and selects the cell once more without ack. It first checks that x = -30 mV rejects and x = +30 mV passes, and prints no figure otherwise. It then halves the bracket nine times, to 0.12 mV, and offset_mv is the trip point. Last, it times a decision at 10 mV above and below the trip point from the select edge until cmp_out stays on the correct side of vdd/2, on a 0.25 ns time grid, and delay_ns is the slower of the two. Each trial moves vrs with ``alter`` instead of re-reading the netlist. The table gives ``signoff run signoff/filter_cell.toml -j 4`` on this design (spec/values.csv, and each corner's run.log).
 
 .. list-table::
    :header-rows: 1
@@ -338,51 +344,51 @@ The comparator testbench (benches/comparator.sp) runs on the filter cell's schem
      - Reject delay (ns)
      - Offset sigma, 40 samples (mV)
    * - tt
-     - 3.25
-     - 3.85
-     - 6.96
-     - 3.40
+     - 12.11
+     - 7.69
+     - 12.53
+     - 2.83
    * - ss_hot
-     - 1.66
-     - 4.87
-     - 6.00
-     - 3.41
+     - 9.05
+     - 10.20
+     - 0.00
+     - 2.79
    * - ff_cold
-     - 5.20
-     - 3.22
-     - 6.33
-     - 3.45
+     - 15.56
+     - 6.39
+     - 12.26
+     - 2.84
    * - ss_cold
-     - 0.36
-     - 3.66
-     - 6.74
+     - 6.26
+     - 7.23
+     - 13.74
      - not sampled
    * - ff_hot
-     - 6.94
-     - 4.05
-     - 6.62
+     - 17.85
+     - 8.69
+     - 0.00
      - not sampled
    * - sf
-     - 5.93
-     - 3.85
-     - 7.50
+     - 16.19
+     - 7.57
+     - 14.67
      - not sampled
    * - fs
-     - 0.61
-     - 4.07
-     - 5.38
+     - 7.81
+     - 9.10
+     - 0.00
      - not sampled
    * - tt_3v3
-     - 3.71
-     - 3.48
-     - 7.22
+     - 13.50
+     - 7.00
+     - 13.65
      - not sampled
 
-The trip point, taken on the level held on the node, lies 0.4 mV to 6.9 mV above vth. comparator_offset reads 3.45 mV at worst (ff_cold) against its 5 mV, and comparator_delay 7.50 ns (sf) against its 20 ns. The spread of the trip point comes mostly from the pair, and the kit's mismatch for these devices (14.2 mV um for the pfet and 9.6 mV um for the nfet, from 40 samples of single devices) is larger than the budget first assumed, which is why the pair is 48 um2 per side (finding C5 of the design review). The reject sign is the slower one: when the holds open, both first-stage nodes dip before the tail has settled, and cmp_out rises for a few ns before it settles low. The latch passes that pulse to pass before passen rises, and the verdict latched at passen is right. The reference design shows such glitches when the cell is turned on as well ("Design of a Spatiotemporal Correlation Filter for Event-based Sensors", section V, Fig. 8).
+comparator_offset reads 2.84 mV at worst (ff_cold) against its 5 mV, and comparator_delay 14.67 ns (sf) against its 20 ns. A reject delay of 0 ns means that cmp_out never left the low level that the idle comparator holds. The reject sign is the slower one where it is not 0: when the holds open, both first-stage nodes dip before the tail has settled, and cmp_out rises for a few ns before it settles low. The latch passes that pulse to pass before passen rises, and the verdict latched at passen is right. The reference design shows such glitches when the cell is turned on as well ("Design of a Spatiotemporal Correlation Filter for Event-based Sensors", section V, Fig. 8).
 
-A run outside CI took the comparator's extracted netlist ("rc", from ``signoff extract``) into the same schematic of the filter cell, at every corner. The slowest decision took 12.7 ns (ss_hot, pass), and the reject sign took up to 11.3 ns (sf), with the trip point -0.2 mV to 8.0 mV from vth. The comparator's own wiring is what adds the time, mostly on the tail (30 fF) and on the load gate line and the first-stage output (24 fF and 21 fF). The rows on the extracted filter cell come with its layout.
+The trip point lies 6.3 mV to 17.9 mV above vth, against 0.4 mV to 6.9 mV on the schematic. The kick of the pair's channel charge at power-up divides over each input's node, and the layout adds 27.5 fF of wiring to vcap but little to the replica node, so the vcap side now takes a smaller kick than the replica and needs a higher level to trip. This shifts the window by 1% to 3% and is covered by the window rows, but it is a systematic offset that a replica node with the vcap node's capacitance would remove (finding L4 of the design review).
 
-One comparator run at tt, 13 decisions on the schematic, takes 13.8 s of CPU (``signoff sim signoff/filter_cell.toml comparator --schematic --corner tt --samples 0``), of which about 5.5 s is ngspice loading the kit's models. The whole ``signoff run`` took 44.5 CPU minutes (5 min 46 s on 8 cores), most of it the 128 comparator runs, each slower when eight share the machine. With the comparator's "rc" netlist in place of its schematic a run took 155 s to 225 s, and with a "c" extraction about 25 s, which the cell's layout must weigh against its CI time.
+The kit's mismatch for these devices (14.2 mV um for the pfet and 9.6 mV um for the nfet, from 40 samples of single devices) is larger than the budget first assumed, which is why the pair is 48 um2 per side (finding C5 of the design review).
 
 Layout
 ~~~~~~
@@ -408,18 +414,18 @@ The pair lies along the bottom, with the replica MIM over its left end. Above it
      - metal 1 rails of the gate row
      - left
 
-Note that this block and the mirror together are taller than the 40 um of the filter cell (26.84 um and 23.98 um). The floorplan of the cell must fold them side by side, shorten the mirror's units, or both, and it comes with the cell's layout.
+The block and the mirror stand one over the other in the filter cell (see Layout of the filter cell).
 
 Window, pattern and droop
 -------------------------
 
-Three testbenches in benches/ run on the filter cell's schematic at the operating point of the specification (vdd = 2.7 V, vrs = 1.11 V, vth = 0.5 V, ssn = 0.3 V, N = 8, the comparator bias of the comparator testbench, and 100 fF with 10 Mohm on pass). Every event is a four-phase handshake: select, passen 30 ns later, ack for 100 ns from 40 ns, and select falling at 130 ns. pass is read while passen is high.
+Three testbenches in benches/ run on the extracted filter cell at the operating point of the specification (vdd = 2.7 V, vrs = 1.11 V, vth = 0.5 V, ssn = 0.3 V, N = 8, the comparator bias of the comparator testbench, and 100 fF with 10 Mohm on pass). Every event is a four-phase handshake: select, passen 30 ns later, ack for 100 ns from 40 ns, and select falling at 130 ns. pass is read while passen is high.
 
 - window.sp (I1 = 1 nA) gives two events from the idle cell at its DC operating point and reads the second verdict. It first checks that 25 us passes and 250 us rejects, and prints the failing end as dt_us otherwise. It then halves the bracket 12 times, to 0.055 us. Each trial moves the second event by altering its pulse sources, so the netlist is parsed once per run.
-- pattern.sp (I1 = 100 pA, dT = 1.0065 ms) starts from the DC operating point with iref on, so e1 meets the node at its floor. e2 follows at 0.5 dT and e3 at 1.5 dT after e2. correct is 1 when e1 and e3 are rejected and e2 passed. margin_mv is the least distance of vcap from the comparator's sampled vth (its replica node) 29 ns after the three select edges, after the kick of the comparator's power-up, positive on the side of the right verdict. The replica node must therefore be labelled in the cell's layout, as vcap must.
-- droop.sp (iref = 0) resets the node to 1.01 V, steps vrs to 1.11 V while the switch is still closed and takes C as the charge that vrs gives over the step over 0.1 V, from a first transient on fine steps. A second transient then holds the deselected cell for 100 ms. leak_pa is C times 0.1 V over the time of the node's first 0.1 V move either way, from 1.1 us after select falls, or C times its whole move if it moves less. No leak_pa is printed, so the run fails, if the step drew no charge or the node did not start the hold within 20 mV of vrs. idle_na sums the mean currents drawn from vdd, vbp, vbn, vrs and vth over the hold, each through its own ammeter, and a pin into which the cell gives current back counts as drawing none. gmin is 1e-15 S and abstol 1e-16 A.
+- pattern.sp (I1 = 100 pA, dT = 1.0065 ms) starts from the DC operating point with iref on, so e1 meets the node at its floor. e2 follows at 0.5 dT and e3 at 1.5 dT after e2. correct is 1 when e1 and e3 are rejected and e2 passed. margin_mv is the least distance of vcap from the comparator's sampled vth (its replica node) 29 ns after the three select edges, after the kick of the comparator's power-up, positive on the side of the right verdict.
+- droop.sp (iref = 0) resets the node to 1.01 V, steps vrs to 1.11 V while the switch is still closed and takes C as the charge that vrs gives over the step over 0.1 V, from a first transient on fine steps. A second transient then holds the deselected cell for 100 ms. leak_pa is C times 0.1 V over the time of the node's first 0.1 V move either way, from 1.1 us after select falls, or C times its whole move if it moves less. No leak_pa is printed, so the run fails, if the step drew no charge or the node did not start the hold within 20 mV of vrs. idle_na sums the mean currents drawn from vdd, vbp, vbn, vrs and vth over the hold, each through its own ammeter, and a pin into which the cell gives current back counts as drawing none. gmin is 1e-15 S and abstol 1e-16 A. The charge is read off the running integral of the current (integ), because ``meas tran ... integ`` returned 5.4 fC where the running integral gives 23.4 fC on the first extracted cell, while on the schematic both agreed within 0.5%.
 
-The tables give the ROW/schematic items of ``signoff run signoff/filter_cell.toml`` on this design (8 cores), with spec/values.csv for the corners. The margins and the idle currents, which no binding row reads, come from ``signoff sim signoff/filter_cell.toml pattern --schematic`` and ``signoff sim signoff/filter_cell.toml droop --schematic`` on the same design.
+The tables give ``signoff run signoff/filter_cell.toml -j 4`` on this design, with spec/values.csv for the rows and each run's run.log for the margins and capacitances.
 
 .. list-table::
    :header-rows: 1
@@ -431,55 +437,55 @@ The tables give the ROW/schematic items of ``signoff run signoff/filter_cell.tom
      - margin_mv (mV)
      - Least margin, 40 samples (mV)
    * - tt
-     - 100.34
-     - 1.86%
+     - 97.76
+     - 2.71%
      - 1
-     - 103.0
-     - 88.7
+     - 109.6
+     - 97.6
    * - ss_hot
-     - 113.63
-     - 1.71%
+     - 107.97
+     - 2.45%
      - 1
-     - 52.3
-     - 33.8
+     - 83.9
+     - 61.8
    * - ff_cold
-     - 91.55
-     - 2.26%
+     - 91.38
+     - 3.36%
      - 1
-     - 120.7
-     - 113.6
+     - 110.6
+     - 102.8
    * - ss_cold
-     - 118.58
+     - 113.47
      - not sampled
      - 1
-     - 62.0
+     - 83.8
      - not sampled
    * - ff_hot
-     - 87.87
+     - 87.37
      - not sampled
      - 1
-     - 120.2
+     - 118.2
      - not sampled
    * - sf
-     - 99.79
+     - 96.44
      - not sampled
      - 1
-     - 98.8
+     - 103.1
      - not sampled
    * - fs
-     - 101.22
+     - 99.08
      - not sampled
      - 1
-     - 107.7
+     - 116.2
      - not sampled
    * - tt_3v3
-     - 98.58
+     - 95.94
      - not sampled
      - 1
-     - 101.8
+     - 104.0
      - not sampled
 
-window_mean holds from 87.87 us (ff_hot) to 118.58 us (ss_cold) against 80 us to 120 us, and window_spread reads 2.26% at worst against 8%. Every one of the 120 sampled pattern runs is correct, so pattern_yield reads 1. The least margin falls on e3 at the slow corners: at ss_hot the window is 13% longer than the dT of the testbench, so e3 comes at 1.33 times the cell's own window, and the power-up kick lifts the low node by about 140 mV against 70 mV on the replica. e3 then keeps 52 mV, and 34 mV in the worst of 40 samples. ss_cold keeps only 1.4 us under the 120 us limit on the schematic. The layout adds wiring to the node, which lengthens the window at every corner, so the MIM must be sized again on the extracted cell.
+window_mean holds from 87.37 us (ff_hot) to 113.47 us (ss_cold) against 80 us to 120 us, and window_spread reads 3.36% at worst against 8%. Every one of the 120 sampled pattern runs is correct, so pattern_yield reads 1, and the least margin of any sample is 61.8 mV (ss_hot).
 
 .. list-table::
    :header-rows: 1
@@ -487,48 +493,152 @@ window_mean holds from 87.87 us (ff_hot) to 118.58 us (ss_cold) against 80 us to
    * - Corner
      - C from the reset step (fF)
      - leak_pa (pA)
+     - leak_pa, tied junction counted once (pA)
      - idle_na (nA)
    * - tt
-     - 192.5
-     - 0.056
+     - 182.6
+     - 0.0086
+     - 0.008
      - 0.023
    * - ss_hot
-     - 188.3
-     - 0.053
-     - 0.201
+     - 208.6
+     - 1.779
+     - 0.776
+     - 0.208
    * - ff_cold
-     - 164.8
-     - 0.054
+     - 168.9
+     - 0.007
+     - 0.0066
      - 0.001
    * - ss_cold
-     - 213.0
-     - 0.056
-     - 0.001
+     - 207.9
+     - 0.007
+     - 0.0069
+     - 0.000
    * - ff_hot
-     - 181.5
-     - 0.071
-     - 1.282
+     - 183.2
+     - 1.946
+     - 0.856
+     - 1.293
    * - sf
-     - 192.7
-     - 0.057
+     - 197.2
+     - 0.0095
+     - 0.0087
      - 0.191
    * - fs
-     - 193.0
-     - 0.057
-     - 0.004
+     - 186.4
+     - 0.0082
+     - 0.0074
+     - 0.003
    * - tt_3v3
-     - 192.9
-     - 0.058
+     - 185.7
+     - 0.0081
+     - 0.0078
      - 0.027
 
-droop (1 pA) and the own row droop_target (0.1 pA at 27 C and below) are met at every corner. Note that the schematic gives its transistors no drain areas, so these figures leave out the junction leakage of the node, about 0.5 pA to 0.95 pA at 85 C by the plan's estimate. The droop rows on the extracted cell, which has those junctions, are the ones that count, and droop_target_hot will not hold there. The longest window within 10% is about 0.1 C (vrs - vth) / leak_pa, which gives about 0.2 s at 27 C on the schematic. idle_current, a stretch row, is missed at ss_hot, ff_hot and sf, where the comparator's off transistors draw up to 1.12 nA from vdd and 0.16 nA from vbn. droop_long_window (0.01 pA, stretch) is missed at every corner.
+At 27 C and below the node leaks under 0.01 pA, so droop and the own row droop_target hold with a wide margin there. At 85 C the drain junctions on the node set the leak, and droop reads 1.78 pA (ss_hot) and 1.95 pA (ff_hot) against its 1 pA. Those two figures count part of the junction twice. Magic gives the reset switch's dummy, whose drain and source are both vcap, the whole node's diffusion on its source (1.452 um2 and 12.08 um, which are M1's two drains and the switch's node diffusions together) while every other device on the node keeps its own share, so 2.65 um2 of junction is simulated where 1.45 um2 is drawn. Magic's maintainer describes the fault of tied terminals in the issue "Unexpected extraction" (RTimothyEdwards/magic, issue 237). The own testbench droop_untied (benches/droop_untied.py) takes signoff's extracted netlist, gives each tied transistor the smaller of its two sides on both, and runs droop.sp on it. The own row droop_untied holds it to the same 1 pA, and it reads 0.78 pA and 0.86 pA at the hot corners. droop stays in signoff/pending with a reason that starts with "tool:".
 
-The window depends on the time since the previous event. From the idle cell the node waits at its floor, and the middle node of M1's series chains falls to ssn. After the reset it recharges over about 50 us (from 0.304 V to 0.325 V at tt), and until then the upper units carry more than I1. At tt the node falls to vth 101.5 us after an event from the idle cell, but 109.3 us after an event that came 60 us after the previous one, when the series node has settled (runs of the window testbench's circuit outside CI). The specification's window is the one from the idle cell, and within a burst of events the window is up to 9% longer. The node's capacitance at 1 kHz is 188 fF to 206 fF between vth and vrs and the settled I1 is 1.045 nA to 1.063 nA, so C (vrs - vth) / I1 gives 109.5 us (tests/test_window_hand.py, a listed miss in tests/misses.md).
+Runs of the droop testbench at ff_hot on edited copies of the extracted netlist split the 1.95 pA as follows: the duplicate on the dummy 1.05 pA, M1's two drains (1.2 um2) 0.65 pA, M1's channel 0.10 pA and the rest 0.15 pA. M1's drains are the largest real part, and sharing one drain between M1's two chains, as the plan suggests, would take about 0.3 pA off.
+
+The longest window within 10% is about 0.1 C (vrs - vth) / leak_pa, which gives about 1 s at 27 C and about 14 ms at 85 C. idle_current, a stretch row, is missed at ss_hot, ff_hot and sf, where the comparator's off transistors draw up to 1.29 nA. droop_long_window (0.01 pA, stretch) is met at 27 C and below on the extracted cell and missed at 85 C.
+
+The window still depends on the time since the previous event. From the idle cell the middle node of M1's series chains sits at ssn, and after a reset it recharges while the node discharges, so the upper units first carry more than I1. On the schematic with the 8 um units the window testbench reads 82.05 us at tt against 86.36 us for C (vrs - vth) / I1 from the node's capacitance at 1 kHz and its settled current, 5.0% short (tests/test_window_hand.py, which allows 5%). With the 16 um units it was 8.4% short.
+
+Layout of the filter cell
+-------------------------
+
+The cell is drawn from the description by FilterCell.draw, out of the signed-off cells: the mirror at the origin with the MIM over it, the reset switch at the right side of the mirror's band, the comparator over the band and two rows of gate cells over the comparator with a routing channel between them. The blocks and their places in the committed cell (39.99 um x 65.38 um) are below, read off build/gds/filter_cell.gds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - x (um)
+     - y (um)
+     - Size (um)
+   * - mirror
+     - 0 to 34.13
+     - 0 to 15.97
+     - 34.13 x 15.97
+   * - mim_array, over the mirror
+     - 16.86 to 26.16
+     - 7.67 to 15.97
+     - 9.30 x 8.30
+   * - reset_switch
+     - 35.60 to 39.99
+     - 8.15 to 11.54
+     - 4.39 x 3.38
+   * - comparator
+     - 0.80 to 39.99
+     - 16.04 to 42.87
+     - 39.19 x 26.84
+   * - lower gate row (latch, passen inverter, tri-state driver, select NAND, sel inverter, hold), flipped so that its n-wells meet the comparator's
+     - 0.80 to 31.40
+     - 42.87 to 52.05
+     - 30.60 x 9.18
+   * - routing channel, metal 1 tracks at a 0.46 um pitch
+     - 0 to 39.99
+     - 52.05 to 56.10
+     - 4.05 tall
+   * - upper gate row (ack buffer, keep NAND, ack NAND, reset buffer)
+     - 23.29 to 38.69
+     - 56.10 to 65.28
+     - 15.40 x 9.18
+
+vcap joins the mirror's output, the MIM's top plate and the switch's node on one metal 4 line over the mirror, and a metal 4 bus takes it to the left margin, where it drops to metal 2 and rises to the comparator's input. No switching net runs on metal 3 or metal 4 beside it, and no signal crosses the MIM on metal 3. The extraction gives vcap 26.7 fF of wiring, 9.9 fF of it to vss and less than 0.15 fF to any switching net (reset, reset_b, sel_b). The left margin (0.8 um) carries vss on metal 1, vcap on metal 2 and sel on metal 3, and sel_b comes down on metal 4 onto the comparator's own sel_b column. reset and reset_b come down from the channel to the switch on metal 4 over the comparator's right side, and vbn rises from the comparator's pin to the channel on metal 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Side
+     - y (um)
+   * - vss
+     - metal 1
+     - left
+     - 0.22 to 0.72
+   * - ssn
+     - metal 2
+     - left
+     - 0.87 to 1.13
+   * - iref
+     - metal 2
+     - left
+     - 10.19 to 10.51
+   * - div0, div1
+     - metal 3
+     - left
+     - 12.38 to 12.71, 14.14 to 14.47
+   * - vrs
+     - metal 2
+     - right
+     - 9.69 to 10.01
+   * - vbp, vbn
+     - metal 2
+     - right
+     - 24.93 to 25.25, 26.43 to 26.75
+   * - vth
+     - metal 2
+     - left
+     - 26.43 to 26.75
+   * - pass, passen, xsel, ysel, ack
+     - metal 1
+     - left
+     - 52.11, 52.57, 53.03, 53.49 and 55.79 (each 0.26 tall)
+   * - vdd
+     - metal 1
+     - left
+     - 64.51 to 64.84
+
+Each port has one pin on one side. The pattern in which cells abut in the 8x8 array, with the row-shared nets passing through the cell to both sides and the column select through its top and bottom, is not drawn yet.
+
+The cell misses cell_height by 25.4 um. The comparator (26.84 um) and the mirror (15.97 um) alone take 42.8 um one above the other, and the gate rows with their channel take 22.4 um more. The area budget of the plan assumed the comparator's wells at about 17 um x 12 um and 18 um x 11 um, but the drawn comparator is 39.19 um x 26.84 um, because its pair is 48 um2 a side (finding C5) and its seven gate cells sit in a row of their own with a ring round every device. To reach 40 um the gate cells of the comparator and of the cell must share rows with one ring per row, the comparator's device band and pair must fold beside each other, and the mirror's switches must move beside its array. None of this is tried yet, and cell_height stays in signoff/pending with its figure.
 
 Cost of the testbenches
-~~~~~~~~~~~~~~~~~~~~~~~
+-----------------------
 
-One run of each testbench at tt on the schematic, through ``signoff sim signoff/filter_cell.toml BENCH --schematic --corner tt --samples 0`` on an otherwise idle machine, takes the CPU time below. About 5.5 s of each is ngspice loading the kit's models, which is most of the cost of the shorter testbenches.
+One run of each testbench at tt on the extracted cell, on an otherwise idle core, takes the CPU time below (ngspice on the run deck that ``signoff run`` wrote). Setting up the netlist takes about 1 s of each.
 
 .. list-table::
    :header-rows: 1
@@ -538,18 +648,22 @@ One run of each testbench at tt on the schematic, through ``signoff sim signoff/
      - CPU per run at tt (s)
    * - comparator
      - 128
-     - 13.8
+     - 9.8
    * - window
      - 128
-     - 9.1
+     - 7.4
    * - pattern
      - 128
-     - 3.3
-   * - droop
-     - 8
-     - 3.4
+     - 3 to 4
+   * - droop and droop_untied
+     - 8 each
+     - 4 to 6
 
-The whole ``signoff run signoff/filter_cell.toml`` took 74 CPU minutes, 9 min 49 s on 8 cores, of which the spec check took 558 s and the faults 30 s.
+The comparator testbench took 21.4 s per run before its trials moved vrs with ``alter`` instead of ``alterparam`` and ``reset`` (13.1 s), and before its timing grid went from 0.125 ns to 0.25 ns (9.8 s). Both changes left the figures equal within 0.02 ns and 0.0001 mV at tt. A larger maximum time step in the idle stretch saved under 4% (20.6 s against 21.4 s), so it was not taken.
+
+With "rc" parasitics each run takes 10 to 13 times as long (window 225 s, pattern 44 s and droop 60 s at tt on the first extracted cell), which no CI run on two cores could hold. The cell's rows therefore run on the "c" extraction (capacitance only). Wire resistance hardly matters here: the node currents are nA, and the comparator's fastest nodes move in ns through wires of a few kohm at most and tens of fF. RC_COMPARISON
+
+The whole ``signoff run signoff/filter_cell.toml -j 4`` took 17 min 19 s and 58.5 CPU minutes, of which the spec check took 971 s and the faults 65 s, on a machine shared with other runs.
 
 Logic cells
 -----------

@@ -17,10 +17,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 CELLS = ("mim_array", "mirror", "diff_pair", "reset_switch", "inverter", "delay_inverter", "nand2", "latch", "tristate",
          "starved_inverter",
          "comparator", "filter_cell")
-SCHEMATIC_ONLY = ("filter_cell",)
 VIEWS = ("spice", "gds", "lef")
-VIEW_FILES = sorted(f"{view}/{cell}.{view}" for view in VIEWS for cell in CELLS
-                    if view == "spice" or cell not in SCHEMATIC_ONLY)
+VIEW_FILES = sorted(f"{view}/{cell}.{view}" for view in VIEWS for cell in CELLS)
 
 # Time-out of one build, which takes about a second
 BUILD_TIMEOUT_S = 120

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -42,7 +43,10 @@ def test_matches_second_simulation(tmp_path: Path) -> None:
 
     # Run the bench on the built schematic and the kit-device copy of its N = 1 point
     bench = figures(run_ngspice(bench_deck(BENCH, [out / "spice" / "mirror.spice"], library), tmp_path / "bench"), FIGURES)
-    stack_deck = "\n".join(["* mirror stack", f".lib {library} tt", ".temp 27", (CASES / "mirror" / "stack.sp").read_text()])
+    unit = tomllib.loads(DESCRIPTION.read_text())["mirror"]
+    stack_deck = "\n".join(["* mirror stack", f".lib {library} tt", ".temp 27",
+                            f".param unit_w={unit['unit_w']} unit_l={unit['unit_l']}",
+                            (CASES / "mirror" / "stack.sp").read_text()])
     stack = figures(run_ngspice(stack_deck, tmp_path / "stack"), ("error_pct",))
     print(f"bench {bench['error_n1_pct']:.3f}%, kit devices {stack['error_pct']:.3f}%")
     assert abs(bench["error_n1_pct"] - stack["error_pct"]) <= SECOND_SIMULATION_POINTS

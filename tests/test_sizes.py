@@ -11,8 +11,8 @@ import pytest
 
 from conftest import CASES, DESCRIPTION, ROOT, run_build
 
-SIZED = ("mim_array", "mirror", "diff_pair", "reset_switch", "comparator")
-GATES = ("inverter", "delay_inverter", "nand2")
+SIZED = ("mim_array", "mirror", "diff_pair", "reset_switch", "comparator", "filter_cell")
+GATES = ("inverter", "delay_inverter", "nand2", "latch", "tristate", "starved_inverter")
 
 
 def test_configuration_lists_every_case() -> None:

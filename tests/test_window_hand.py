@@ -104,8 +104,6 @@ def test_window_matches_the_fall_to_vth(views: Path, window: float, tmp_path: Pa
     assert window == pytest.approx(found["crossing_us"], rel=0.02)
 
 
-@pytest.mark.xfail(strict=True, reason="from the idle cell M1's series node recharges over the first 50 us, so the "
-                                       "node falls faster than the settled I1 / C and the window reads 8% short")
 def test_window_matches_charge_over_current(views: Path, window: float, tmp_path: Path) -> None:
     bench = {"dt_us": window}
 

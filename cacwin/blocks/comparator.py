@@ -5,7 +5,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from cacwin import tech
-from cacwin.layout import Drawing, Pin, Port, Rect, centred, placed_pins, snap, track, with_area
+from cacwin.layout import (STACK_PAD, Drawing, Pin, Port, Rect, box, by_net, frame, metal3, metal4, placed_pins, snap,
+                           stack, track)
 from cacwin.netlist import Device, Instance, Subcircuit, instance
 from cacwin.primitives.diff_pair import DiffPair
 from cacwin.primitives.guard_ring import GuardRing
@@ -60,7 +61,6 @@ TRACK_HALF = tech.VIA1_CUT.size // 2 + tech.VIA1_CUT.above_end
 RISER_PAD = tech.VIA1_CUT.size + 2 * tech.VIA1_CUT.above_enclosure
 VIA2_RUN = tech.VIA2_CUT.size + 2 * tech.VIA2_CUT.below_end
 VIA2_PAD = tech.VIA2_CUT.size + 2 * tech.VIA2_CUT.above_enclosure
-STACK_PAD = 400
 PORT_LENGTH = 500
 JOINT_INSET = 500
 
@@ -191,14 +191,14 @@ class Comparator:
 
         # Place the pair at the origin and the replica capacitor over its left end
         pair_cell, replica_cell, sample_cell = self.pair.draw(), self.replica.draw(), self.sample.draw()
-        pair = _by_net(drawing.place(pair_cell, 0, 0))
-        replica = _by_net(drawing.place(replica_cell, 0, 0))
-        capm = _box(replica_cell, tech.CAPM)
-        sample_tap = _box(sample_cell, tech.TAP)
+        pair = by_net(drawing.place(pair_cell, 0, 0))
+        replica = by_net(drawing.place(replica_cell, 0, 0))
+        capm = box(replica_cell, tech.CAPM)
+        sample_tap = box(sample_cell, tech.TAP)
 
         # Take the outer edge of the pair's n-tap ring from its well, which encloses the ring by a fixed margin, so
         # that a pair drawn without its ring still places (the fault guard_ring_removed must reach LVS)
-        pair_tap = _box(pair_cell, tech.NWELL).grown(-tech.NWELL_OVER_MV_DIFF)
+        pair_tap = box(pair_cell, tech.NWELL).grown(-tech.NWELL_OVER_MV_DIFF)
 
         # Line up the NMOS islands right of the sampling switch and the PMOS islands beyond them
         nmos_xs = _spread(nmos_rows, sample_tap.x1 + TAP_SPACE + tech.TAP_WIDTH + tech.MV_NDIFF_TO_PTAP)
@@ -223,7 +223,7 @@ class Comparator:
 
         # Enter the other channel tracks from the switch, the gate row and the ports
         landings["sel_b"] = VIA2_RUN // 2 + tech.SPACE[tech.MET2]
-        sample_local = _by_net(placed_pins(sample_cell, 0, 0))
+        sample_local = by_net(placed_pins(sample_cell, 0, 0))
         gate_cells = self._gate_cells()
         drops = self._drops(gate_cells)
         sel_x = _clear_of(sample_local["gate_b"].rect.cx, [landings["sel_b"], *(column.cx for column in drops.values())])
@@ -254,7 +254,7 @@ class Comparator:
         sample_y = max(pair_tap.y1 + NTAP_TO_PTAP - sample_tap.y0,
                        capm.y1 + MIM_TO_METAL3 + VIA2_PAD // 2 - gate_local.cy,
                        plate_y + VIA2_PAD + tech.SPACE[tech.MET3] - gate_local.cy)
-        sample = _by_net(drawing.place(sample_cell, 0, sample_y))
+        sample = by_net(drawing.place(sample_cell, 0, sample_y))
         switch_top = sample["gate_b"].rect.cy + VIA2_RUN // 2 + tech.SPACE[tech.MET2] + TRACK_HALF
         base = max(row_y + max(row.w for row in nmos_rows + pmos_rows) + reach, switch_top)
         heights = {net: row_y + offset for net, offset in depth.items()}
@@ -264,7 +264,7 @@ class Comparator:
         (nmos_inner, nmos_metal), (pmos_inner, pmos_metal) = _draw_rings(
             drawing, [("p", nmos_rows, nmos_xs), ("n", pmos_rows, pmos_xs)], row_y, heights, row_y + lowest)
         pmos_well = pmos_inner.grown(tech.TAP_WIDTH + tech.NWELL_OVER_MV_DIFF)
-        gate_y = pmos_inner.y1 + tech.TAP_WIDTH + NTAP_TO_PTAP - _box(gate_cells["READY"], tech.TAP).y0
+        gate_y = pmos_inner.y1 + tech.TAP_WIDTH + NTAP_TO_PTAP - box(gate_cells["READY"], tech.TAP).y0
 
         # Draw each channel track over its own span, and enter the tracks from below on metal 3
         for net, (x0, x1) in extent.items():
@@ -274,7 +274,7 @@ class Comparator:
             drain = pair[port].rect
             if landings[net] + VIA2_RUN // 2 > drain.x1:
                 track(drawing, drain.x0, landings[net] + VIA2_RUN // 2, drain.cy)
-            signals.append(_metal3(drawing, landings[net], drain.cy, heights[net]))
+            signals.append(metal3(drawing, landings[net], drain.cy, heights[net]))
 
         # Take vcap from the left side to the pair
         inp, inn = pair["inp"].rect, pair["inn"].rect
@@ -288,23 +288,25 @@ class Comparator:
         drawing.via(tech.VIA1_CUT, inn.cx, inn.cy, horizontal=False)
         if stack_x > inn.cx:
             drawing.rect(tech.MET2, Rect(inn.cx, inn.cy - half, stack_x, inn.cy + half))
-        signals.append(_stack(drawing, stack_x, inn.cy))
-        _metal4(drawing, [(stack_x, inn.cy), (stack_x, top.cy), (top.cx, top.cy)])
-        pad = _stack(drawing, node.cx, node.cy)
+        signals.append(stack(drawing, stack_x, inn.cy))
+        metal4(drawing, [(stack_x, inn.cy), (stack_x, top.cy), (top.cx, top.cy)])
+        pad = stack(drawing, node.cx, node.cy)
         signals.append(pad)
         drawing.rect(tech.MET4, Rect(min(pad.x0, top.cx - STACK_PAD // 2), pad.y0, max(pad.x1, top.cx + STACK_PAD // 2),
                                      pad.y1))
-        _metal4(drawing, [(top.cx, node.cy), (top.cx, top.cy)])
+        metal4(drawing, [(top.cx, node.cy), (top.cx, top.cy)])
 
         # Bring the switch's level and gate out to the left side, and its gates up to their tracks, gate_b on a jog
         # to the left where it would crowd a column that drops from the gate row
         level, gate, gate_b = sample["level"].rect, sample["gate"].rect, sample["gate_b"].rect
         drawing.pin("vth", tech.MET2, drawing.rect(tech.MET2, Rect(0, level.y0, level.x1, level.y1)))
         drawing.pin("sel_b", tech.MET2, drawing.rect(tech.MET2, Rect(0, gate.y0, gate.x1, gate.y1)))
-        signals.append(_metal3(drawing, landings["sel_b"], gate.cy, heights["sel_b"]))
+        column = metal3(drawing, landings["sel_b"], gate.cy, heights["sel_b"])
+        drawing.pin("sel_b", tech.MET3, column)
+        signals.append(column)
         if sel_x < gate_b.cx:
             drawing.rect(tech.MET2, Rect(sel_x - VIA2_RUN // 2, gate_b.y0, gate_b.cx, gate_b.y1))
-        signals.append(_metal3(drawing, sel_x, gate_b.cy, heights["sel"], upright=sel_x == gate_b.cx))
+        signals.append(metal3(drawing, sel_x, gate_b.cy, heights["sel"], upright=sel_x == gate_b.cx))
         drawing.pin("sel", tech.MET2, Rect(0, heights["sel"] - TRACK_HALF, PORT_LENGTH, heights["sel"] + TRACK_HALF))
         for net in ("vbn", "vbp"):
             drawing.pin(net, tech.MET2, Rect(right - PORT_LENGTH, heights[net] - TRACK_HALF, right,
@@ -332,7 +334,7 @@ class Comparator:
                                      tap.y1 + tech.IMPLANT_ENCLOSURE))
 
         # Join the pair's n-well to the PMOS well, bridging across when the PMOS well lies beyond the pair's end
-        pair_well, pair_ring = _box(pair_cell, tech.NWELL), pair["vdd"].rect
+        pair_well, pair_ring = box(pair_cell, tech.NWELL), pair["vdd"].rect
         drawing.rect(tech.NWELL, Rect(min(pmos_well.x0, pair_well.x1 - WELL_WIDTH),
                                       pmos_well.y0 + WELL_JOIN - WELL_WIDTH,
                                       max(min(pmos_well.x1, pair_well.x1), pmos_well.x0 + WELL_WIDTH),
@@ -374,8 +376,8 @@ class Comparator:
                 columns.setdefault(net, []).append(pin.rect)
                 if (net, name) in DROPS:
                     drops[net] = pin.rect
-            x += _frame(cells[name]).width
-        width, top = x, y + _frame(cells["BUF1"]).height
+            x += frame(cells[name]).width
+        width, top = x, y + frame(cells["BUF1"]).height
 
         # Join the columns of each net on its track over or under the cells
         for net, height in GATE_TRACKS.items():
@@ -391,7 +393,7 @@ class Comparator:
         for net, column in drops.items():
             if column.y0 > y + DROP_VIA:
                 drawing.rect(tech.MET2, Rect(column.x0, y + DROP_VIA, column.x1, column.y0))
-            _metal3(drawing, column.cx, y + DROP_VIA, heights[net], upright=True)
+            metal3(drawing, column.cx, y + DROP_VIA, heights[net], upright=True)
 
         # Take cmp_out straight up to the top side
         out = columns["cmp_out"][0]
@@ -431,7 +433,7 @@ class Comparator:
             for pin in placed_pins(cells[name], x, 0, mirror):
                 if (nets[name][pin.net], name) in DROPS:
                     columns[nets[name][pin.net]] = pin.rect
-            x += _frame(cells[name]).width
+            x += frame(cells[name]).width
         return columns
 
     def _instance_nets(self) -> dict[str, dict[str, str]]:
@@ -655,51 +657,9 @@ def _clear_of(x: int, columns: list[int]) -> int:
     return x
 
 
-def _metal3(drawing: Drawing, x: int, y0: int, y1: int, upright: bool = False) -> Rect:
-    """Run metal 3 from a via2 at (x, y0) to a via2 on a track at (x, y1); upright when y0 is on a column."""
-    drawing.via(tech.VIA2_CUT, x, y0, horizontal=not upright)
-    drawing.via(tech.VIA2_CUT, x, y1)
-    half = VIA2_PAD // 2
-    return drawing.rect(tech.MET3, Rect(x - half, min(y0, y1) - half, x + half, max(y0, y1) + half))
-
-
-def _stack(drawing: Drawing, x: int, y: int) -> Rect:
-    """Stack via2 and via3 at a point, with metal 3 and metal 4 pads of the least area; returns the metal 3 pad."""
-    drawing.via(tech.VIA2_CUT, x, y)
-    drawing.via(tech.VIA3_CUT, x, y)
-    pad = with_area(centred(x, y, STACK_PAD, STACK_PAD), tech.MIN_AREA[tech.MET3])
-    drawing.rect(tech.MET4, pad)
-    return drawing.rect(tech.MET3, pad)
-
-
-def _metal4(drawing: Drawing, points: list[tuple[int, int]]) -> None:
-    """Run metal 4 as wide as a stack's pad through points joined by horizontal and vertical pieces."""
-    half = STACK_PAD // 2
-    for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        drawing.rect(tech.MET4, Rect(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
-
-
 def _overlap(a: Rect, b: Rect) -> bool:
     return a.x0 < b.x1 and b.x0 < a.x1 and a.y0 < b.y1 and b.y0 < a.y1
 
 
-def _box(drawing: Drawing, layer: tech.Layer) -> Rect:
-    region = drawing.region(layer)
-    if region.is_empty():
-        raise ValueError(f"{drawing.name} has no {layer.name} to place by")
-    box = region.bbox()
-    return Rect(box.left, box.bottom, box.right, box.top)
-
-
-def _frame(drawing: Drawing) -> Rect:
-    if drawing.boundary is None:
-        raise ValueError(f"{drawing.name}: the cell has no boundary yet")
-    return drawing.boundary
-
-
 def _width(drawing: Drawing) -> int:
-    return _frame(drawing).width
-
-
-def _by_net(pins: list[Pin]) -> dict[str, Pin]:
-    return {pin.net: pin for pin in pins}
+    return frame(drawing).width

@@ -1,9 +1,9 @@
 * Series-stack error of M1 from kit devices alone
 * A single unit takes 1 nA as a diode above ssn, and M1 is built again from the
 * kit's devices as two chains of two units, with its drain at 0.8 V, so this
-* deck repeats the mirror bench's N = 1 point without the layout or the switches.
+* deck repeats the mirror bench's N = 1 point without the layout or the switches. The
+* test gives the unit's size, unit_w and unit_l, from the description.
 
-.param unit_w=2 unit_l=16
 vssn ssn 0 0.3
 vout out 0 0.8
 iref 0 gate 1n

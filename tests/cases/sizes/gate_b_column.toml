@@ -1,4 +1,5 @@
 # Size case gate_b_column, a draw uniform inside the ranges (seed 5527), which once failed
+# mirror.unit_w, drawn as 24.985 um, is brought inside the range that later stopped at 10 um
 kit = "sky130"
 
 [mim_array]
@@ -8,7 +9,7 @@ columns = 3
 rows = 2
 
 [mirror]
-unit_w = 24.985
+unit_w = 9.985
 unit_l = 2.72
 output_parallel = 2
 switch_w = 1.105

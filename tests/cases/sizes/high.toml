@@ -8,7 +8,7 @@ columns = 4
 rows = 4
 
 [mirror]
-unit_w = 100.0
+unit_w = 10.0
 unit_l = 20.0
 output_parallel = 8
 switch_w = 20.0

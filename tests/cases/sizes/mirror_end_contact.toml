@@ -1,4 +1,5 @@
 # Size case mirror_end_contact, a draw uniform inside the ranges (seed 5527), which once failed
+# mirror.unit_w, drawn as 74.41 um, is brought inside the range that later stopped at 10 um
 kit = "sky130"
 
 [mim_array]
@@ -8,7 +9,7 @@ columns = 3
 rows = 2
 
 [mirror]
-unit_w = 74.41
+unit_w = 9.41
 unit_l = 17.73
 output_parallel = 4
 switch_w = 7.165

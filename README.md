@@ -87,7 +87,7 @@ designs/filter_cell.toml is the one description of the cell. Every key must be p
 | kit | process kit | "sky130" |
 | mim_array.unit_w, unit_l | side of one MIM unit | 1 to 30 um |
 | mim_array.columns, rows | units across and up | 1 to 4 |
-| mirror.unit_w, unit_l | width and length of one mirror unit | 0.42 to 100 um, 0.5 to 20 um |
+| mirror.unit_w, unit_l | width and length of one mirror unit | 0.42 to 10 um, 0.5 to 20 um |
 | mirror.output_parallel | parallel chains of two series units in M1 | 2 to 8, even |
 | mirror.switch_w, switch_l | size of a drain switch | 0.42 to 20 um, 0.5 to 20 um |
 | diff_pair.w | total width of one side of the pair | 0.84 to 100 um, with w / fingers from 0.42 to 26 um and on the grid |
@@ -100,7 +100,7 @@ designs/filter_cell.toml is the one description of the cell. Every key must be p
 
 Side a of the pair takes the outer fingers and side b the inner ones, so both sit common-centroid about the middle of the row. Where each outer group has an odd number of fingers (2, 6, 10 or 14 fingers a side), the row starts and ends on side a's drain next to the dummies. A finger width off the 0.005 um grid is refused rather than rounded, so the drawn pair always equals the description.
 
-Each cell's tap ring is its only tie, and the latch-up rules (LU.2 and LU.3) need every diffusion within 15 um of a tap. That sets the upper ends of three ranges. A finger of the pair wider than 26 um, a mirror switch wider than 20 um and a comparator transistor wider than 10 um would reach beyond 15 um (the comparator's ring grows tall under a large replica capacitor), so they are refused. Where the mirror's ring alone would leave the tops of its columns or its switches out of reach, the mirror draws a p-tap strip across the ring above the array.
+Each cell's tap ring is its only tie, and the latch-up rules (LU.2 and LU.3) need every diffusion within 15 um of a tap. That sets the upper ends of three ranges. A finger of the pair wider than 26 um, a mirror switch wider than 20 um and a comparator transistor wider than 10 um would reach beyond 15 um (the comparator's ring grows tall under a large replica capacitor), so they are refused. A mirror unit wider than 10 um is refused too: M1's drains on the capacitor node leak about 0.3 pA per um of unit width at 85 C, and the mirror, at least fourteen units across, would be several times the cell's 40 um. Where the mirror's ring alone would leave the tops of its columns or its switches out of reach, the mirror draws a p-tap strip across the ring above the array.
 
 ### Size cases
 
