@@ -288,13 +288,13 @@ The testbenches were written as the plan's table defines them and run on the fil
    * - W1
      - Medium
      - The window depends on the time since the previous event. From the idle cell the node waits at its floor and the middle node of M1's series chains falls to ssn. After the reset that node recharges over about 50 us, and the upper units carry more than I1 until it has. At tt the node falls to vth 101.5 us after an event from the idle cell, and 109.3 us after an event that came 60 us after the previous one (runs of the window testbench's circuit outside CI). The settled C (vrs - vth) / I1 gives 109.5 us.
-     - None yet. The specification's window is the one from the idle cell, which the rows hold. A mirror whose output transistor has no series node (a single long unit, or units only in parallel) would remove the effect and lose the matching that the two-by-two group gives (R6). The datasheet states the effect.
-     - The listed miss test_window_matches_charge_over_current in tests/misses.md, and test_window_matches_the_fall_to_vth, which holds the testbench within 2% of the node's fall to vth (100.34 us against 101.51 us). The dependence on the previous interval belongs with the sweeps of the datasheet.
+     - Reduced, not removed. With the mirror's units shortened to 8 um for the cell's floorplan, the series node recharges faster, and the window testbench reads 82.05 us on the schematic against 86.36 us for C (vrs - vth) / I1, 5.0% short against 8.4% before. A mirror whose output transistor has no series node would remove the effect and lose the matching that the two-by-two group gives (R6). The datasheet states the effect.
+     - test_window_matches_charge_over_current, which allows 5% and now passes (it was a listed miss with the 16 um units), and test_window_matches_the_fall_to_vth, which holds the testbench within 2% of the node's fall to vth. The dependence on the previous interval belongs with the sweeps of the datasheet.
    * - W2
      - Medium
      - The schematic gives its transistors no drain areas, so the droop testbench on the schematic leaves out the junction leakage of the node. It reads 0.053 pA to 0.071 pA at every corner, 85 C included, where the plan expects about 0.5 pA to 0.95 pA from the junctions.
-     - None on the schematic. The droop rows are judged again on the extracted cell, whose netlist carries the drain areas.
-     - droop, droop_target and droop_target_hot on the extracted filter cell, with its layout.
+     - The droop rows are now judged on the extracted cell, whose netlist carries the drain areas. It reads 1.78 pA (ss_hot) and 1.95 pA (ff_hot), of which about 1.05 pA is an extraction fault (L2).
+     - droop, droop_untied, droop_target and droop_target_hot on the extracted filter cell.
    * - W4
      - Low
      - At ss_hot the window is 13% longer than the testbench's dT, so e3 comes at 1.33 times the cell's own window, with the node near 0.38 V. The power-up kick lifts the node by about 140 mV there and the replica by about 70 mV, so e3 is rejected with 52 mV to spare, and 34 mV in the worst of 40 samples. No row fails.
@@ -348,17 +348,77 @@ A reading of the three testbenches by a helper that had not written them hunted 
      - Both read their events from the measured edges of xsel. The window testbench still places its first event at 1 us in both places.
      - The stand-in tests of both testbenches.
 
+Findings of the filter cell's layout
+------------------------------------
+
+The filter cell was drawn from the signed-off cells and its rows were run on its extraction. These cases came up, each found by the run that is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 32 23
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - High
+     - On the first extracted cell the droop testbench read C = 54 fF from the reset step, against 192 fF on the schematic and 141.8 fF of MIM alone. ``meas tran charge integ i(vmrs) from=1.9u to=2.9u`` returned 5.4 fC, while the running integral of the same current (``integ()``) gave 23.4 fC, and sub-intervals of the measure did not add up. On the schematic both agreed within 0.5%.
+     - The testbench reads the charge off the running integral at the two times.
+     - droop and droop_untied at every corner (C from 168.9 fF to 208.6 fF).
+   * - L2
+     - High
+     - droop reads 1.78 pA at ss_hot and 1.95 pA at ff_hot against its 1 pA. Magic gives the reset switch's dummy, whose drain and source are both vcap, the whole node's diffusion on its source (as = 1.452 um2, ps = 12.08 um, which are M1's two drains and the switch's node diffusions together), while M1 and the switch fingers keep their own, so 2.65 um2 of junction is simulated where 1.45 um2 is drawn. The fault is the one of tied terminals in "Unexpected extraction" (RTimothyEdwards/magic, issue 237). Runs at ff_hot on edited copies of the netlist split the 1.95 pA into 1.05 pA of duplicate, 0.65 pA from M1's drains, 0.10 pA from M1's channel and 0.15 pA from the rest.
+     - droop stays open with a reason that starts with "tool:". The own testbench droop_untied gives each tied transistor the smaller of its two sides on both and runs droop.sp again, and the own row droop_untied holds it to 1 pA. It reads 0.78 pA and 0.86 pA at the hot corners, under 0.01 pA elsewhere. Sharing one drain between M1's two chains would take about 0.3 pA more off and is not drawn yet.
+     - droop_untied at every corner, and tests/test_droop_untied.py for the mending of the netlist.
+   * - L3
+     - High
+     - With the 4.06 um MIM units that met the window at tt on the schematic, the extracted cell read 120.5 us at tt, over the row's 120 us, because the layout adds 27.5 fF of wiring to the node.
+     - The MIM units are 3.45 um, sized on the extracted cell (97.8 us at tt, 87.4 us to 113.5 us over the corners).
+     - window_mean at every corner.
+   * - L4
+     - Medium
+     - The comparator's trip point lies 6.3 mV to 17.9 mV above vth on the extracted cell, against 0.4 mV to 6.9 mV on the schematic. The power-up kick divides over each input's node, and the layout adds wiring to vcap but little to the replica node, so the two kicks differ.
+     - None yet. It shifts the window by 1% to 3%, inside the window rows. A replica node with vcap's capacitance (a larger replica MIM) would remove it.
+     - window_mean and pattern_corners, which include it, and the trip points in the datasheet.
+   * - L5
+     - High
+     - The cell is 65.38 um tall against the 40 um of cell_height. The comparator (26.84 um) and the mirror (15.97 um, after its units were shortened to 8 um) take 42.8 um one above the other, and the two gate rows with their channel 22.4 um.
+     - None yet. The gate cells of the comparator and of the cell must share rows with one ring per row, and the comparator's band must fold beside its pair.
+     - cell_height, open in signoff/pending with its figure.
+   * - L6
+     - High
+     - The first generalised floorplan broke in 9 of the 12 size descriptions: the vrs wire was empty where the mirror is wider than the comparator, metal 3 came within 0.3 um of the MIM's plate (which, wider than 3 um, needs 0.4 um), a gate stack of reset_b sat 0.13 um from the reset buffer's other column, vbn rose into the comparator's own metal 3 in the low case and met the reset riser there, the upper row's vdd rail stopped short of its bridge, and sel_b's stack came within 0.3 um of a small replica plate. Found by ``signoff run`` of signoff/sizes.toml with the filter cells added.
+     - The switch stands at the cell's right side and the cell widens to it. The MIM keeps 0.4 um and 1.34 um from the stacks. The upper row moves left until its columns clear the switch's risers and vbn's. vbn rises where its metal 3 finds room along its pin. The rails reach the supply bridges. sel_b lands on the comparator's own sel_b column on metal 3, which the comparator now marks as a pin.
+     - signoff/sizes.toml, which now signs off every size case's filter cell (SIGNOFF PASS in a run outside CI).
+   * - L7
+     - Medium
+     - With the filter cells added, the size list's DRC took 18 min (Magic) on the largest case, whose 100 um mirror units made a cell 2.7 mm wide, more than a CI run on two cores could add.
+     - mirror.unit_w is limited to 10 um. M1's drains on the node leak about 0.3 pA per um of unit width at 85 C, so wider units only add leakage and width. high.toml takes 10 um, and gate_b_column and mirror_end_contact were brought to 9.985 um and 9.41 um, which keeps Z10's wide source column.
+     - tests/test_bad_descriptions.py, which refuses 10.005 um with one line, test_limits at 10 um, and the size list.
+   * - L8
+     - Low
+     - With "rc" parasitics each testbench run took 10 to 13 times as long as with "c" (window 225 s against 17 s at tt). The figures moved by about 1% (window 119.4 us against 120.5 us, pattern margin 49.0 mV against 46.0 mV, on the first extracted cell).
+     - The filter cell's rows run on its "c" extraction, against the plan's "rc", so that CI holds its 60 minutes.
+     - The comparison of one run of each testbench at tt in the datasheet.
+   * - L9
+     - Low
+     - The comparator testbench re-read the netlist for each of its 13 trials (``alterparam`` and ``reset``), and its 0.125 ns timing grid cost more than all other trials together (21.4 s per run at tt).
+     - Each trial moves vrs with ``alter``, and the grid is 0.25 ns (9.8 s per run, figures equal within 0.02 ns).
+     - The comparator rows.
+
 Fault guard_ring_removed
 ------------------------
 
-The n-well of diff_pair has no tie but its n-tap ring. The fault guard_ring_removed drops that ring from the layout generator and keeps the well, so the PMOS bodies float. In the signoff run the patched copy fails LVS in diff_pair, whose report puts the PMOS bodies on an unmatched well net of the layout, and in the comparator that places the pair, which signoff names as the catch. The clean design passes. The comparator takes the pair's place from its n-well rather than from its ring, so that the patched copy still builds and reaches LVS.
+The n-well of diff_pair has no tie but its n-tap ring. The fault guard_ring_removed drops that ring from the layout generator and keeps the well, so the PMOS bodies float. In the signoff run the patched copy fails LVS in diff_pair, whose report puts the PMOS bodies on an unmatched well net of the layout, and in the comparator and the filter cell that place the pair. The clean design passes. The comparator takes the pair's place from its n-well rather than from its ring, so that the patched copy still builds and reaches LVS.
 
 Fault mirror_ratio_doubled
 --------------------------
 
-The fault mirror_ratio_doubled sets output_parallel to 4 in the description, which doubles M1's W/L, so I1 reads about 2 iref / N. In the signoff run the patched copy fails window_mean on the schematic at every corner, 38.98 us (ff_hot) to 54.03 us, and the clean design passes it.
+The fault mirror_ratio_doubled sets output_parallel to 4 in the description, which doubles M1's W/L, so I1 reads about 2 iref / N. The patched copy rebuilds the views, so the cell's layout has M1 doubled too. In the signoff run of the drawn cell the patched copy fails window_mean on the extracted netlist at every corner, 42.94 us (ff_hot) to 56.06 us, and the clean design passes it. On the schematic it had read 38.98 us to 54.03 us.
 
 Fault div_bits_swapped
 ----------------------
 
-The fault div_bits_swapped exchanges div0 and div1 at the gates of the mirror's drain switches, so that codes 01 and 10 trade their groups. In the signoff run the patched copy fails mirror_division_n2 at every corner, with I1 near iref / 4 (-47% to -49%), and the clean design passes all four division rows.
+The fault div_bits_swapped exchanges div0 and div1 at the gates of the mirror's drain switches, so that codes 01 and 10 trade their groups. In the signoff run the patched copy fails mirror_division_n2 at every corner, with I1 near iref / 4 (-46.8% to -48.6% with the 8 um units), and the clean design passes all four division rows. The rows still read the mirror bench on the extracted mirror. A bench that drives the filter cell's own div pins, which the plan asks for once the cell exists, is not written yet, so a wrong wiring of the cell's div pins to the mirror would pass.

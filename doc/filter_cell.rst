@@ -143,7 +143,7 @@ Timing capacitor (mim_array)
 
 Four cap_mim_m3_1 units of 3.45 um x 3.45 um share one metal 3 bottom plate. Each top plate is contacted by a single column of via3 under a metal 4 strip, and the strips are joined by 0.4 um metal 4 bridges. The model gives 2 fF/um2 x (w + 0.15 um) x (l + 0.15 um) per unit, 103.7 fF for the array. The bottom plate carries a 1 um landing strip on its left for its pin, and the top pin is the first strip.
 
-The units are sized on the window testbench of the extracted filter cell. With the 4.06 um units that met the window at tt on the schematic (100.34 us), the extracted cell read 120.5 us at tt, because the layout adds 27.5 fF of wiring to the node (its pair input, the metal 4 that joins the mirror, the MIM and the switch, and the rise to the comparator). Units of 3.40 um read 96.1 us and units of 3.50 um 99.5 us (``signoff sim signoff/filter_cell.toml window --corner tt --samples 0``). The 3.45 um units read 97.8 us at tt, from 87.4 us at ff_hot to 113.5 us at ss_cold, which leaves 7.4 us and 6.5 us to the rows' bounds at the two ends. Aiming at 100.6 us at tt would leave only 4 us at ss_cold.
+The units are sized on the window testbench of the extracted filter cell. With the 4.06 um units that met the window at tt on the schematic (100.34 us), the extracted cell read 120.5 us at tt, because the layout adds 27.5 fF of wiring to the node (its pair input, the metal 4 that joins the mirror, the MIM and the switch, and the rise to the comparator). On that first drawn cell, units of 3.40 um read 96.1 us and units of 3.50 um 99.5 us (``signoff sim signoff/filter_cell.toml window --corner tt --samples 0``). The 3.45 um units read 97.8 us at tt, from 87.4 us at ff_hot to 113.5 us at ss_cold, which leaves 7.4 us and 6.5 us to the rows' bounds at the two ends. Aiming at 100.6 us at tt would leave only 4 us at ss_cold.
 
 Magic's extraction gives 6.4 fF of wiring for the array alone (mim_array.wiring_fF). A first version covered the whole array with metal 4 and gave more, which is why the top plates are joined by narrow metal only.
 
@@ -661,7 +661,35 @@ One run of each testbench at tt on the extracted cell, on an otherwise idle core
 
 The comparator testbench took 21.4 s per run before its trials moved vrs with ``alter`` instead of ``alterparam`` and ``reset`` (13.1 s), and before its timing grid went from 0.125 ns to 0.25 ns (9.8 s). Both changes left the figures equal within 0.02 ns and 0.0001 mV at tt. A larger maximum time step in the idle stretch saved under 4% (20.6 s against 21.4 s), so it was not taken.
 
-With "rc" parasitics each run takes 10 to 13 times as long (window 225 s, pattern 44 s and droop 60 s at tt on the first extracted cell), which no CI run on two cores could hold. The cell's rows therefore run on the "c" extraction (capacitance only). Wire resistance hardly matters here: the node currents are nA, and the comparator's fastest nodes move in ns through wires of a few kohm at most and tens of fF. RC_COMPARISON
+With "rc" parasitics each run takes 10 to 13 times as long (window 225 s, pattern 44 s and droop 60 s at tt on the first extracted cell), which no CI run on two cores could hold. The cell's rows therefore run on the "c" extraction (capacitance only). Wire resistance hardly matters here: the node currents are nA, and the comparator's fastest nodes move in ns through wires of a few kohm at most and tens of fF.
+One run of each testbench at tt on both extractions of the committed cell (``signoff sim signoff/filter_cell.toml BENCH --corner tt --samples 0``, and the same on a copy of the configuration with "rc" for the cell) reads as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - "c"
+     - "rc"
+   * - window dt_us (us)
+     - 97.76
+     - 96.60
+   * - pattern margin_mv (mV)
+     - 109.6
+     - 109.1
+   * - comparator offset_mv (mV)
+     - 12.11
+     - 12.10
+   * - comparator delay_pass_ns, delay_reject_ns (ns)
+     - 7.69, 12.53
+     - 8.58, 0
+   * - droop capacitance_ff (fF)
+     - 182.6
+     - 186.0
+   * - droop_untied leak_pa (pA)
+     - 0.008
+     - 0.029
+
+The window moves by 1.2% and the offset and margin by less than 0.5 mV. The decision delays differ most: with wire resistance the reject sign shows no glitch and the pass sign takes 0.9 ns longer, so delay_ns reads 8.58 ns against 12.53 ns, and the "c" extraction is the more pessimistic of the two for this row.
 
 The whole ``signoff run signoff/filter_cell.toml -j 4`` took 17 min 19 s and 58.5 CPU minutes, of which the spec check took 971 s and the faults 65 s, on a machine shared with other runs.
 

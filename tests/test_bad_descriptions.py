@@ -30,6 +30,7 @@ KEY_CASES = [
     ({"kit": '"nokit"'}, "kit"),
     ({"mirror.unit_l": "20.005"}, "mirror.unit_l"),
     ({"mirror.unit_w": "0.415"}, "mirror.unit_w"),
+    ({"mirror.unit_w": "10.005"}, "mirror.unit_w"),
     ({"mim_array.unit_w": "0.995"}, "mim_array.unit_w"),
     ({"mim_array.unit_l": "0.995"}, "mim_array.unit_l"),
     ({"mirror.output_parallel": "3"}, "mirror.output_parallel"),

@@ -16,7 +16,7 @@ RANGES = {
     "mim_array.unit_l": ("1.0", "30.0"),
     "mim_array.columns": ("1", "4"),
     "mim_array.rows": ("1", "4"),
-    "mirror.unit_w": ("0.42", "100.0"),
+    "mirror.unit_w": ("0.42", "10.0"),
     "mirror.unit_l": ("0.5", "20.0"),
     "mirror.output_parallel": ("2", "8"),
     "mirror.switch_w": ("0.42", "20.0"),

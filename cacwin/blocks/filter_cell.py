@@ -438,13 +438,15 @@ class FilterCell:
 
     def _vbn_riser(self, drawing: Drawing, pin: Rect, columns: list[int], top: int, right: int) -> int:
         """The first place along vbn's pin, from its inner end toward the right side, where a metal 3 riser keeps
-        its spacing from the metal 3 drawn so far and its pads keep clear of the columns and the other risers."""
-        metal = drawing.region(tech.MET3)
+        its spacing from the metal 3 and the MIMs drawn so far and its pads keep clear of the columns and the other
+        risers."""
+        metal, mims = drawing.region(tech.MET3), drawing.region(tech.CAPM).sized(MIM_TO_METAL3)
         x = pin.x0 + VBN_INSET
         while x <= right - VBN_INSET:
-            reach = db.Box(x - VIA2_PAD // 2 - WIDE_SPACE, pin.cy - VIA2_PAD // 2 - WIDE_SPACE,
-                           x + VIA2_PAD // 2 + WIDE_SPACE, top)
-            if (metal & db.Region(reach)).is_empty() and all(abs(x - other) >= RISER_CLEAR for other in columns):
+            riser = db.Box(x - VIA2_PAD // 2, pin.cy - VIA2_PAD // 2, x + VIA2_PAD // 2, top)
+            reach = riser.enlarged(WIDE_SPACE, WIDE_SPACE)
+            if (metal & db.Region(reach)).is_empty() and (mims & db.Region(riser)).is_empty() and \
+                    all(abs(x - other) >= RISER_CLEAR for other in columns):
                 return x
             x += tech.GRID * 10
         raise ValueError(f"{self.name}: vbn finds no place to rise from the comparator's pin")

@@ -6,7 +6,7 @@ The first block is the discharge-compare-reset cell of a spatiotemporal correlat
 
 ## Cells
 
-All transistors are nfet_g5v0d10v5 and pfet_g5v0d10v5. Every cell below has a SPICE view. The cells marked drawn also have a layout and a LEF abstract and pass DRC, LVS, extraction and the LEF check in sign-off. The filter cell exists as a schematic so far, and the rows of its testbenches are met on that schematic.
+All transistors are nfet_g5v0d10v5 and pfet_g5v0d10v5. Every cell below has a SPICE view. The cells marked drawn also have a layout and a LEF abstract and pass DRC, LVS, extraction and the LEF check in sign-off. The filter cell is drawn too, at 39.99 um x 65.38 um, and its testbenches run on its extracted netlist. It misses the specification's 40 um height and, through a fault of the extraction, its droop row at 85 C (signoff/pending gives both).
 
 | cell | contents | ports | drawn |
 |---|---|---|---|
@@ -20,7 +20,7 @@ All transistors are nfet_g5v0d10v5 and pfet_g5v0d10v5. Every cell below has a SP
 | tristate | tri-state inverter, driving while en is high | in, out, en, enb, vdd, vss | yes |
 | starved_inverter | inverter whose output falls slowly through an NMOS on a bias line, which keeps the reset switch closed after select falls | in, out, bias, vdd, vss | yes |
 | comparator | power-gated two-stage comparator with its replica node (a second mim_array sampled through a second reset_switch) | vcap, vth, vbp, vbn, sel, sel_b, cmp_out, vdd, vss | yes |
-| filter_cell | mirror, capacitor, reset switch, comparator and handshake logic | vdd, vss, vrs, vth, ssn, iref, div0, div1, vbp, vbn, xsel, ysel, ack, passen, pass | no |
+| filter_cell | mirror, capacitor, reset switch, comparator and handshake logic | vdd, vss, vrs, vth, ssn, iref, div0, div1, vbp, vbn, xsel, ysel, ack, passen, pass | yes |
 
 The mirror divides iref by N = 1, 2, 4 or 8 for div = 0, 1, 2 or 3 (div1 is the upper bit). Every source of the mirror is on ssn. Each gate cell sits in an n-tap ring over a p-tap ring of a common height, so gate cells can be placed side by side. The ring of each cell is the only tie of its well or substrate.
 
@@ -55,12 +55,13 @@ The benches are plain ngspice decks in benches/, run by signoff at every corner 
 | pattern.sp | filter_cell | correct, margin_mv (and e1_passed, e2_passed, e3_passed) | pattern_yield, pattern_corners |
 | window.sp | filter_cell | dt_us | window_spread, window_mean |
 | droop.sp | filter_cell | leak_pa, idle_na (and capacitance_ff) | droop, droop_long_window, idle_current, droop_target (own), droop_target_hot (own) |
+| droop_untied.py (runs droop.sp) | filter_cell, its extracted netlist with each tied transistor's junction counted once | leak_pa, idle_na, capacitance_ff | droop_untied (own) |
 | comparator.sp | filter_cell | offset_mv, delay_ns (and delay_pass_ns, delay_reject_ns) | comparator_offset, comparator_delay |
 | reset.sp | reset_switch and mim_array | settle_ns | reset_settling (own) |
 | mirror.sp | mirror | error_n1_pct to error_n8_pct, drop_mv | mirror_division_n1 to mirror_division_n8 (own) |
 | sizes_capacitance.sp | mim_array of each size case | c_CASE_ff | capacitance_CASE in signoff/sizes.toml |
 
-The specification's benches all run at N = 8, so the project's own rows mirror_division_n1 to mirror_division_n8 in signoff/filter_cell.toml hold the error of I1 against iref / N within plus or minus 10% at each div code and every corner. The own row reset_settling holds the reset of the node within 1 mV in 50 ns. A bench whose cell has no layout yet runs on the schematic, and its rows show as ROW/schematic items. You can run one bench alone, for example on the schematic at one corner, with
+The specification's benches all run at N = 8, so the project's own rows mirror_division_n1 to mirror_division_n8 in signoff/filter_cell.toml hold the error of I1 against iref / N within plus or minus 10% at each div code and every corner. The own row reset_settling holds the reset of the node within 1 mV in 50 ns. The filter cell's benches run on its extraction with capacitance only ("c"), because with wire resistance ("rc") each run takes 10 to 13 times as long. droop_untied runs the droop bench once more on the extracted netlist in which a transistor whose drain and source are both one net keeps only its own junction, since Magic gives such a device the whole net's diffusion as well. You can run one bench alone, for example at one corner, or on the schematic, with
 
     signoff sim signoff/filter_cell.toml comparator --schematic --corner tt
     signoff sim signoff/filter_cell.toml mirror
@@ -104,4 +105,4 @@ Each cell's tap ring is its only tie, and the latch-up rules (LU.2 and LU.3) nee
 
 ### Size cases
 
-tests/cases/sizes holds descriptions that sign-off builds on every run of `make test`: every key at the low end of its range (low.toml), every key at the high end (high.toml), and nine descriptions drawn at random inside the ranges, which once failed. `make sizes` builds each of them, and the committed description, with the names of its sized cells ending in the case's name (mirror_low, comparator_switch_grid_a), and gathers the views in build/sizes/views. `make signoff-sizes` then runs `signoff run signoff/sizes.toml`, which checks DRC, LVS, extraction and the LEF of every such cell. You add a case by adding its description to tests/cases/sizes and its five cells to signoff/sizes.toml.
+tests/cases/sizes holds descriptions that sign-off builds on every run of `make test`: every key at the low end of its range (low.toml), every key at the high end (high.toml), and nine descriptions drawn at random inside the ranges, which once failed. `make sizes` builds each of them, and the committed description, with the names of its sized cells ending in the case's name (mirror_low, comparator_switch_grid_a), and gathers the views in build/sizes/views. `make signoff-sizes` then runs `signoff run signoff/sizes.toml`, which checks DRC, LVS, extraction and the LEF of every such cell. You add a case by adding its description to tests/cases/sizes and its six cells (mim_array, mirror, diff_pair, reset_switch, comparator and filter_cell, each with the case's name) to signoff/sizes.toml.
