@@ -43,8 +43,9 @@ vpassen passen 0 0
 cpass pass vss 100f
 rpass pass vss 10meg
 
-* Time grid of 0.125 ns after the select edge, switched on with grid = 1 for the timed trials
-vgrid grid 0 pulse(0 1 {t_decide + (1 - grid)} 10p 10p 115p 250p)
+* Time grid of 0.125 ns after the select edge, switched on for the timed trials. Its corners are
+* evenly spaced, because ngspice restarts with a short step at every corner.
+vgrid grid 0 pulse(0 1 {t_decide + (1 - grid)} 125p 125p 125p 500p)
 rgrid grid 0 1meg
 
 .option gmin=1e-15
@@ -129,7 +130,7 @@ if level_low < half
     echo "offset_mv = $&offset_mv"
 
 * Time each sign at 10 mV beyond the trip point, up to the last sample on the wrong side of vdd/2
-    alter @vgrid[pulse] = [ 0 1 $&t_grid 10p 10p 240p 500p ]
+    alter @vgrid[pulse] = [ 0 1 $&t_grid 125p 125p 125p 500p ]
     while sign > -2
       let middle = trip + sign * 0.01
       let vrs_level = vth_nominal + middle

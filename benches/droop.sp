@@ -64,7 +64,7 @@ let capacitance = (charge_after - charge_before) / 0.1
 destroy all
 
 * Hold for 100 ms, timed from the fall of select
-tran 1n 100.0041m 0 200u
+tran 1n 100.0041m 0 1m
 let half = v(vdd)[0] / 2
 meas tran t_fall when v(xsel)=$&half fall=1
 let t_start = t_fall + 1.1u

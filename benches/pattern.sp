@@ -52,7 +52,7 @@ rpass pass vss 10meg
 
 .control
 set num_threads=1
-tran 0.1n 2014.5u 0 5u
+tran 0.1n 2014.5u 0 20u
 let half = v(vdd)[0] / 2
 
 * Read each verdict, and the node against the sampled vth 1 ns before passen rises

@@ -17,7 +17,10 @@ vgate_b gate_b 0 pwl(0 {vdd} {t_edge} {vdd} {t_edge + 0.2n} 0)
 
 .control
 set num_threads=1
-tran 10p 200n
+
+* Simulate on steps of up to 100 ps, and read the settling on a 10 ps grid
+tran 10p 200n 0 100p
+linearize v(gate) v(node) v(vrs)
 let half = vecmax(v(gate)) / 2
 meas tran t_gate when v(gate)=$&half rise=1
 let error = abs(v(node) - v(vrs))

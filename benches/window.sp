@@ -63,12 +63,14 @@ let delay = 0
 let delay_passen = 0
 let dt_us = 0
 
+* Try both ends of the bracket. Steps grow to 5 us only in the idle discharge, since the edges
+* of each event cut the step to a fraction of a nanosecond.
 let middle = low
 let delay = 1u + middle
 let delay_passen = delay + 30n
 alter @vsel2[pulse] = [ 0 1 $&delay 1n 1n 129n 1 ]
 alter @vpassen2[pulse] = [ 0 1 $&delay_passen 1n 1n 100n 1 ]
-tran 0.1n 26.035u 0 1u
+tran 0.1n 26.035u 0 5u
 let half = v(vdd)[0] / 2
 meas tran level find v(pass) at=26.034u
 let passed_low = level gt half
@@ -78,7 +80,7 @@ let delay = 1u + middle
 let delay_passen = delay + 30n
 alter @vsel2[pulse] = [ 0 1 $&delay 1n 1n 129n 1 ]
 alter @vpassen2[pulse] = [ 0 1 $&delay_passen 1n 1n 100n 1 ]
-tran 0.1n 251.035u 0 1u
+tran 0.1n 251.035u 0 5u
 meas tran level find v(pass) at=251.034u
 let passed_high = level gt half
 destroy all
@@ -101,7 +103,7 @@ else
       alter @vpassen2[pulse] = [ 0 1 $&delay_passen 1n 1n 100n 1 ]
       let t_end = 1u + middle + 35n
       let t_read = 1u + middle + 34n
-      tran 0.1n $&t_end 0 1u
+      tran 0.1n $&t_end 0 5u
       meas tran level find v(pass) at=$&t_read
       if level gt half
         let low = middle

@@ -405,7 +405,7 @@ The filter cell was drawn from the signed-off cells and its rows were run on its
    * - L9
      - Low
      - The comparator testbench re-read the netlist for each of its 13 trials (``alterparam`` and ``reset``), and its 0.125 ns timing grid cost more than all other trials together (21.4 s per run at tt).
-     - Each trial moves vrs with ``alter``, and the grid is 0.25 ns (9.8 s per run, figures equal within 0.02 ns).
+     - Each trial moves vrs with ``alter``, and the grid's corners are evenly spaced 0.125 ns apart (9.1 s per run, figures equal within 0.002 ns at tt). A study of time steps also lengthened the idle steps of the window, pattern, droop and reset testbenches, each checked at three corners and two samples.
      - The comparator rows.
 
 Fault guard_ring_removed

@@ -333,7 +333,7 @@ In the testbenches, as in the array's periphery later, vbp comes from 10 uA into
 Results
 ~~~~~~~
 
-The comparator testbench (benches/comparator.sp) runs on the extracted filter cell. It resets the node to vrs = vth + x with vth held 0.6 V lower, so the vcap side of the pair is off when the switch opens, restores vth, idles for 100 us and selects the cell once more without ack. It first checks that x = -30 mV rejects and x = +30 mV passes, and prints no figure otherwise. It then halves the bracket nine times, to 0.12 mV, and offset_mv is the trip point. Last, it times a decision at 10 mV above and below the trip point from the select edge until cmp_out stays on the correct side of vdd/2, on a 0.25 ns time grid, and delay_ns is the slower of the two. Each trial moves vrs with ``alter`` instead of re-reading the netlist. The table gives ``signoff run signoff/filter_cell.toml -j 4`` on this design (spec/values.csv, and each corner's run.log).
+The comparator testbench (benches/comparator.sp) runs on the extracted filter cell. It resets the node to vrs = vth + x with vth held 0.6 V lower, so the vcap side of the pair is off when the switch opens, restores vth, idles for 100 us and selects the cell once more without ack. It first checks that x = -30 mV rejects and x = +30 mV passes, and prints no figure otherwise. It then halves the bracket nine times, to 0.12 mV, and offset_mv is the trip point. Last, it times a decision at 10 mV above and below the trip point from the select edge until cmp_out stays on the correct side of vdd/2, on a 0.125 ns time grid, and delay_ns is the slower of the two. The grid is a pulse whose corners are evenly spaced 0.125 ns apart, because ngspice restarts with a short step at every corner. Each trial moves vrs with ``alter`` instead of re-reading the netlist. The table gives ``signoff run signoff/filter_cell.toml -j 4`` on this design (spec/values.csv, and each corner's run.log).
 
 .. list-table::
    :header-rows: 1
@@ -659,7 +659,7 @@ One run of each testbench at tt on the extracted cell, on an otherwise idle core
      - 8 each
      - 4 to 6
 
-The comparator testbench took 21.4 s per run before its trials moved vrs with ``alter`` instead of ``alterparam`` and ``reset`` (13.1 s), and before its timing grid went from 0.125 ns to 0.25 ns (9.8 s). Both changes left the figures equal within 0.02 ns and 0.0001 mV at tt. A larger maximum time step in the idle stretch saved under 4% (20.6 s against 21.4 s), so it was not taken.
+The comparator testbench took 21.4 s per run before its trials moved vrs with ``alter`` instead of ``alterparam`` and ``reset`` (13.1 s), and before its timing grid's corners were spaced evenly (9.1 s). Both changes left the figures equal within 0.002 ns and 0.0001 mV at tt. The window testbench takes steps of up to 5 us in its idle discharge (1 us before), the pattern testbench 20 us (5 us) and the droop testbench's hold 1 ms (200 us), and the reset testbench reads its 10 ps grid with ``linearize`` from steps of up to 100 ps. On the schematic at tt, ss_hot and ff_cold, with two mismatch samples each, these moved dt_us by at most one final bracket (0.056%), margin_mv by 0.016 mV, leak_pa by 0.02% and settle_ns by 0.015 ns. The tables of this datasheet come from the run of commit 9f45ddc, before these time steps and the comparator's grid changed.
 
 With "rc" parasitics each run takes 10 to 13 times as long (window 225 s, pattern 44 s and droop 60 s at tt on the first extracted cell), which no CI run on two cores could hold. The cell's rows therefore run on the "c" extraction (capacitance only). Wire resistance hardly matters here: the node currents are nA, and the comparator's fastest nodes move in ns through wires of a few kohm at most and tens of fF.
 One run of each testbench at tt on both extractions of the committed cell (``signoff sim signoff/filter_cell.toml BENCH --corner tt --samples 0``, and the same on a copy of the configuration with "rc" for the cell) reads as follows.

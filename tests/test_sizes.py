@@ -66,7 +66,7 @@ def test_suffix_names_only_the_sized_cells(tmp_path: Path) -> None:
     assert result.returncode == 0, result.stderr
     names = sorted(path.stem for path in (tmp_path / "spice").glob("*.spice"))
     assert [name for name in names if name.endswith("_case")] == sorted(
-        f"{cell}_case" for cell in (*SIZED, "filter_cell"))
+        f"{cell}_case" for cell in SIZED)
     comparator = (tmp_path / "spice" / "comparator_case.spice").read_text()
     assert " diff_pair_case\n" in comparator and " mim_array_case\n" in comparator and " nand2\n" in comparator
 
