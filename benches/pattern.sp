@@ -6,7 +6,10 @@
 * while passen is high. correct is 1 when e1 and e3 are rejected and e2 is passed. margin_mv is the
 * smallest distance of vcap from the comparator's sampled vth (its replica node) 29 ns after the three
 * select edges, after the kick of the comparator's power-up, counted positive on the side of the
-* right verdict.
+* right verdict. Both inputs have moved by then, so margin_mv is not in the terms of the comparator
+* bench's trip point (offset_mv), which is a level held on the node before select. eN_above_vth_mv
+* is each event's vcap less vth 1 ns before its select edge, in those terms: the event passes when
+* it lies above the trip point.
 
 .param t1=1u t2={1u + 503.25u} t3={1u + 503.25u + 1509.75u}
 
@@ -55,9 +58,11 @@ set num_threads=1
 tran 0.1n 2014.5u 0 20u
 let half = v(vdd)[0] / 2
 
-* Read each verdict, and the node against the sampled vth 1 ns before passen rises
+* Read each verdict, the node against vth before select, and the node against the sampled vth 1 ns
+* before passen rises
 let verdicts = vector(3) * 0
 let margins = vector(3) * 0
+let levels = vector(3) * 0
 let expected = vector(3) eq 1
 let event = 0
 while event < 3
@@ -65,6 +70,10 @@ while event < 3
   meas tran start when v(xsel)=$&half rise=$&count
   let t_read = start + 100n
   let t_decision = start + 29n
+  let t_before = start - 1n
+  meas tran before find v(xdut.vcap) at=$&t_before
+  meas tran threshold find v(vth) at=$&t_before
+  let levels[event] = 1000 * (before - threshold)
   meas tran level find v(pass) at=$&t_read
   meas tran node find v(xdut.vcap) at=$&t_decision
   meas tran sampled find v(xdut.xcomparator.replica) at=$&t_decision
@@ -77,6 +86,12 @@ let margin_mv = 1000 * vecmin(margins)
 let e1_passed = verdicts[0]
 let e2_passed = verdicts[1]
 let e3_passed = verdicts[2]
+let e1_above_vth_mv = levels[0]
+let e2_above_vth_mv = levels[1]
+let e3_above_vth_mv = levels[2]
+echo "e1_above_vth_mv = $&e1_above_vth_mv"
+echo "e2_above_vth_mv = $&e2_above_vth_mv"
+echo "e3_above_vth_mv = $&e3_above_vth_mv"
 echo "e1_passed = $&e1_passed"
 echo "e2_passed = $&e2_passed"
 echo "e3_passed = $&e3_passed"

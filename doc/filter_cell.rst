@@ -198,49 +198,62 @@ Every group's centroid, and that of M1, falls on the middle of the array. The dr
      - all, d4 through div0 and div1 in series
      - 8
 
-The bench benches/mirror.sp holds I1 near 1 nA at each setting (iref = N x 1 nA, out at 0.8 V, ssn at 0.3 V) and prints the error of I1 against iref / N. It also prints the drop across the quad's two series switches at iref = 0.3 uA and N = 8, the longest path at the top of the iref range. The project's own rows mirror_division_n1 to mirror_division_n8 hold each division error within plus or minus 10% at every corner, because the specification's benches only ever run at N = 8. The table gives ``signoff run signoff/filter_cell.toml -j 4`` on the extracted mirror of this design (spec/values.csv, and drop_mv from each corner's run.log).
+The project's own rows mirror_division_n1 to mirror_division_n8 hold the error of I1 against iref / N within plus or minus 10% at every corner, because the specification's benches only ever run at N = 8. They read benches/division.sp on the extracted filter cell, which drives the cell's own div0 and div1 pins, so a cell that wires its pins to the wrong bits of the mirror fails them as well as a mirror that decodes its bits wrongly. At each code it sinks iref = N x 1 nA, selects the cell with ack high so that the reset switch holds the node at vrs = 1.11 V, and takes I1 as the current that the cell draws from vrs at that operating point. A transient from that point then deselects the cell, and the node must fall at least 50 mV in 20 us, so that a cell which draws the current from vrs elsewhere than through the node gives no figure. No figure is printed unless the node stands within 20 mV of vrs and then falls at every code. In runs outside CI with an ammeter in M1's drains, the current at vrs equals M1's drain current within 0.12 points at 1 nA and 85 C (ss_hot), while at iref = N x 10 pA and ff_hot the node's leakage makes them differ by 6 to 12 points, so the bench holds iref at N x 1 nA. The bench benches/mirror.sp runs on the mirror cell alone (out at 0.8 V, ssn at 0.3 V) and prints the same errors, and the drop across the quad's two series switches at iref = 0.3 uA and N = 8, the longest path at the top of the iref range, which the own row mirror_switch_drop holds under 10 mV. The table gives ``signoff run signoff/filter_cell.toml`` of 2026-12-22 on the views of commit 3b69cbc, which this datasheet's commit leaves unchanged (spec/values.csv and each corner's run.log).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Error at N = 1 (%)
-     - Error at N = 8 (%)
+     - Filter cell, N = 1 (%)
+     - Filter cell, N = 8 (%)
+     - Mirror cell, N = 8 (%)
      - Switch drop (mV)
    * - tt
-     - 6.41
+     - 6.93
+     - 6.93
      - 6.41
      - 1.27
    * - ss_hot
-     - 7.19
+     - 7.81
+     - 7.85
      - 7.23
      - 1.53
    * - ff_cold
-     - 2.42
+     - 2.97
+     - 2.97
      - 2.42
      - 1.04
    * - ss_cold
-     - 2.33
+     - 2.87
+     - 2.87
      - 2.33
      - 2.67
    * - ff_hot
-     - 7.15
+     - 7.77
+     - 7.87
      - 7.25
      - 1.02
    * - sf
-     - 6.56
+     - 7.07
+     - 7.08
      - 6.56
      - 0.91
    * - fs
-     - 6.28
+     - 6.79
+     - 6.80
      - 6.28
      - 2.24
    * - tt_3v3
-     - 6.41
+     - 6.93
+     - 6.93
      - 6.41
      - 0.60
 
-The switch drop stays under the 10 mV that the plan allows at every corner. The division error does not depend on N, so it does not come from the switches. It comes from M1 being built as series chains, which in the kit's models do not carry the current of one unit of twice the length. The test suite repeats the tt point with M1 built again from kit devices alone (tests/cases/mirror/stack.sp), and both read 6.4% on the schematic. The error is a systematic 2% to 7% shift of I1, larger when hot, against the 2% that the plan's window budget assumed for the mirror. The MIM is sized on the window, which takes up the typical part, and the window rows at every corner show what remains.
+The two benches agree within 0.62 points at every corner. The filter cell reads about 0.5 points more because its M1 stands at 1.11 V where the mirror bench holds 0.8 V. The unit test test_division_bench.py::test_matches_mirror_bench runs both on the built schematic at tt (6.94% and 6.42%) and allows 1 point. The faults div_bits_swapped (the mirror's switch gates exchanged) and div_pins_swapped (the cell's wiring of div0 and div1 to the mirror exchanged, in its netlist and its layout alike) each read -46.6% to -48.4% in mirror_division_n2, with I1 near iref / 4.
+
+The division error does not depend on N, so it does not come from the switches. It comes from M1 being built as series chains, which in the kit's models do not carry the current of one unit of twice the length. The test suite repeats the tt point with M1 built again from kit devices alone (tests/cases/mirror/stack.sp), and both read 6.4% on the schematic. The error is a systematic 2% to 8% shift of I1, larger when hot, against the 2% that the plan's window budget assumed for the mirror. The MIM is sized on the window, which takes up the typical part, and the window rows at every corner show what remains.
+
+The division is read at an operating point because I1 does not settle at once after a reset. The node's jump to vrs kicks the mirror's gate line through M1's gate-drain capacitance and 1.84 fF of wiring between the vcap and iref tracks, and the line settles with its capacitance over the transconductance of the diode-connected reference, which at N = 1 and iref = 1 nA takes tens of microseconds. A first version of the division bench that took I1 from the current out of ssn over the node's first 0.1 V fall after a 100 ns reset read 10.4% at N = 1 and 6.9% at N = 8 at tt, and up to 10.6% at N = 1 (sf), in ``signoff sim signoff/filter_cell.toml division`` outside CI on 2026-12-22. By estimate, the kick's extra charge over a whole window is the coupled charge over N, under 2% of the window's charge at N = 1, so the window at N = 1 is slightly shorter than the division alone gives. The dT sweeps at the four codes will show it. Keeping the iref track away from vcap in the fold of the cell would reduce it.
 
 Input pair (diff_pair)
 ----------------------
@@ -252,7 +265,7 @@ Reset switch (reset_switch)
 
 The switch is 0.84 um x 0.5 um, the least width that leaves its half-width dummy at the kit's 0.42 um, and it is drawn as two fingers of 0.42 um on either side of the dummy. Each of the two diffusions on the node is shared by a switch finger and the dummy, so the node touches as little diffusion as one undivided switch's drain. The dummy's drain and source are both on the node and its gate takes the inverted reset, so it takes up the channel charge that the switch leaves on the node when it opens.
 
-The own row reset_settling runs benches/reset.sp on the extracted reset_switch and mim_array with 40 fF more on the node. It resets the node from 0.3 V to 1.11 V and reads the time until the node stays within 1 mV of vrs. The worst corner takes 14.8 ns (ss_hot), against the 50 ns that the row allows and the 100 ns of ack in the testbenches (``signoff run signoff/filter_cell.toml``, figure spec.reset_settling). A second copy of the switch samples vth onto the comparator's replica node.
+The own row reset_settling runs benches/reset.sp on the extracted reset_switch and mim_array with 40 fF more on the node. It resets the node from 0.3 V to 1.11 V and reads the time until the node stays within 1 mV of vrs. The worst corner takes 12.46 ns (ss_hot), against the 50 ns that the row allows and the 100 ns of ack in the testbenches (``signoff run signoff/filter_cell.toml`` of 2026-12-22, figure spec.reset_settling). A second copy of the switch samples vth onto the comparator's replica node.
 
 Comparator (comparator)
 -----------------------
@@ -422,10 +435,10 @@ Window, pattern and droop
 Three testbenches in benches/ run on the extracted filter cell at the operating point of the specification (vdd = 2.7 V, vrs = 1.11 V, vth = 0.5 V, ssn = 0.3 V, N = 8, the comparator bias of the comparator testbench, and 100 fF with 10 Mohm on pass). Every event is a four-phase handshake: select, passen 30 ns later, ack for 100 ns from 40 ns, and select falling at 130 ns. pass is read while passen is high.
 
 - window.sp (I1 = 1 nA) gives two events from the idle cell at its DC operating point and reads the second verdict. It first checks that 25 us passes and 250 us rejects, and prints the failing end as dt_us otherwise. It then halves the bracket 12 times, to 0.055 us. Each trial moves the second event by altering its pulse sources, so the netlist is parsed once per run.
-- pattern.sp (I1 = 100 pA, dT = 1.0065 ms) starts from the DC operating point with iref on, so e1 meets the node at its floor. e2 follows at 0.5 dT and e3 at 1.5 dT after e2. correct is 1 when e1 and e3 are rejected and e2 passed. margin_mv is the least distance of vcap from the comparator's sampled vth (its replica node) 29 ns after the three select edges, after the kick of the comparator's power-up, positive on the side of the right verdict.
+- pattern.sp (I1 = 100 pA, dT = 1.0065 ms) starts from the DC operating point with iref on, so e1 meets the node at its floor. e2 follows at 0.5 dT and e3 at 1.5 dT after e2. correct is 1 when e1 and e3 are rejected and e2 passed. margin_mv is the least distance of vcap from the comparator's sampled vth (its replica node) 29 ns after the three select edges, after the kick of the comparator's power-up, positive on the side of the right verdict. Both inputs have moved by then, so margin_mv is not a margin that you can hold against the comparator's trip point, which the comparator testbench gives as a level held on the node before select (offset_mv, 6 mV to 18 mV above vth). e1_above_vth_mv to e3_above_vth_mv give each event's vcap less vth 1 ns before its select edge, in those terms: an event passes when its level lies above the trip point.
 - droop.sp (iref = 0) resets the node to 1.01 V, steps vrs to 1.11 V while the switch is still closed and takes C as the charge that vrs gives over the step over 0.1 V, from a first transient on fine steps. A second transient then holds the deselected cell for 100 ms. leak_pa is C times 0.1 V over the time of the node's first 0.1 V move either way, from 1.1 us after select falls, or C times its whole move if it moves less. No leak_pa is printed, so the run fails, if the step drew no charge or the node did not start the hold within 20 mV of vrs. idle_na sums the mean currents drawn from vdd, vbp, vbn, vrs and vth over the hold, each through its own ammeter, and a pin into which the cell gives current back counts as drawing none. gmin is 1e-15 S and abstol 1e-16 A. The charge is read off the running integral of the current (integ), because ``meas tran ... integ`` returned 5.4 fC where the running integral gives 23.4 fC on the first extracted cell, while on the schematic both agreed within 0.5%.
 
-The tables give ``signoff run signoff/filter_cell.toml -j 4`` on this design, with spec/values.csv for the rows and each run's run.log for the margins and capacitances.
+The tables give ``signoff run signoff/filter_cell.toml`` of 2026-12-22 on the views of commit 3b69cbc, with spec/values.csv for the rows and each run's run.log for the margins and capacitances, and droop_untied from ``signoff sim signoff/filter_cell.toml droop_untied`` of the same day on the same views.
 
 .. list-table::
    :header-rows: 1
@@ -487,33 +500,95 @@ The tables give ``signoff run signoff/filter_cell.toml -j 4`` on this design, wi
 
 window_mean holds from 87.37 us (ff_hot) to 113.47 us (ss_cold) against 80 us to 120 us, and window_spread reads 3.36% at worst against 8%. Every one of the 120 sampled pattern runs is correct, so pattern_yield reads 1, and the least margin of any sample is 61.8 mV (ss_hot).
 
+The pattern's events against the comparator's trip point, without mismatch, are below (e1_above_vth_mv to e3_above_vth_mv and margin_mv of the pattern testbench, and offset_mv of the comparator testbench, from the same run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - e1 above vth (mV)
+     - e2 above vth (mV)
+     - e3 above vth (mV)
+     - Trip point above vth (mV)
+     - margin_mv (mV)
+   * - tt
+     - -200.0
+     - 305.3
+     - -185.9
+     - 12.1
+     - 109.6
+   * - ss_hot
+     - -200.8
+     - 337.4
+     - -141.6
+     - 9.1
+     - 83.9
+   * - ff_cold
+     - -200.0
+     - 272.1
+     - -197.6
+     - 15.6
+     - 110.6
+   * - ss_cold
+     - -200.0
+     - 331.7
+     - -150.4
+     - 6.3
+     - 83.8
+   * - ff_hot
+     - -200.7
+     - 281.2
+     - -195.3
+     - 17.9
+     - 118.2
+   * - sf
+     - -200.0
+     - 303.5
+     - -187.8
+     - 16.2
+     - 103.1
+   * - fs
+     - -200.0
+     - 305.9
+     - -182.6
+     - 7.8
+     - 116.2
+   * - tt_3v3
+     - -200.0
+     - 300.5
+     - -189.3
+     - 13.5
+     - 104.0
+
+Read against the trip point, e2 passes with at least 256 mV (ff_cold) and e3 is rejected with at least 151 mV (ss_hot). The trip point is taken near balance, where both inputs take about the same kick. A node far below vth takes a larger kick than the replica node, so for e1 and e3 the levels before select overstate what the decision keeps, and margin_mv (83.8 mV at worst, 61.8 mV in the worst sample) is the figure that holds there.
+
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - C from the reset step (fF)
      - leak_pa (pA)
-     - leak_pa, tied junction counted once (pA)
+     - droop_untied leak_pa (pA)
      - idle_na (nA)
    * - tt
      - 182.6
      - 0.0086
-     - 0.008
+     - 0.0080
      - 0.023
    * - ss_hot
      - 208.6
-     - 1.779
-     - 0.776
+     - 1.781
+     - 0.775
      - 0.208
    * - ff_cold
      - 168.9
-     - 0.007
+     - 0.0067
      - 0.0066
      - 0.001
    * - ss_cold
      - 207.9
-     - 0.007
-     - 0.0069
+     - 0.0068
+     - 0.0064
      - 0.000
    * - ff_hot
      - 183.2
@@ -527,16 +602,20 @@ window_mean holds from 87.37 us (ff_hot) to 113.47 us (ss_cold) against 80 us to
      - 0.191
    * - fs
      - 186.4
-     - 0.0082
-     - 0.0074
+     - 0.0085
+     - 0.0079
      - 0.003
    * - tt_3v3
      - 185.7
-     - 0.0081
-     - 0.0078
+     - 0.0080
+     - 0.0072
      - 0.027
 
-At 27 C and below the node leaks under 0.01 pA, so droop and the own row droop_target hold with a wide margin there. At 85 C the drain junctions on the node set the leak, and droop reads 1.78 pA (ss_hot) and 1.95 pA (ff_hot) against its 1 pA. Those two figures count part of the junction twice. Magic gives the reset switch's dummy, whose drain and source are both vcap, the whole node's diffusion on its source (1.452 um2 and 12.08 um, which are M1's two drains and the switch's node diffusions together) while every other device on the node keeps its own share, so 2.65 um2 of junction is simulated where 1.45 um2 is drawn. Magic's maintainer describes the fault of tied terminals in the issue "Unexpected extraction" (RTimothyEdwards/magic, issue 237). The own testbench droop_untied (benches/droop_untied.py) takes signoff's extracted netlist, gives each tied transistor the smaller of its two sides on both, and runs droop.sp on it. The own row droop_untied holds it to the same 1 pA, and it reads 0.78 pA and 0.86 pA at the hot corners. droop stays in signoff/pending with a reason that starts with "tool:".
+At 27 C and below the node leaks under 0.01 pA, so droop and the own row droop_target hold with a wide margin there. At 85 C the drain junctions on the node set the leak, and droop reads 1.78 pA (ss_hot) and 1.95 pA (ff_hot) against its 1 pA. Those two figures count the node's junction twice. Magic writes the whole drawn diffusion of a net from its node record on one side of the first transistor whose drain and source are both that net, and 0 on one side of every further such transistor, while every other device keeps its own share. This is the fault of tied terminals that Magic's maintainer describes in the issue "Unexpected extraction" (RTimothyEdwards/magic, issue 237). On vcap the reset switch's dummy takes the node's 1.452 um2 and 12.08 um on its source, so the netlist carries 2.841 um2 and 23.44 um where 1.452 um2 and 12.08 um are drawn. On ssn the dummy unit X12 takes the whole 8.4 um2 and X69 takes 0, and on the comparator's tail X79 takes the whole 19.2 um2 and X91 takes 0.
+
+The own testbench droop_untied (benches/droop_untied.py) mends signoff's extracted netlist so that the junctions of every net with a tied transistor add up to the net's node record, and runs droop.sp on it. It takes the node record from the tied transistor that carries it, subtracts what the net's other devices and the tied transistors' own sides carry, and shares the rest among the tied transistors by width. It fails with one line when no tied transistor of a net shows the record, or when the net's other devices carry more than it. After mending, vcap carries 1.452 um2 and 12.08 um, ssn 8.4 um2 and 64.4 um, and the tail 19.2 um2 and 137.6 um of p+ diffusion, and the earlier rule (the smaller side on both) left ssn at 7.2 um2 and the tail at 17.4 um2. A separate measurement of the drawn source and drain diffusion from the GDS with KLayout (``python benches/drawn_diffusion.py build/gds/filter_cell.gds filter_cell vcap ssn comparator/diff_pair/tail``, on the views of commit 3b69cbc) gives exactly these figures: vcap 1.452 um2 and 12.08 um of n+, ssn 8.4 um2 and 64.4 um of n+, and the tail 19.2 um2 and 137.6 um of p+ with 0.6 um2 and 4.6 um of n+ (the source of the tail clamp, which no tied transistor touches). The own row droop_untied holds the mended run to the same 1 pA, and it reads 0.775 pA (ss_hot) and 0.856 pA (ff_hot) in ``signoff sim signoff/filter_cell.toml droop_untied`` on 2026-12-22. droop stays in signoff/pending with a reason that starts with "tool:".
+
+C in the droop and division testbenches is read from a reset step, which can only be taken while the cell is selected and the comparator powered. The node's capacitance is then larger than in the idle state, in which the node discharges: a scratch run of the extracted cell at tt with a 1 nA test current drawn from vcap (outside CI, not committed) read 175 fF to 177 fF between 1.1 V and 1.0 V, against 192.1 fF from the reset step in the same conditions. leak_pa therefore reads about 9% high, which errs on the safe side, and a fall time over that C would read I1 about 9% high, so the division testbench reads I1 from the current at vrs instead.
 
 Runs of the droop testbench at ff_hot on edited copies of the extracted netlist split the 1.95 pA as follows: the duplicate on the dummy 1.05 pA, M1's two drains (1.2 um2) 0.65 pA, M1's channel 0.10 pA and the rest 0.15 pA. M1's drains are the largest real part, and sharing one drain between M1's two chains, as the plan suggests, would take about 0.3 pA off.
 
@@ -658,6 +737,9 @@ One run of each testbench at tt on the extracted cell, on an otherwise idle core
    * - droop and droop_untied
      - 8 each
      - 4 to 6
+   * - division
+     - 8
+     - 0.7
 
 The comparator testbench took 21.4 s per run before its trials moved vrs with ``alter`` instead of ``alterparam`` and ``reset`` (13.1 s), and before its timing grid's corners were spaced evenly (9.1 s). Both changes left the figures equal within 0.002 ns and 0.0001 mV at tt. The window testbench takes steps of up to 5 us in its idle discharge (1 us before), the pattern testbench 20 us (5 us) and the droop testbench's hold 1 ms (200 us), and the reset testbench reads its 10 ps grid with ``linearize`` from steps of up to 100 ps. On the schematic at tt, ss_hot and ff_cold, with two mismatch samples each, these moved dt_us by at most one final bracket (0.056%), margin_mv by 0.016 mV, leak_pa by 0.02% and settle_ns by 0.015 ns. The tables of this datasheet come from the run of commit 9f45ddc, before these time steps and the comparator's grid changed.
 
@@ -691,7 +773,7 @@ One run of each testbench at tt on both extractions of the committed cell (``sig
 
 The window moves by 1.2% and the offset and margin by less than 0.5 mV. The decision delays differ most: with wire resistance the reject sign shows no glitch and the pass sign takes 0.9 ns longer, so delay_ns reads 8.58 ns against 12.53 ns, and the "c" extraction is the more pessimistic of the two for this row.
 
-The whole ``signoff run signoff/filter_cell.toml -j 4`` took 17 min 19 s and 58.5 CPU minutes, of which the spec check took 971 s and the faults 65 s, on a machine shared with other runs.
+The whole ``signoff run signoff/filter_cell.toml`` of 2026-12-22 took 3 min 55 s on 8 cores and 29.0 CPU minutes, of which the spec check took 212 s and the faults 22 s.
 
 Logic cells
 -----------
@@ -735,4 +817,4 @@ The filter cell uses a NAND and an inverter for sel and sel_b, the starved inver
 Sign-off
 --------
 
-``signoff run signoff/filter_cell.toml`` passes lock, drc, lvs, pex, lef, rebuilt and faults for every drawn cell, and the spec rows reset_settling and mirror_division_n1 to mirror_division_n8. pattern_yield, pattern_corners, window_spread, window_mean, comparator_offset, comparator_delay, droop and the own row droop_target are met on the filter cell's schematic, and stay open in signoff/pending for its layout, as do cell_width and cell_height. The fault mirror_ratio_doubled is caught by window_mean (38.98 us to 54.03 us on the schematic).
+``signoff run signoff/filter_cell.toml`` of 2026-12-22, on the views of commit 3b69cbc with this datasheet's testbenches, passes lock, drc, lvs, pex, lef, rebuilt and faults for every drawn cell, including the filter cell. On the filter cell's extraction it meets pattern_yield, pattern_corners, window_spread, window_mean, comparator_offset, comparator_delay and cell_width of the specification, and the own rows droop_target, droop_untied, reset_settling, mirror_division_n1 to mirror_division_n8 and mirror_switch_drop. Two rows stay open in signoff/pending. cell_height reads 65.38 um against 40 um, and droop reads 1.95 pA at ff_hot through the extraction fault described under Window, pattern and droop, with droop_untied standing in at 0.856 pA. The faults guard_ring_removed (lvs), mirror_ratio_doubled (window_mean, 42.94 us to 56.12 us), div_bits_swapped and div_pins_swapped (mirror_division_n2, -46.6% to -48.4%) are each caught. The stretch rows comparator_delay_paper, droop_long_window, idle_current, droop_target_hot and cell_area_paper are printed and missed.

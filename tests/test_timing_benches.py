@@ -134,6 +134,29 @@ def test_pattern_reads_the_kicked_sample(tmp_path: Path) -> None:
     assert found["margin_mv"] == pytest.approx(hand_margins_mv(100.0)[1] - 30.0, abs=4)
 
 
+LEVEL_FIGURES = ("e1_above_vth_mv", "e2_above_vth_mv", "e3_above_vth_mv")
+
+# Times from the end of each reset to 1 ns before the next select edge
+E2_BEFORE_SELECT_S = 0.5 * PATTERN_DT_S - RESET_END_S - 1e-9
+E3_BEFORE_SELECT_S = 1.5 * PATTERN_DT_S - RESET_END_S - 1e-9
+
+
+@pytest.mark.parametrize("cap_ff", [100.0, 200.0], ids=["e2_lower", "e3_lower"])
+def test_pattern_levels_before_select_leave_out_the_kick(tmp_path: Path, cap_ff: float) -> None:
+    found = figures(run_standin(tmp_path / "run", "pattern", cap_ff=cap_ff, kick_mv=30.0),
+                    LEVEL_FIGURES + ("margin_mv",))
+    slope = 100e-12 / (cap_ff * 1e-15)
+    hand = (max(VRS - slope * E2_BEFORE_SELECT_S, FLOOR), max(VRS - slope * E3_BEFORE_SELECT_S, FLOOR))
+    print(found, hand)
+
+    # Expect e2 and e3 against the vth pin, and the kick only in margin_mv. The stand-in's operating point puts
+    # its node at 0 V, under the floor that its discharge reaches, so e1 lies at least that far below vth.
+    assert found["e1_above_vth_mv"] <= 1000 * (FLOOR - VTH)
+    for name, level in zip(LEVEL_FIGURES[1:], hand):
+        assert found[name] == pytest.approx(1000 * (level - VTH), abs=4), name
+    assert found["margin_mv"] == pytest.approx(min(hand_margins_mv(cap_ff, kick_mv=30.0)), abs=4)
+
+
 def test_pattern_without_vcap_fails(tmp_path: Path) -> None:
     with pytest.raises(MeasurementError):
         figures(run_standin(tmp_path / "run", "pattern", cell=UNLABELLED), PATTERN_FIGURES)

@@ -10,7 +10,7 @@ All transistors are nfet_g5v0d10v5 and pfet_g5v0d10v5. Every cell below has a SP
 
 | cell | contents | ports | drawn |
 |---|---|---|---|
-| mim_array | 2 x 2 cap_mim_m3_1 units of 4.06 um x 4.06 um on one metal 3 bottom plate, top plates joined on metal 4 | top, bottom | yes |
+| mim_array | 2 x 2 cap_mim_m3_1 units of 3.45 um x 3.45 um on one metal 3 bottom plate, top plates joined on metal 4 | top, bottom | yes |
 | mirror | discharge transistor M1 (two chains of two series units), reference bank of eight units in groups of 1, 1, 2 and 4, drain switches on div0 and div1, dummy columns at both ends, p-tap ring | iref, out, ssn, div0, div1, vss | yes |
 | diff_pair | comparator PMOS input pair, common-centroid fingers with dummies at both ends, n-tap ring | inp, inn, outp, outn, tail, vdd | yes |
 | reset_switch | NMOS switch from level to node with a half-width dummy on node, p-tap ring | node, level, gate, gate_b, vss | yes |
@@ -52,16 +52,17 @@ The benches are plain ngspice decks in benches/, run by signoff at every corner 
 
 | bench | cell | figures | rows |
 |---|---|---|---|
-| pattern.sp | filter_cell | correct, margin_mv (and e1_passed, e2_passed, e3_passed) | pattern_yield, pattern_corners |
+| pattern.sp | filter_cell | correct, margin_mv (and e1_passed to e3_passed, e1_above_vth_mv to e3_above_vth_mv) | pattern_yield, pattern_corners |
 | window.sp | filter_cell | dt_us | window_spread, window_mean |
 | droop.sp | filter_cell | leak_pa, idle_na (and capacitance_ff) | droop, droop_long_window, idle_current, droop_target (own), droop_target_hot (own) |
-| droop_untied.py (runs droop.sp) | filter_cell, its extracted netlist with each tied transistor's junction counted once | leak_pa, idle_na, capacitance_ff | droop_untied (own) |
+| droop_untied.py (runs droop.sp) | filter_cell, its extracted netlist with every net's junctions summing to the net's drawn diffusion | leak_pa, idle_na, capacitance_ff | droop_untied (own) |
 | comparator.sp | filter_cell | offset_mv, delay_ns (and delay_pass_ns, delay_reject_ns) | comparator_offset, comparator_delay |
 | reset.sp | reset_switch and mim_array | settle_ns | reset_settling (own) |
-| mirror.sp | mirror | error_n1_pct to error_n8_pct, drop_mv | mirror_division_n1 to mirror_division_n8 (own) |
+| division.sp | filter_cell | error_n1_pct to error_n8_pct | mirror_division_n1 to mirror_division_n8 (own) |
+| mirror.sp | mirror | error_n1_pct to error_n8_pct, drop_mv | mirror_switch_drop (own) |
 | sizes_capacitance.sp | mim_array of each size case | c_CASE_ff | capacitance_CASE in signoff/sizes.toml |
 
-The specification's benches all run at N = 8, so the project's own rows mirror_division_n1 to mirror_division_n8 in signoff/filter_cell.toml hold the error of I1 against iref / N within plus or minus 10% at each div code and every corner. The own row reset_settling holds the reset of the node within 1 mV in 50 ns. The filter cell's benches run on its extraction with capacitance only ("c"), because with wire resistance ("rc") each run takes 10 to 13 times as long. droop_untied runs the droop bench once more on the extracted netlist in which a transistor whose drain and source are both one net keeps only its own junction, since Magic gives such a device the whole net's diffusion as well. You can run one bench alone, for example at one corner, or on the schematic, with
+The specification's benches all run at N = 8, so the project's own rows mirror_division_n1 to mirror_division_n8 in signoff/filter_cell.toml hold the error of I1 against iref / N within plus or minus 10% at each div code and every corner. division.sp drives the filter cell's own div pins and takes I1 as the current that the selected cell draws from vrs while ack holds the node there, so a cell that wires its div pins to the wrong bits of the mirror fails too. The own row mirror_switch_drop holds the drop of the mirror's drain switches at iref = 0.3 uA under 10 mV. The own row reset_settling holds the reset of the node within 1 mV in 50 ns. The filter cell's benches run on its extraction with capacitance only ("c"), because with wire resistance ("rc") each run takes 10 to 13 times as long. droop_untied runs the droop bench once more on the extracted netlist, mended so that the junctions of every net with a transistor whose drain and source are both that net add up to the net's drawn diffusion. Magic writes the whole net's diffusion, from its node record, on one side of the first such transistor and 0 on one side of every further one, on top of what the net's other devices carry. benches/drawn_diffusion.py measures the drawn source and drain diffusion of named nets from a GDS with KLayout (`python benches/drawn_diffusion.py build/gds/filter_cell.gds filter_cell vcap ssn comparator/diff_pair/tail`), a second measurement of those sums. You can run one bench alone, for example at one corner, or on the schematic, with
 
     signoff sim signoff/filter_cell.toml comparator --schematic --corner tt
     signoff sim signoff/filter_cell.toml mirror
