@@ -109,8 +109,7 @@ def untie(netlist: str) -> tuple[str, list[str], dict[str, tuple[float, float]]]
     changed, sums = [], {}
     for (net, model), group in groups.items():
         whole = node_side(group, net)
-        area, perimeter = larger_side(whole)
-        node_area, node_perimeter = whole.values[area], whole.values[perimeter]
+        node_area, node_perimeter = (whole.values[key] for key in larger_side(whole))
 
         # Sum what the other junctions of the net carry
         carried_area = carried_perimeter = 0.0

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, DESCRIPTION, ROOT, MeasurementError, bench_deck, figures, models, run_build, run_ngspice
+from conftest import CASES, CELLS, DESCRIPTION, ROOT, MeasurementError, bench_deck, figures, models, run_build, run_ngspice
 
 BENCH = ROOT / "benches" / "division.sp"
 MIRROR_BENCH = ROOT / "benches" / "mirror.sp"
@@ -80,10 +80,7 @@ def test_matches_mirror_bench(tmp_path: Path) -> None:
     library = models()
 
     # Read I1 at N = 8 through the filter cell's pins and on the mirror cell alone
-    cells = [out / "spice" / f"{cell}.spice" for cell in ("mim_array", "mirror", "diff_pair", "reset_switch",
-                                                           "inverter", "delay_inverter", "nand2", "latch",
-                                                           "tristate", "starved_inverter", "comparator",
-                                                           "filter_cell")]
+    cells = [out / "spice" / f"{cell}.spice" for cell in CELLS]
     cell = figures(run_ngspice(bench_deck(BENCH, cells, library), tmp_path / "cell"), FIGURES)
     mirror = figures(run_ngspice(bench_deck(MIRROR_BENCH, [out / "spice" / "mirror.spice"], library),
                                  tmp_path / "mirror"), FIGURES)
