@@ -15,12 +15,14 @@ from cacwin.blocks.filter_cell import FilterCell
 from cacwin.description import Description, DescriptionError, load
 from cacwin.layout import Drawing, Port
 from cacwin.primitives.diff_pair import DiffPair
+from cacwin.primitives.gate_row import GateRow, member
 from cacwin.primitives.logic import Inverter, Latch, Nand2, StarvedInverter, Tristate
 from cacwin.primitives.mim_array import MimArray
 from cacwin.primitives.mirror import Mirror
 from cacwin.primitives.switch import ResetSwitch
 
 VIEWS = ("spice", "gds", "lef")
+GATES = (Inverter, Nand2, Latch, Tristate, StarvedInverter)
 
 
 class Cell(Protocol):
@@ -40,7 +42,8 @@ TITLES = {"mim_array": "timing capacitor array", "mirror": "discharge mirror and
           "inverter": "inverter", "delay_inverter": "slow inverter of the comparator's hold delay",
           "nand2": "two-input NAND", "latch": "transmission-gate latch", "tristate": "tri-state inverter",
           "starved_inverter": "inverter with a slow, bias-limited falling edge",
-          "comparator": "power-gated comparator with its replica node", "filter_cell": "filter cell"}
+          "comparator": "power-gated comparator with its replica node",
+          "gate_row": "one gate of each kind in two rows that share their n-well", "filter_cell": "filter cell"}
 
 # Logic sizes in um: every gate is thick oxide at 0.5 um, and the delay stage is a slow inverter
 INVERTER = Inverter(wn=1.0, wp=2.0, l=0.5)
@@ -57,18 +60,32 @@ def cells(description: Description, suffix: str = "") -> list[Cell]:
     inputs = DiffPair(pair.w, pair.l, pair.fingers, name=f"diff_pair{suffix}")
     reset = ResetSwitch(switch.w, switch.l, name=f"reset_switch{suffix}")
     nand, latch, driver, hold = Nand2(), Latch(), Tristate(), StarvedInverter()
+    row = GateRow((member("INV", INVERTER, _nets("inv", INVERTER)),
+                   member("DELAY", DELAY_INVERTER, _nets("delay", DELAY_INVERTER)),
+                   member("NAND", nand, _nets("nand", nand))),
+                  (member("LATCH", latch, _nets("latch", latch)), member("DRIVER", driver, _nets("driver", driver)),
+                   member("STARVED", hold, _nets("starved", hold))))
     block = Comparator(comparator.load_w, comparator.load_l, comparator.second_w, comparator.second_l,
-                       comparator.source_w, comparator.source_l, inputs, capacitor, reset, INVERTER, DELAY_INVERTER,
-                       nand, name=f"comparator{suffix}")
-    top = FilterCell(discharge, capacitor, reset, block, INVERTER, nand, latch, driver, hold, name=f"filter_cell{suffix}")
-    return [capacitor, discharge, inputs, reset, INVERTER, DELAY_INVERTER, nand, latch, driver, hold, block, top]
+                       comparator.source_w, comparator.source_l, inputs, capacitor, reset, name=f"comparator{suffix}")
+    top = FilterCell(discharge, capacitor, reset, block, INVERTER, DELAY_INVERTER, nand, latch, driver, hold,
+                     name=f"filter_cell{suffix}")
+    return [capacitor, discharge, inputs, reset, INVERTER, DELAY_INVERTER, nand, latch, driver, hold, row, block, top]
+
+
+def _nets(prefix: str, gate: Cell) -> dict[str, str]:
+    """A gate's nets in the signed-off row: its supplies, and its other ports under the instance's prefix."""
+    return {port.name: port.name if port.name in ("vdd", "vss") else f"{prefix}_{port.name}" for port in gate.ports}
 
 
 def write_views(cell: Cell, folder: Path, suffix: str = "") -> None:
-    """Write a cell's SPICE, and its GDS and LEF where it has a layout."""
-    drawing = cell.draw()
+    """Write a cell's SPICE, and its GDS and LEF where it has a layout of its own; a gate is drawn only inside a
+    gate row, which gives it its taps."""
+    drawing = None if isinstance(cell, GATES) else cell.draw()
     title = TITLES[cell.name.removesuffix(suffix)]
-    netlist.write_spice([cell.subcircuit()], f"{cell.name}: {title}", folder / "spice" / f"{cell.name}.spice")
+    circuits = [cell.subcircuit()]
+    if isinstance(cell, GateRow):
+        circuits = cell.gate_subcircuits() + circuits
+    netlist.write_spice(circuits, f"{cell.name}: {title}", folder / "spice" / f"{cell.name}.spice")
     if drawing is not None:
         drawing.write_gds(str(folder / "gds" / f"{cell.name}.gds"))
         lef.write_lef(drawing, cell.ports, folder / "lef" / f"{cell.name}.lef")

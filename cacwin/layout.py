@@ -137,10 +137,12 @@ class Drawing:
             self.rect(layer, grown)
         return area
 
-    def pin(self, net: str, layer: Layer, rect: Rect) -> None:
-        """Mark a port: a pin shape and a label on the metal, which must already be drawn there."""
-        self.cell.shapes(self.index(layer, tech.PIN_PURPOSE)).insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
-        self.cell.shapes(self.index(layer, tech.LABEL_PURPOSE)).insert(db.Text(net, db.Trans(rect.cx, rect.cy)))
+    def pin(self, net: str, layer: Layer, rect: Rect, marked: bool = True) -> None:
+        """Mark a port: a pin shape and a label on the metal, which must already be drawn there. An unmarked pin
+        is only remembered for the cell that places this one."""
+        if marked:
+            self.cell.shapes(self.index(layer, tech.PIN_PURPOSE)).insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
+            self.cell.shapes(self.index(layer, tech.LABEL_PURPOSE)).insert(db.Text(net, db.Trans(rect.cx, rect.cy)))
         self.pins.append(Pin(net, layer, rect))
 
     def label(self, net: str, layer: Layer, x: int, y: int) -> None:
@@ -149,15 +151,15 @@ class Drawing:
 
     def place(self, other: Drawing, x: int, y: int, mirror: bool = False, flip: bool = False) -> list[Pin]:
         """Place a finished cell as an instance with its boundary's lower left corner at (x, y), mirrored left to
-        right or flipped top to bottom if asked, and return its pins where they land."""
+        right, flipped top to bottom or both if asked, and return its pins where they land."""
         if other.boundary is None:
             raise ValueError(f"{self.name}: {other.name} must be finished before it is placed")
-        if mirror and flip:
-            raise ValueError(f"{self.name}: {other.name} is either mirrored or flipped, not both")
         if not self.layout.has_cell(other.name):
             self.layout.create_cell(other.name).copy_tree(other.cell)
         cell = self.layout.cell(other.name)
-        if mirror:
+        if mirror and flip:
+            trans = db.Trans(db.Trans.R180, x + other.boundary.width, y + other.boundary.height)
+        elif mirror:
             trans = db.Trans(db.Trans.M90, x + other.boundary.width, y)
         elif flip:
             trans = db.Trans(db.Trans.M0, x, y + other.boundary.height)
@@ -174,9 +176,10 @@ class Drawing:
         box = self.cell.bbox()
         return Rect(box.left, box.bottom, box.right, box.top)
 
-    def finish(self, margin: int = 0) -> Rect:
-        """Move the cell so that its boundary starts at the origin, draw the boundary and return it."""
-        box = self.extent().grown(margin)
+    def finish(self, margin: int = 0, bounds: Rect | None = None) -> Rect:
+        """Move the cell so that its boundary, the given bounds or else its extent, starts at the origin, draw the
+        boundary and return it."""
+        box = (self.extent() if bounds is None else bounds).grown(margin)
         box = Rect(snap(box.x0 - GRID // 2), snap(box.y0 - GRID // 2), snap(box.x1 + GRID // 2), snap(box.y1 + GRID // 2))
         self.cell.transform(db.Trans(-box.x0, -box.y0))
         self.pins = [Pin(pin.net, pin.layer, pin.rect.moved(-box.x0, -box.y0)) for pin in self.pins]

@@ -83,16 +83,21 @@ TAP_LICON_END = 120
 LATCH_UP_REACH = 15000
 
 # Poly
+POLY_SPACE = 210
+POLY_TO_DIFF = 75
 POLY_TO_TAP = 55
 POLY_ENDCAP = 130
 POLY_LICON_ENCLOSURE = 80
 POLY_LICON_TO_DIFF = 235
 NPC_LICON_ENCLOSURE = 100
+NPC_SPACE = 270
 
-# Implants and markers around diffusion
+# Implants and markers around diffusion, and their spacing where they are not merged
 IMPLANT_ENCLOSURE = 125
 HVI_ENCLOSURE = 185
 HVNTM_ENCLOSURE = 185
+IMPLANT_SPACE = 380
+HVNTM_SPACE = 700
 
 # MIM capacitor
 CAPM_VIA3_ENCLOSURE = 140

@@ -1,9 +1,9 @@
 Design review of the filter cell
 ================================
 
-The filter cell is drawn from its description (39.99 um x 65.38 um) and extracted by signoff with capacitance only ("c"), and its testbenches run on that extraction. Every binding row is met there except two. cell_height reads 65.38 um against 40 um, because the fold of the issue "Filter cell layout within 40 um x 40 um, signed off after extraction" has not been drawn yet. The specification's droop row fails at 85 C through a fault of Magic's extraction that counts the node's diffusion twice, and the own row droop_untied stands in for it (L2).
+The filter cell is drawn from its description (39.99 um x 39.41 um) and extracted by signoff with capacitance only ("c"), and its testbenches run on that extraction. Every binding row is met there except droop, which fails at 85 C through a fault of Magic's extraction that counts the node's diffusion twice, and the own row droop_untied stands in for it (L2). The fold into 40 um x 40 um is the plan's fallback floorplan (K1).
 
-The plan was first reviewed from the requirements and the plan alone. Three readings each hunted one kind of failure through the whole design (normal operation, limits and mode changes, and the budgets), every case was worked out from the kit's model numbers, and nothing was simulated. These are R1 to R10, and R1 was found by all three readings. The later findings came from simulations, tests, helpers' fault hunts and size draws, as each row names. Two more readings of the plan found S1 to S4 on paper and S5 to S7 with schematic sketches on the kit's models, and a reading of the plan's fold against the kit's decks, the generator's ring offsets and the bounding boxes of the built blocks found F1 to F5, with nothing drawn or simulated. The plan was changed as each fix says, and no requirement was eased.
+The plan was first reviewed from the requirements and the plan alone. Three readings each hunted one kind of failure through the whole design (normal operation, limits and mode changes, and the budgets), every case was worked out from the kit's model numbers, and nothing was simulated. These are R1 to R10, and R1 was found by all three readings. The later findings came from simulations, tests, helpers' fault hunts and size draws, as each row names. Two more readings of the plan found S1 to S4 on paper and S5 to S7 with schematic sketches on the kit's models, and a reading of the plan's fold against the kit's decks, the generator's ring offsets and the bounding boxes of the built blocks found F1 to F5, with nothing drawn or simulated. K1 to K5 came from drawing the fold and signing off its size cases. The plan was changed as each fix says, and no requirement was eased.
 
 Each cover in the last column is named so that you can repeat it. A row named there is a row of ``signoff run signoff/filter_cell.toml`` on the extracted filter cell at the corners that the row lists, and a fault is an item of the faults check of the same run. A test is named by its file under tests/ and its function, and the size cases are signed off by ``make signoff-sizes``. G1 to G4 are the faults that signoff patches into a copy of the design, which must fail where the row says while the clean design passes. When a cover that is not built yet lands, replace its entry with the run that now covers the finding.
 
@@ -75,12 +75,17 @@ Findings
    "L9", "Low", "The comparator testbench re-read the netlist for each of its 13 trials (``alterparam`` and ``reset``), and its 0.125 ns timing grid cost more than all other trials together (21.4 s per run at tt on the extracted cell).", "Each trial moves vrs with ``alter``, and the grid's corners are evenly spaced 0.125 ns apart (9.1 s per run, figures equal within 0.002 ns at tt).", "Rows comparator_offset and comparator_delay."
    "L10", "Medium", "C can only be read from a reset step while the cell is selected and the comparator powered, where the node is larger than in the idle state in which it discharges. A scratch run of the extracted cell at tt (outside CI, not committed) read 175 fF to 177 fF between 1.1 V and 1.0 V with a 1 nA test current drawn from vcap, against 192.1 fF from the reset step, so a first division testbench that took I1 as C times 0.1 V over a 0.1 V fall read +14.5% at tt where M1 carried about +5%.", "The division testbench reads I1 as a current at the cell's pins (L11). leak_pa of the droop testbench keeps the specification's reset-step C and reads about 9% high, which errs on the safe side.", "Rows mirror_division_n1 to mirror_division_n8, and the Filter cell datasheet, section Window, pattern and droop."
    "L11", "Medium", "After a reset I1 runs high while the mirror's gate line settles, because the node's jump to vrs kicks the line through M1's gate-drain capacitance and 1.84 fF of wiring between the vcap and iref tracks. The line settles with its capacitance over the reference's transconductance, tens of microseconds at N = 1 and iref = 1 nA. Over the node's first 0.1 V fall after a 100 ns reset a first division testbench read 10.4% at N = 1 against 6.9% at N = 8 at tt, and 10.6% at N = 1 (sf), in ``signoff sim signoff/filter_cell.toml division`` outside CI.", "The division testbench reads the settled division at the operating point of the selected cell with ack high. By estimate the kick takes under 2% of a window's charge at N = 1. Keeping the iref track away from vcap in the fold would reduce it.", "The dT sweep at the four div codes of the issue ""Datasheet, corner crossings and characterisation of the filter cell"" (not built yet), and the Filter cell datasheet, section Discharge mirror."
-   "F1", "Minor", "In the plan's fold the PMOS block's n-tap sat 0.285 um above the mirror's p-tap, where Magic needs 0.76 um (diff/tap.20), and its n-well covered that p-tap. The NMOS block's p-tap sat 0.715 um from the pair's n-tap.", "The plan gives block sizes as outer boundaries and takes the gaps from the rules (0.76 um tap to tap across a well edge, 2.0 um between separate 5 V wells), with the PMOS block and the gate rows raised.", "None yet, because the fold is not drawn yet. drc of the folded filter_cell will cover it."
-   "F2", "Minor", "A ring whose tap sits on the cell's edge puts its implant and thick-oxide marker 0.185 um outside, so a 40.0 um floorplan measures 40.185 um and fails cell_width. Gaps of 0.015 um to 0.1 um between the blocks' thick-oxide markers break hvi.2a (0.7 um), and a gate row at the planned place sat 1.985 um from the pair's well where nwell.8 needs 2.0 um.", "No tap sits on the cell's edge, one marker covers the whole cell or the markers keep 0.7 um apart, and the gate rows' well joins the pair's or keeps 2.0 um from it.", "None yet, because the fold is not drawn yet. Row cell_width and drc of the folded filter_cell will cover it."
-   "F3", "Minor", "The stretch of 32 um x 32 um could not close, because the mirror's fourteen 2 um columns are 34.1 um wide with their ring, and 2 um x 4 um units in single-height columns cannot share M1's drains, so droop_untied would read about 0.96 pA to 1.0 pA at ff_hot.", "The plan claims 36 um x 36 um (about 1280 um2) at the present sizes and shrinks no matched device until the fold has closed and the rows are measured again.", "None yet, because the fold is not drawn yet. Rows cell_height and droop_untied on the folded cell will cover it."
-   "F4", "Minor", "A floorplan written as fixed coordinates would break builds that CI must run, because the fault mirror_ratio_doubled draws M1 with eight units (18 columns, 41.1 um before the ring) and the size case high puts 30 um MIM units over the mirror. A fault whose build fails catches nothing.", "Places are computed from the drawn blocks and the rule gaps, and only the committed description must fit.", "None yet, because the fold is not drawn yet. The fault mirror_ratio_doubled and signoff/sizes.toml (``make signoff-sizes``) on the folded cell will cover it."
-   "F5", "Risk", "In the fold the replica node crosses about 13.5 um past the PMOS devices and the gate rows, whose enable and ready lines switch while it floats, and each 0.1 fF of coupling from a 2.7 V edge moves it by about 2.3 mV.", "The replica node runs shielded on its whole length.", "None yet, because the fold is not drawn yet. Row comparator_offset after extraction and the coupling of the replica node to every switching net, read from the extracted netlist, will cover it."
+   "F1", "Minor", "In the plan's fold the PMOS block's n-tap sat 0.285 um above the mirror's p-tap, where Magic needs 0.76 um (diff/tap.20), and its n-well covered that p-tap. The NMOS block's p-tap sat 0.715 um from the pair's n-tap.", "The plan gives block sizes as outer boundaries and takes the gaps from the rules (0.76 um tap to tap across a well edge, 2.0 um between separate 5 V wells), with the PMOS block and the gate rows raised.", "drc of filter_cell in ``signoff run signoff/filter_cell.toml``."
+   "F2", "Minor", "A ring whose tap sits on the cell's edge puts its implant and thick-oxide marker 0.185 um outside, so a 40.0 um floorplan measures 40.185 um and fails cell_width. Gaps of 0.015 um to 0.1 um between the blocks' thick-oxide markers break hvi.2a (0.7 um), and a gate row at the planned place sat 1.985 um from the pair's well where nwell.8 needs 2.0 um.", "No tap sits on the cell's edge, one marker covers the whole cell or the markers keep 0.7 um apart, and the gate rows' well joins the pair's or keeps 2.0 um from it.", "Row cell_width and drc of filter_cell."
+   "F3", "Minor", "The stretch of 32 um x 32 um could not close, because the mirror's fourteen 2 um columns are 34.1 um wide with their ring, and 2 um x 4 um units in single-height columns cannot share M1's drains, so droop_untied would read about 0.96 pA to 1.0 pA at ff_hot.", "The plan claims 36 um x 36 um (about 1280 um2) at the present sizes and shrinks no matched device until the fold has closed and the rows are measured again.", "Rows cell_height and droop_untied."
+   "F4", "Minor", "A floorplan written as fixed coordinates would break builds that CI must run, because the fault mirror_ratio_doubled draws M1 with eight units (18 columns, 41.1 um before the ring) and the size case high puts 30 um MIM units over the mirror. A fault whose build fails catches nothing.", "Places are computed from the drawn blocks and the rule gaps, and only the committed description must fit.", "The fault mirror_ratio_doubled (G2) and ``make signoff-sizes``."
+   "F5", "Risk", "In the fold the replica node crosses about 13.5 um past the PMOS devices and the gate rows, whose enable and ready lines switch while it floats, and each 0.1 fF of coupling from a 2.7 V edge moves it by about 2.3 mV.", "The replica node runs shielded on its whole length.", "The fallback of K1 keeps the replica node over the pair, away from the gate rows. Row comparator_offset, and the replica node's coupling (0.11 fF to sel_b and 0.10 fF to sel, its own sampling switch's gates, and 0.005 fF to ready_b) read from build/extracted/filter_cell.spice."
+   "K1", "Departure", "The plan's main fold puts the pair in two rows beside the comparator's devices, which needs the comparator redrawn. Its fallback stacks the mirror tier (10.29 um), the comparator as drawn without its gate row and two gate rows, and was estimated to leave 1.8 um.", "The fallback is drawn: the comparator keeps its pair and device band (18.10 um with its switching tracks cut at the drops), and all 17 gates stand in one two-row block of 10.90 um routed over the gates on metal 3 and metal 4, so no channel is needed between the rows. The cell is 39.99 um x 39.41 um. The replica node stays over the pair's left end, so it does not cross the PMOS devices or the gate rows (F5 does not arise).", "Rows cell_width and cell_height; the coupling of vcap and the replica node to the switching nets, read from build/extracted/filter_cell.spice, is under Layout of the filter cell in the datasheet."
+   "K2", "Medium", "Rows of fingers at most 1 um wide fit the height only with the NAND at 1/1 um (from 2/2 um), the tri-state driver at 1/2 um (from 2/4 um) and the latch's PMOS at 1 um (from 2 um). The lighter load on the starved inverter shortens the hold of the reset switch after sel falls from 11 ns to 6.1 ns, and the node at release then holds vrs within 2.73 mV at vth = 0.9 V, against 1.3 mV before and the test's 3 mV.", "Not mended. comparator_delay moved from 14.70 ns to 15.17 ns at sf, reset_settling is unchanged (12.46 ns). A longer bias device in the starved inverter would restore the hold, and the tri-state driver's drive into the array's pass line must be checked when the array exists.", "``test_filter_cell.py`` (release within 3 mV), row comparator_delay."
+   "K3", "High", "In size cases the reset switch's node, joined to the output track along its height, ran across the switch's gate pin (vcap shorted to reset in low, gate_b_column and switch_grid_a) or its level pin (vcap shorted to vrs in pair_contact), and div1's exit ran across the node's riser (high, plate_tie).", "The node's riser rises from the end of the output track to the first height whose way is clear of every other metal 2 and of the via2 pads of the drops to come, and each pin of the tier (div0, div1, vrs) leaves on metal 2 or metal 3 at the first height along its pin where its vias and wire keep their spacings.", "LVS and DRC of every size case in ``make signoff-sizes``."
+   "K4", "High", "A MIM taller than the tier (gate_b_column, switch_grid_b) reaches up beside the comparator, and a drop to the comparator's vbn track landed its stack on the replica MIM's plate (vbn shorted to vss) or within 1.34 um of a MIM. In low, second's drop landed on the comparator's sel_b column (sel_b shorted to second).", "The comparator's place is found before the drops, and every drop keeps clear of the MIMs, metal 4 and metal 3 drawn under it from its landing up, and of the comparator's metal 3 at the heights of its channel by the MIM's 1.34 um.", "LVS and DRC of every size case in ``make signoff-sizes``."
+   "K5", "Medium", "A MIM wider than the room over the array between the output's stack and the reset switch (plate_tie, switch_grid_d) could not be placed, and a gate-row block wider than the comparator (low) overlapped the left margin.", "Such a MIM stands left of the tier, which moves right, and the gate rows keep 0.4 um from the margin, the comparator moving right where their vdd strap must still reach its PMOS ring. Only the committed description must fit 40 um x 40 um.", "``test_sizes.py::test_every_case_is_accepted`` and ``make signoff-sizes``."
    "G1", "Fault", "guard_ring_removed drops the n-tap ring of diff_pair, the only tie of its n-well, and keeps the well, so the PMOS bodies float. LVS fails the copy in diff_pair, whose report puts the bodies on an unmatched well net, and in the comparator and the filter cell that place the pair.", "The comparator places the pair by its n-well rather than by its ring, so that the copy still builds and reaches LVS.", "The fault guard_ring_removed, which must fail lvs."
-   "G2", "Fault", "mirror_ratio_doubled sets output_parallel to 4, which doubles M1's W/L in every view, so I1 reads about 2 iref / N. In ``signoff run signoff/filter_cell.toml`` the copy reads 42.94 us (ff_hot) to 56.06 us on the extracted netlist and fails window_mean at every corner.", "The bracket checks of R4 keep the short window from reading as the bracket's lower end.", "The fault mirror_ratio_doubled, which must fail window_mean."
+   "G2", "Fault", "mirror_ratio_doubled sets output_parallel to 4, which doubles M1's W/L in every view, so I1 reads about 2 iref / N. In ``signoff run signoff/filter_cell.toml`` the copy reads 42.88 us (ff_hot) to 56.06 us on the extracted folded netlist and fails window_mean at every corner.", "The bracket checks of R4 keep the short window from reading as the bracket's lower end.", "The fault mirror_ratio_doubled, which must fail window_mean."
    "G3", "Fault", "div_bits_swapped exchanges div0 and div1 at the gates of the mirror's drain switches, so codes 01 and 10 trade their groups and I1 at N = 2 reads near iref / 4.", "The division rows read every div code (S4), and the clean design must pass all four.", "The fault div_bits_swapped, which must fail mirror_division_n2 on benches/division.sp. In ``signoff run signoff/filter_cell.toml`` of 2026-12-22 the copy reads -46.6% to -48.4% at every corner."
    "G4", "Fault", "div_pins_swapped exchanges the filter cell's wiring of div0 and div1 to the mirror, in both its netlist and its layout, which a bench on the mirror cell alone cannot see (S7).", "The division rows drive the cell's own div pins. The fault swaps the cell's wiring alone, because a patch that also swapped the mirror's bits would cancel.", "The fault div_pins_swapped, which must fail mirror_division_n2 on benches/division.sp. In ``signoff run signoff/filter_cell.toml`` of 2026-12-22 the copy reads -46.6% to -48.4% at every corner, and the patched copy passes LVS (``signoff run signoff/filter_cell.toml --only lvs`` on a copy outside CI)."

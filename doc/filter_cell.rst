@@ -1,9 +1,9 @@
 Filter cell datasheet
 =====================
 
-The filter cell holds a timing capacitor that is reset to vrs on acknowledge, discharged by I1 through a mirror with a programmable ratio and a shifted source, and compared with vth on the next event, as in "Design of a Spatiotemporal Correlation Filter for Event-based Sensors" (section III). An event passes when it arrives within dT = C (vrs - vth) / I1 of the previous one. Every circuit of the cell is drawn and signed off as its own cell, and the filter cell is drawn from the same description and signed off on its extracted netlist. It is 39.99 um wide and 65.38 um tall, so it meets the specification's 40 um width but not its 40 um height (see Layout of the filter cell). Every other binding row is met after extraction, except droop at 85 C, which an extraction fault of Magic inflates (see Rows after extraction).
+The filter cell holds a timing capacitor that is reset to vrs on acknowledge, discharged by I1 through a mirror with a programmable ratio and a shifted source, and compared with vth on the next event, as in "Design of a Spatiotemporal Correlation Filter for Event-based Sensors" (section III). An event passes when it arrives within dT = C (vrs - vth) / I1 of the previous one. Every circuit of the cell is drawn and signed off as its own cell, and the filter cell is drawn from the same description and signed off on its extracted netlist. It is 39.99 um wide and 39.41 um tall, inside the specification's 40 um x 40 um (see Layout of the filter cell). Every binding row is met after extraction, except droop at 85 C, which an extraction fault of Magic inflates (see Window, pattern and droop).
 
-Every transistor is an nfet_g5v0d10v5 or a pfet_g5v0d10v5. Each cell sits in its own tap rings, and a ring is the only tie of its well or substrate.
+Every transistor is an nfet_g5v0d10v5 or a pfet_g5v0d10v5. Each block sits in its own tap rings, and a ring is the only tie of its well or substrate. The logic gates have no taps of their own: they stand in a gate row, whose tap strips tie them (see Logic cells).
 
 Ports
 -----
@@ -73,14 +73,14 @@ sel is xsel AND ysel. While sel is low the cell is idle: the comparator draws no
      - The reset switch connects the capacitor to vrs.
    * - release
      - xsel or ysel falls, then ack and passen fall
-     - The comparator powers down and pass floats. The reset switch opens about 10 ns after sel falls, whenever ack falls, and the discharge of the next window starts.
+     - The comparator powers down and pass floats. The reset switch opens about 6 ns after sel falls, whenever ack falls, and the discharge of the next window starts.
 
-The reset switch closes when ack rises while the cell is selected. A latch of two NAND gates then keeps it closed, whatever ack does, until sel_hold falls. sel_hold rises with sel and falls about 10 ns after it, through a starved inverter whose pull-down runs through a long NMOS biased from vbn. While the switch is still closed the comparator powers down, its holds pull the first stage back to vbn and its tail is clamped, and the switch absorbs the charge that this couples into the node. The node therefore holds vrs within about 1 mV, however soon after xsel ack falls (findings C2 and D1 of the design review). The hold lasts about 5 ns at the top of the bias range and longer at its bottom, where the vbn line is lower. The latch is transparent whenever passen is low, also while the cell is idle, when the comparator's output is held low. pass is driven only while sel is high, so this has no effect outside the handshake.
+The reset switch closes when ack rises while the cell is selected. A latch of two NAND gates then keeps it closed, whatever ack does, until sel_hold falls. sel_hold rises with sel and falls about 6 ns after it, through a starved inverter whose pull-down runs through a long NMOS biased from vbn. While the switch is still closed the comparator powers down, its holds pull the first stage back to vbn and its tail is clamped, and the switch absorbs the charge that this couples into the node. The node therefore holds vrs within about 1 mV, however soon after xsel ack falls (findings C2 and D1 of the design review). The hold lasts about 5 ns at the top of the bias range and longer at its bottom, where the vbn line is lower. The latch is transparent whenever passen is low, also while the cell is idle, when the comparator's output is held low. pass is driven only while sel is high, so this has no effect outside the handshake.
 
 Cells
 -----
 
-The sizes are the boundaries of the LEF views, and the areas and wiring capacitances come from ``signoff run signoff/filter_cell.toml -j 4`` on this design (figures CELL.area_um2 and CELL.wiring_fF, extracted by Magic with "rc" parasitics, and "c" for mim_array and filter_cell).
+The sizes are the boundaries of the LEF views, and the areas and wiring capacitances come from ``signoff run signoff/filter_cell.toml`` of 2026-12-22 on this design (figures CELL.area_um2 and CELL.wiring_fF, extracted by Magic with "rc" parasitics, and "c" for mim_array and filter_cell).
 
 .. list-table::
    :header-rows: 1
@@ -94,9 +94,9 @@ The sizes are the boundaries of the LEF views, and the areas and wiring capacita
      - 77.2
      - 6.4
    * - mirror
-     - 34.13 x 15.975
-     - 545.2
-     - 40.9
+     - 39.23 x 10.29
+     - 403.7
+     - 50.1
    * - diff_pair
      - 36.25 x 8.22
      - 298.0
@@ -105,38 +105,20 @@ The sizes are the boundaries of the LEF views, and the areas and wiring capacita
      - 4.39 x 3.38
      - 14.8
      - 2.0
-   * - inverter
-     - 3.45 x 9.18
-     - 31.7
-     - 5.0
-   * - delay_inverter
-     - 4.95 x 9.18
-     - 45.4
-     - 6.4
-   * - nand2
-     - 4.25 x 9.18
-     - 39.0
-     - 7.6
-   * - latch
-     - 5.85 x 9.18
-     - 53.7
-     - 12.6
-   * - tristate
-     - 5.85 x 9.18
-     - 53.7
-     - 9.7
-   * - starved_inverter
-     - 7.75 x 9.18
-     - 71.1
-     - 9.3
+   * - gate_row
+     - 15.38 x 10.90
+     - 167.6
+     - 27.2
    * - comparator
-     - 39.19 x 26.84
-     - 1051.7
-     - 207.1
+     - 39.19 x 19.10
+     - 748.3
+     - 186.0
    * - filter_cell
-     - 39.99 x 65.38
-     - 2614.5
-     - 395.5
+     - 39.99 x 39.41
+     - 1575.8
+     - 328.6
+
+The comparator is signed off with each switching track across its whole width. In the filter cell it is drawn again with every switching track ending where its net drops from the gate rows, which changes only its metal 2 and makes it 18.10 um tall.
 
 Timing capacitor (mim_array)
 ----------------------------
@@ -177,7 +159,7 @@ Each unit of the mirror is one column of diffusion, 2 um wide and 8 um long, und
      - M1, two chains of two series units, middle nodes joined
      - out (6 and 9)
 
-Every group's centroid, and that of M1, falls on the middle of the array. The drain switches (2 um x 0.5 um) sit in one row above the routing tracks, over the middle of M1 where only the short risers of out reach. Their gates decode div without logic.
+Every group's centroid, and that of M1, falls on the middle of the array. The drain switches (2 um x 0.5 um) sit in one row right of the array's gate contact, at the bottom of the same p-tap ring. The tracks of d4, d2, d1 and iref run on metal 2 over the units, low in the gate and clear of the switches' gate pins, and reach the switches' straps. The track of out runs alone at the top of the gate, over M1 only, so it keeps away from the div gate lines and never lies between two switching lines. The switches' gates decode div without logic. Mirror.draw can place a block in the same ring above the switches, which makes the mirror's tier (the bare reset switch of the capacitor, 39.23 um x 10.29 um with the committed sizes).
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +252,7 @@ The own row reset_settling runs benches/reset.sp on the extracted reset_switch a
 Comparator (comparator)
 -----------------------
 
-The comparator is a PMOS pair with an NMOS current-mirror load, a common-source second stage and two inverters. Both current sources mirror vbp, and the whole comparator is powered only while sel is high. The first stage's output is on the vcap side, so cmp_out is high when vcap is above the replica node (an event that passes) and low when it is below. An idle comparator holds cmp_out low.
+The comparator is a PMOS pair with an NMOS current-mirror load and a common-source second stage, followed by two inverters in the cell's gate rows. Both current sources mirror vbp, and the whole comparator is powered only while sel is high. The first stage's output is on the vcap side, so cmp_out is high when vcap is above the replica node (an event that passes) and low when it is below. An idle comparator holds cmp_out low. The inverters and the sequencing gates below (enable, the two delay stages, the ready NAND and its inverter) belong to the filter cell's netlist and are drawn in its gate rows, and the comparator's ports ready, ready_b, enable_b and second join them.
 
 .. list-table::
    :header-rows: 1
@@ -406,7 +388,7 @@ The kit's mismatch for these devices (14.2 mV um for the pfet and 9.6 mV um for 
 Layout
 ~~~~~~
 
-The pair lies along the bottom, with the replica MIM over its left end. Above it a band holds the replica's sampling switch, the NMOS devices in one p-tap ring and the PMOS devices in an n-tap ring whose well joins the pair's. The NMOS are placed symmetrically about the holds, MLA on one side and MLB on the other. The gate cells (the two buffers, the two delay stages, the NAND, the ready inverter and the enable inverter) sit in one row at the top. A channel below the device band carries only the quiet nets (the first-stage output, the load gate line, the tail, vbn, vbp and the tail source) toward the pair, and a channel above it carries the switching nets toward the gate row, so no switching net runs beside vcap, the replica, the first-stage output or the load gate line. Only the MIM's own bottom-plate tie uses metal 3 under the MIM. The block is 39.19 um x 26.84 um, and about 11.6 um x 9.2 um to the right of the gate row is empty.
+The pair lies along the bottom, with the replica MIM over its left end. Above it a band holds the replica's sampling switch, the NMOS devices in one p-tap ring and the PMOS devices in an n-tap ring whose well joins the pair's. The NMOS are placed symmetrically about the holds, MLA on one side and MLB on the other. A channel below the device band carries only the quiet nets (the first-stage output, the load gate line, the tail, vbn, vbp and the tail source) toward the pair, and a channel above it carries the switching nets (sel, sel_b, ready, ready_b, enable_b and second), so no switching net runs beside vcap, the replica, the first-stage output or the load gate line. Only the MIM's own bottom-plate tie uses metal 3 under the MIM.
 
 .. list-table::
    :header-rows: 1
@@ -414,20 +396,21 @@ The pair lies along the bottom, with the replica MIM over its left end. Above it
    * - Pin
      - Layer
      - Side
-   * - vcap, vth, sel_b, sel
+   * - vcap, vth, sel_b
      - metal 2
      - left
    * - vbp, vbn
-     - metal 2
+     - metal 2 tracks of the lower channel, out to the right side
      - right
-   * - cmp_out
-     - metal 2
-     - top
-   * - vdd, vss
-     - metal 1 rails of the gate row
+   * - sel, sel_b, ready, ready_b, enable_b, second
+     - metal 2 tracks of the upper channel
+     - inside, entered from above
+   * - vss
+     - metal 1, the left side of the sampling switch's ring, which is tied to the NMOS ring
      - left
-
-The block and the mirror stand one over the other in the filter cell (see Layout of the filter cell).
+   * - vdd
+     - metal 1, the top side of the PMOS ring, which is joined to the pair's ring
+     - top
 
 Window, pattern and droop
 -------------------------
@@ -626,7 +609,7 @@ The window still depends on the time since the previous event. From the idle cel
 Layout of the filter cell
 -------------------------
 
-The cell is drawn from the description by FilterCell.draw, out of the signed-off cells: the mirror at the origin with the MIM over it, the reset switch at the right side of the mirror's band, the comparator over the band and two rows of gate cells over the comparator with a routing channel between them. The blocks and their places in the committed cell (39.99 um x 65.38 um) are below, read off build/gds/filter_cell.gds.
+The cell is drawn from the description by FilterCell.draw in three tiers, which is the fallback floorplan of the plan's Area paragraph: the mirror tier at the bottom with the MIM over it, the comparator above it, and the gate rows at the top right. Every place is computed from the drawn blocks and the rule gaps (0.76 um from the tier's p-tap ring to the pair's n-tap ring and from the comparator's rings to the gate rows' p-tap strip, 1.34 um from a MIM to other metal 3), and no tap sits on the cell's edge. One thick-oxide marker covers the whole cell. The blocks and their places in the committed cell (39.99 um x 39.41 um) are below, read off build/gds/filter_cell.gds.
 
 .. list-table::
    :header-rows: 1
@@ -635,36 +618,28 @@ The cell is drawn from the description by FilterCell.draw, out of the signed-off
      - x (um)
      - y (um)
      - Size (um)
-   * - mirror
-     - 0 to 34.13
-     - 0 to 15.97
-     - 34.13 x 15.97
-   * - mim_array, over the mirror
-     - 16.86 to 26.16
-     - 7.67 to 15.97
+   * - mirror tier: the array, its drain switches and the capacitor's reset switch in one p-tap ring, the switches right of the array and the drain tracks on metal 2 over the units
+     - 0 to 39.23
+     - 0 to 10.29
+     - 39.23 x 10.29
+   * - mim_array, over the array
+     - 14.29 to 23.59
+     - 1.99 to 10.29
      - 9.30 x 8.30
-   * - reset_switch
-     - 35.60 to 39.99
-     - 8.15 to 11.54
-     - 4.39 x 3.38
-   * - comparator
+   * - comparator, with its switching tracks ending at the drops
      - 0.80 to 39.99
-     - 16.04 to 42.87
-     - 39.19 x 26.84
-   * - lower gate row (latch, passen inverter, tri-state driver, select NAND, sel inverter, hold), flipped so that its n-wells meet the comparator's
-     - 0.80 to 31.40
-     - 42.87 to 52.05
-     - 30.60 x 9.18
-   * - routing channel, metal 1 tracks at a 0.46 um pitch
-     - 0 to 39.99
-     - 52.05 to 56.10
-     - 4.05 tall
-   * - upper gate row (ack buffer, keep NAND, ack NAND, reset buffer)
-     - 23.29 to 38.69
-     - 56.10 to 65.28
-     - 15.40 x 9.18
+     - 10.35 to 28.45
+     - 39.19 x 18.10
+   * - gate rows: BUF0, BUF1, SELECT, SEL, ENABLE, DELAY0, DELAY1, READY and READYBUF in the lower row, PASSEN, LATCH, DRIVER, HOLD, ACK, KEEP, ACKBUF and RESETBUF in the upper row
+     - 12.67 to 39.99
+     - 28.51 to 39.41
+     - 27.33 x 10.90
 
-vcap joins the mirror's output, the MIM's top plate and the switch's node on one metal 4 line over the mirror, and a metal 4 bus takes it to the left margin, where it drops to metal 2 and rises to the comparator's input. No switching net runs on metal 3 or metal 4 beside it, and no signal crosses the MIM on metal 3. The extraction gives vcap 26.7 fF of wiring, 9.9 fF of it to vss and less than 0.15 fF to any switching net (reset, reset_b, sel_b). The left margin (0.8 um) carries vss on metal 1, vcap on metal 2 and sel on metal 3, and sel_b comes down on metal 4 onto the comparator's own sel_b column. reset and reset_b come down from the channel to the switch on metal 4 over the comparator's right side, and vbn rises from the comparator's pin to the channel on metal 3.
+The plan's main floorplan folds the pair into two rows beside the comparator's devices. The fallback keeps the comparator as drawn and needs only the mirror tier and the gate rows. It closes with 0.6 um to spare in height, and 12.7 um x 10.9 um to the left of the gate rows stays empty. A description whose MIM does not fit over the array between the output's stack and the reset switch gets the MIM left of the tier, and the cell grows wider.
+
+The gate rows are routed over the gates: each row has eight metal 3 tracks at a 0.63 um pitch over its height, each pin rises to its net's track on its own metal 2 column, and metal 4 jumpers join the nets that have pins in both rows. Metal 4 drops take sel, sel_b, ready, ready_b, enable_b and second to the comparator's upper channel, vbn to its lower channel, and reset and reset_b down the right side to the reset switch's gates. Every drop keeps a metal 4 pitch from the others and clear of the comparator's metal 3, the MIM and vcap's metal 4.
+
+vcap joins the output track and the MIM's top plate on metal 4, and a metal 4 bus takes it to the left margin, where it drops to metal 2 and rises to the comparator's input over the vss riser on metal 1. The reset switch's node joins the output track on metal 2 beside the switch, so the metal 4 over the switch stays free for the drops to its gates. No signal crosses a MIM on metal 3. The extraction gives vcap 26.7 fF of wiring, 9.9 fF of it to vss, 0.12 fF to reset, 0.14 fF to reset_b and 0.40 fF and 0.38 fF to div0 and div1, which are static. The replica node has 16.9 fF of wiring, of which 0.11 fF to sel_b and 0.10 fF to sel (the gates of its own sampling switch) and 0.005 fF to ready_b. vcap has 1.84 fF to iref, as before the fold (finding L11). These figures come from build/extracted/filter_cell.spice of the run of 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -684,40 +659,42 @@ vcap joins the mirror's output, the MIM's top plate and the switch's node on one
    * - iref
      - metal 2
      - left
-     - 10.19 to 10.51
-   * - div0, div1
-     - metal 3
-     - left
-     - 12.38 to 12.71, 14.14 to 14.47
-   * - vrs
-     - metal 2
-     - right
-     - 9.69 to 10.01
-   * - vbp, vbn
-     - metal 2
-     - right
-     - 24.93 to 25.25, 26.43 to 26.75
+     - 2.75 to 3.07
    * - vth
      - metal 2
      - left
-     - 26.43 to 26.75
-   * - pass, passen, xsel, ysel, ack
-     - metal 1
+     - 20.74 to 21.06
+   * - xsel, ysel
+     - metal 3
      - left
-     - 52.11, 52.57, 53.03, 53.49 and 55.79 (each 0.26 tall)
+     - 28.89 to 29.22, 29.52 to 29.85
    * - vdd
      - metal 1
      - left
-     - 64.51 to 64.84
+     - 33.84 to 34.07
+   * - ack, pass, passen
+     - metal 3
+     - left
+     - 34.16 to 34.49, 34.79 to 35.12, 35.42 to 35.75
+   * - div0, div1
+     - metal 2
+     - right
+     - 0.67 to 0.93, 3.31 to 3.57
+   * - vrs
+     - metal 3
+     - right
+     - 4.70 to 5.03
+   * - vbp, vbn
+     - metal 2
+     - right
+     - 19.24 to 19.56, 20.74 to 21.06
 
-Each port has one pin on one side. The pattern in which cells abut in the 8x8 array, with the row-shared nets passing through the cell to both sides and the column select through its top and bottom, is not drawn yet.
-
-The cell misses cell_height by 25.4 um. The comparator (26.84 um) and the mirror (15.97 um) alone take 42.8 um one above the other, and the gate rows with their channel take 22.4 um more. The area budget of the plan assumed the comparator's wells at about 17 um x 12 um and 18 um x 11 um, but the drawn comparator is 39.19 um x 26.84 um, because its pair is 48 um2 a side (finding C5) and its seven gate cells sit in a row of their own with a ring round every device. To reach 40 um the gate cells of the comparator and of the cell must share rows with one ring per row, the comparator's device band and pair must fold beside each other, and the mirror's switches must move beside its array. None of this is tried yet, and cell_height stays in signoff/pending with its figure.
+Each port has one pin on one side. The pattern in which cells abut in the 8x8 array, with the row-shared nets passing through the cell to both sides and the column select through its top and bottom, is not drawn yet. It belongs to the array's release, which signoff/pending holds as filter_array.
 
 Cost of the testbenches
 -----------------------
 
-One run of each testbench at tt on the extracted cell, on an otherwise idle core, takes the CPU time below (ngspice on the run deck that ``signoff run`` wrote). Setting up the netlist takes about 1 s of each.
+One run of each testbench at tt on the extracted folded cell takes the CPU time below (``signoff sim signoff/filter_cell.toml BENCH --corner tt --samples 0`` of 2026-12-22, timed with /usr/bin/time, which counts the 1 to 2 s of setting up the netlist too).
 
 .. list-table::
    :header-rows: 1
@@ -727,19 +704,22 @@ One run of each testbench at tt on the extracted cell, on an otherwise idle core
      - CPU per run at tt (s)
    * - comparator
      - 128
-     - 9.8
+     - 8.9
    * - window
      - 128
-     - 7.4
+     - 6.4
    * - pattern
      - 128
-     - 3 to 4
+     - 3.2
    * - droop and droop_untied
      - 8 each
-     - 4 to 6
+     - 3.2 each
    * - division
      - 8
-     - 0.7
+     - 3.0
+   * - reset
+     - 8
+     - 2.6
 
 The comparator testbench took 21.4 s per run before its trials moved vrs with ``alter`` instead of ``alterparam`` and ``reset`` (13.1 s), and before its timing grid's corners were spaced evenly (9.1 s). Both changes left the figures equal within 0.002 ns and 0.0001 mV at tt. The window testbench takes steps of up to 5 us in its idle discharge (1 us before), the pattern testbench 20 us (5 us) and the droop testbench's hold 1 ms (200 us), and the reset testbench reads its 10 ps grid with ``linearize`` from steps of up to 100 ps. On the schematic at tt, ss_hot and ff_cold, with two mismatch samples each, these moved dt_us by at most one final bracket (0.056%), margin_mv by 0.016 mV, leak_pa by 0.02% and settle_ns by 0.015 ns. The tables of this datasheet come from the run of commit 9f45ddc, before these time steps and the comparator's grid changed.
 
@@ -773,48 +753,54 @@ One run of each testbench at tt on both extractions of the committed cell (``sig
 
 The window moves by 1.2% and the offset and margin by less than 0.5 mV. The decision delays differ most: with wire resistance the reject sign shows no glitch and the pass sign takes 0.9 ns longer, so delay_ns reads 8.58 ns against 12.53 ns, and the "c" extraction is the more pessimistic of the two for this row.
 
-The whole ``signoff run signoff/filter_cell.toml`` of 2026-12-22 took 3 min 55 s on 8 cores and 29.0 CPU minutes, of which the spec check took 212 s and the faults 22 s.
+The whole ``signoff run signoff/filter_cell.toml`` of 2026-12-22 on the folded cell took 4 min 7 s on 8 cores and 28.4 CPU minutes, of which the spec check took 223 s and the faults 23 s.
 
 Logic cells
 -----------
 
-The gate cells are drawn at 0.5 um length, with every device in one row: the PMOS in an n-well inside an n-tap ring on top and the NMOS inside a p-tap ring below. All gate cells are 9.18 um tall with the rings at the same heights, so they can be placed side by side, and each signal pin is a metal 2 column of its own.
+The gates are drawn at 0.5 um length without taps, each with its PMOS over its NMOS and every finger at most 1 um wide. They stand side by side in two rows that share one n-well and the vdd rail between them: the lower row stands on a p-tap strip under its vss rail, the upper row is flipped under a second one, and one n-tap strip runs under the vdd rail. The strips reach every diffusion within 1.5 um and are the rows' only ties. The contacted diffusion beside a gate is 0.34 um wide, so that neighbouring pins sit at a 0.42 um pitch and each can take a via2 at any height. Each signal pin is a metal 2 column of its own.
+
+The gate row (gate_row, 15.38 um x 10.90 um) is the signed-off cell: one gate of each kind, the inverter, the delay stage and the NAND in the lower row and the latch, the tri-state driver and the starved inverter in the upper row, with every port on a pin. Its netlist holds the gates' subcircuits, which the filter cell's netlist uses too. The gates alone have netlists only.
 
 .. list-table::
    :header-rows: 1
 
-   * - Cell
+   * - Gate
      - NMOS (um)
      - PMOS (um)
      - Function
    * - inverter
      - 1
-     - 2
+     - 2, as two fingers
      - out = NOT in
    * - delay_inverter
      - 0.42 x 2
      - 0.42 x 2
      - slow stage of the comparator's 2 ns delay
    * - nand2
-     - 2, in series
-     - 2
+     - 1, in series
+     - 1
      - out = NOT (a AND b)
    * - tristate
-     - 2, in series
-     - 4, in series
+     - 1, in series
+     - 2, in series, each as two fingers
      - out = NOT in while en is high, floating otherwise
    * - latch
      - 1
-     - 2
+     - 1
      - qb = NOT d while en is high, holding while en is low
    * - starved_inverter
      - 0.42, in series with 0.42 x 4 on bias
      - 1
-     - out = NOT in, falling about 8 ns after in rises with bias at vbn and a NAND input as its load
+     - out = NOT in, falling about 4.6 ns after in rises with bias at vbn and a NAND input as its load
 
-The filter cell uses a NAND and an inverter for sel and sel_b, the starved inverter for sel_hold, an inverter on ack, two NAND gates latching the reset and an inverter driving the switch, an inverter for passen, the latch (transparent while passen is low) and the tri-state driver on pass. The unit tests run every gate in ngspice at tt on the built netlists and check each truth table, the tri-state driver's floating output, the latch's hold and the starved inverter's slow fall (8.3 ns against 0.2 ns for its rise). They also release the filter cell's schematic with ack falling 10 ns after xsel and together with it, at vth = 0.5 V and at vth = 0.9 V with vrs = 1.15 V, and check that the node holds vrs within 3 mV (it holds within 0.8 mV to 1.3 mV) and that the switch stays closed about 11 ns after sel falls.
+The NAND, the tri-state driver and the latch were halved from 2 um devices (4 um for the driver's PMOS) so that the rows fit the cell's height. The rows are routed on the metal above the gates, not in a channel between them (see Layout of the filter cell).
+
+The filter cell uses a NAND and an inverter for sel and sel_b, the starved inverter for sel_hold, an inverter on ack, two NAND gates latching the reset and an inverter driving the switch, an inverter for passen, the latch (transparent while passen is low) and the tri-state driver on pass. The unit tests run every gate inside the signed-off gate row in ngspice at tt on the built netlists and check each truth table, the tri-state driver's floating output, the latch's hold and the starved inverter's slow fall (4.6 ns against 0.17 ns for its rise, in the run of the unit tests of 2026-12-22; it was 8.3 ns while its load was a 2 um NAND input). They also release the filter cell's schematic with ack falling 10 ns after xsel and together with it, at vth = 0.5 V and at vth = 0.9 V with vrs = 1.15 V, and check that the node holds vrs within 3 mV (it holds within 0.75 mV to 2.73 mV, the largest at vth = 0.9 V, where it held within 1.3 mV before the gates were halved) and that the switch stays closed about 6.1 ns after sel falls (11 ns before).
 
 Sign-off
 --------
 
-``signoff run signoff/filter_cell.toml`` of 2026-12-22, on the views of commit 3b69cbc with this datasheet's testbenches, passes lock, drc, lvs, pex, lef, rebuilt and faults for every drawn cell, including the filter cell. On the filter cell's extraction it meets pattern_yield, pattern_corners, window_spread, window_mean, comparator_offset, comparator_delay and cell_width of the specification, and the own rows droop_target, droop_untied, reset_settling, mirror_division_n1 to mirror_division_n8 and mirror_switch_drop. Two rows stay open in signoff/pending. cell_height reads 65.38 um against 40 um, and droop reads 1.95 pA at ff_hot through the extraction fault described under Window, pattern and droop, with droop_untied standing in at 0.856 pA. The faults guard_ring_removed (lvs), mirror_ratio_doubled (window_mean, 42.94 us to 56.12 us), div_bits_swapped and div_pins_swapped (mirror_division_n2, -46.6% to -48.4%) are each caught. The stretch rows comparator_delay_paper, droop_long_window, idle_current, droop_target_hot and cell_area_paper are printed and missed.
+``signoff run signoff/filter_cell.toml`` of 2026-12-22 on the folded cell (the views of the commit that folded it) ends SIGNOFF OPEN. It passes lock, drc, lvs, pex, lef, rebuilt and faults for every drawn cell, including the filter cell and the gate row. On the filter cell's extraction it meets every binding row of the specification but droop: pattern_yield and pattern_corners (1), window_spread (2.66% at ff_cold), window_mean (87.59 us at ff_hot to 113.69 us at ss_cold), comparator_offset (sigma 3.13 mV), comparator_delay (15.17 ns at sf, 14.70 ns before the fold), cell_width (39.99 um) and cell_height (39.41 um). It meets the own rows droop_target, droop_untied (0.84 pA at ff_hot), reset_settling (12.46 ns), mirror_division_n1 to mirror_division_n8 (2.87% to 7.87%) and mirror_switch_drop (2.69 mV). droop stays open in signoff/pending: it reads 1.79 pA at ss_hot and 1.90 pA at ff_hot through the extraction fault described under Window, pattern and droop, with droop_untied standing in. The faults guard_ring_removed (lvs), mirror_ratio_doubled (window_mean, 42.88 us to 56.06 us), div_bits_swapped and div_pins_swapped (mirror_division_n2, -46.6% to -48.4%) are each caught. The stretch rows comparator_delay_paper, droop_long_window, idle_current, droop_target_hot and cell_area_paper are printed and missed.
+
+The MIM was kept at 3.45 um units after the fold: the folded cell's windows, 98.03 us at tt, leave 7.59 us and 6.31 us to the row's bounds at its two ends, against 7.4 us and 6.5 us before.

@@ -17,8 +17,14 @@ CASES = Path(__file__).resolve().parent / "cases"
 CELLS = ("mim_array", "mirror", "diff_pair", "reset_switch", "inverter", "delay_inverter", "nand2", "latch", "tristate",
          "starved_inverter",
          "comparator", "filter_cell")
+GATES = ("inverter", "delay_inverter", "nand2", "latch", "tristate", "starved_inverter")
 VIEWS = ("spice", "gds", "lef")
-VIEW_FILES = sorted(f"{view}/{cell}.{view}" for view in VIEWS for cell in CELLS)
+
+# Every cell has its netlist, and every cell but a gate, which is drawn only inside a gate row, its layout and LEF;
+# the gate row's netlist holds the gates' subcircuits again, so CELLS leaves it out of the decks that include them
+DRAWN = tuple(cell for cell in CELLS if cell not in GATES) + ("gate_row",)
+VIEW_FILES = sorted([f"spice/{cell}.spice" for cell in (*CELLS, "gate_row")] +
+                    [f"{view}/{cell}.{view}" for view in VIEWS[1:] for cell in DRAWN])
 
 # Time-out of one build, which takes about a second
 BUILD_TIMEOUT_S = 120

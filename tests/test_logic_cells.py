@@ -1,4 +1,4 @@
-"""Function of the logic cells in ngspice"""
+"""Function of the logic cells in ngspice, each inside the signed-off gate row"""
 
 from __future__ import annotations
 
@@ -34,14 +34,9 @@ DECK = """\
 .param vdd={high}
 vvdd vdd 0 {high}
 {sources}
-xinv a inv_out vdd 0 inverter
-xdelay a delay_out vdd 0 delay_inverter
-xnand a b nand_out vdd 0 nand2
-xdriver d driver_out en enb vdd 0 tristate
+{row}
 cdriver driver_out 0 100f
 rdriver driver_out 0 10meg
-xlatch d latch_out en enb vdd 0 latch
-xstarved a starved_out bias vdd 0 starved_inverter
 xstarved_load starved_out vdd starved_load vdd 0 nand2
 vbias bias 0 {bias}
 
@@ -70,14 +65,29 @@ def pwl(levels: tuple[int, ...]) -> str:
     return f"pwl({' '.join(points)})"
 
 
-def deck() -> str:
+# The signed-off gate row's ports, each gate's by its instance, and the deck's nets on them
+ROW_NETS = {"vdd": "vdd", "vss": "0", "inv_in": "a", "inv_out": "inv_out", "delay_in": "a", "delay_out": "delay_out",
+            "nand_a": "a", "nand_b": "b", "nand_out": "nand_out", "latch_d": "d", "latch_qb": "latch_out",
+            "latch_en": "en", "latch_enb": "enb", "driver_in": "d", "driver_out": "driver_out", "driver_en": "en",
+            "driver_enb": "enb", "starved_in": "a", "starved_out": "starved_out", "starved_bias": "bias"}
+
+
+def row_line(netlist: str) -> str:
+    """An instance of the gate row with every port on its net of the deck, in the order of its .subckt line."""
+    header = next(line.split() for line in netlist.splitlines() if line.lower().startswith(".subckt gate_row "))
+    missing = [port for port in header[2:] if port not in ROW_NETS]
+    assert not missing, f"the gate row has ports that the deck does not drive: {missing}"
+    return "xrow " + " ".join(ROW_NETS[port] for port in header[2:]) + " gate_row"
+
+
+def deck(row: str) -> str:
     sources = [f"v{name} {name} 0 {pwl(levels)}" for name, levels in STEPS.items()]
     sources.append(f"venb enb 0 {pwl(tuple(1 - level for level in STEPS['en']))}")
     nodes = {"inverter": "inv_out", "delay_inverter": "delay_out", "nand2": "nand_out", "tristate": "driver_out",
              "latch": "latch_out", "starved_inverter": "starved_out"}
     measures = [f"meas tran {cell}_{step} find v({node}) at={step * STEP_NS + 90}n"
                 for cell, node in nodes.items() for step in range(len(STEPS["a"]))]
-    return DECK.format(high=HIGH, half=HIGH / 2, bias=BIAS_V, sources="\n".join(sources),
+    return DECK.format(high=HIGH, half=HIGH / 2, bias=BIAS_V, sources="\n".join(sources), row=row,
                        stop=len(STEPS["a"]) * STEP_NS, measures="\n".join(measures))
 
 
@@ -89,9 +99,10 @@ def levels(tmp_path_factory: pytest.TempPathFactory) -> dict[str, float]:
     folder = tmp_path_factory.mktemp("logic")
     result = run_build(DESCRIPTION, folder / "out")
     assert result.returncode == 0, result.stderr
-    spice = folder / "out" / "spice"
-    cells = [spice / f"{cell}.spice" for cell in GATES]
-    text = "\n".join([f".lib {models()} tt", ".temp 27", *(f".include {cell}" for cell in cells), deck()])
+    netlist = folder / "out" / "spice" / "gate_row.spice"
+    row = row_line(netlist.read_text())
+    print("gates run inside the signed-off row:", row)
+    text = "\n".join([f".lib {models()} tt", ".temp 27", f".include {netlist}", deck(row)])
     names = tuple(f"{cell}_{step}" for cell in GATES for step in range(len(STEPS["a"])))
     names += ("starved_fall_ns", "starved_rise_ns")
     return figures(run_ngspice(text, folder / "run"), names)

@@ -12,7 +12,7 @@ import pytest
 from conftest import CASES, DESCRIPTION, ROOT, run_build
 
 SIZED = ("mim_array", "mirror", "diff_pair", "reset_switch", "comparator", "filter_cell")
-GATES = ("inverter", "delay_inverter", "nand2", "latch", "tristate", "starved_inverter")
+UNSIZED = ("gate_row",)
 
 
 def test_configuration_lists_every_case() -> None:
@@ -20,7 +20,7 @@ def test_configuration_lists_every_case() -> None:
     print("size cases:", ", ".join(cases))
     assert "low" in cases and "high" in cases
     listed = tomllib.loads((ROOT / "signoff" / "sizes.toml").read_text())["library"]["cells"]
-    expected = [f"{cell}_{case}" for case in ["committed", *cases] for cell in SIZED] + list(GATES)
+    expected = [f"{cell}_{case}" for case in ["committed", *cases] for cell in SIZED] + list(UNSIZED)
     assert sorted(listed) == sorted(expected)
 
 
@@ -68,7 +68,9 @@ def test_suffix_names_only_the_sized_cells(tmp_path: Path) -> None:
     assert [name for name in names if name.endswith("_case")] == sorted(
         f"{cell}_case" for cell in SIZED)
     comparator = (tmp_path / "spice" / "comparator_case.spice").read_text()
-    assert " diff_pair_case\n" in comparator and " mim_array_case\n" in comparator and " nand2\n" in comparator
+    cell = (tmp_path / "spice" / "filter_cell_case.spice").read_text()
+    assert " diff_pair_case\n" in comparator and " mim_array_case\n" in comparator
+    assert " comparator_case\n" in cell and " nand2\n" in cell
 
 
 def test_bad_suffix_is_refused(tmp_path: Path) -> None:

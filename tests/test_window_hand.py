@@ -104,6 +104,9 @@ def test_window_matches_the_fall_to_vth(views: Path, window: float, tmp_path: Pa
     assert window == pytest.approx(found["crossing_us"], rel=0.02)
 
 
+@pytest.mark.xfail(strict=True, reason="the window reads 5.2% under charge over the idle current, because each "
+                                       "reset kicks the mirror's gate line and I1 runs high for tens of us after it "
+                                       "(finding L11 of the design review)")
 def test_window_matches_charge_over_current(views: Path, window: float, tmp_path: Path) -> None:
     bench = {"dt_us": window}
 

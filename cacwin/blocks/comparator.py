@@ -7,17 +7,17 @@ from dataclasses import dataclass
 from cacwin import tech
 from cacwin.layout import (STACK_PAD, Drawing, Pin, Port, Rect, box, by_net, frame, metal3, metal4, placed_pins, snap,
                            stack, track)
-from cacwin.netlist import Device, Instance, Subcircuit, instance
+from cacwin.netlist import Device, Subcircuit, instance
 from cacwin.primitives.diff_pair import DiffPair
 from cacwin.primitives.guard_ring import GuardRing
-from cacwin.primitives.logic import Inverter, Nand2
 from cacwin.primitives.mim_array import MimArray
 from cacwin.primitives.mosfet import END_DIFFUSION, INNER_DIFFUSION, FingerRow, gate_contact, mos, riser
 from cacwin.primitives.switch import ResetSwitch
 
 PORTS = (Port("vcap", "INPUT", "ANALOG"), Port("vth", "INPUT", "ANALOG"), Port("vbp", "INPUT", "ANALOG"),
          Port("vbn", "INPUT", "ANALOG"), Port("sel", "INPUT", "SIGNAL"), Port("sel_b", "INPUT", "SIGNAL"),
-         Port("cmp_out", "OUTPUT", "SIGNAL"), Port("vdd", "INOUT", "POWER"), Port("vss", "INOUT", "GROUND"))
+         Port("ready", "INPUT", "SIGNAL"), Port("ready_b", "INPUT", "SIGNAL"), Port("enable_b", "INPUT", "SIGNAL"),
+         Port("second", "OUTPUT", "SIGNAL"), Port("vdd", "INOUT", "POWER"), Port("vss", "INOUT", "GROUND"))
 
 # Switch sizes in nm: the load source switches, the power-gating switches' length, the holds at vbn, the tail
 # clamp and the second stage's hold
@@ -64,31 +64,16 @@ VIA2_PAD = tech.VIA2_CUT.size + 2 * tech.VIA2_CUT.above_enclosure
 PORT_LENGTH = 500
 JOINT_INSET = 500
 
-# Gate row from left to right, with the cells that are mirrored
-GATES = (("BUF1", False), ("BUF0", False), ("DELAY0", True), ("DELAY1", True), ("READY", True), ("READYBUF", True),
-         ("ENABLE", False))
-
-# Heights in a gate cell of the two tracks over the pin columns, of the track under them and of the via where a
-# column drops to the channel; the nets on each track; and the cell from which each switching net drops
-LOWER_TRACK = 7200
-UPPER_TRACK = 7700
-BOTTOM_TRACK = 1900
-DROP_VIA = 1000
-GATE_TRACKS = {"sel_delayed": LOWER_TRACK, "delayed_b": LOWER_TRACK, "second_b": LOWER_TRACK, "sel": UPPER_TRACK,
-               "ready_b": BOTTOM_TRACK}
-DROPS = (("ready", "READYBUF"), ("ready_b", "READY"), ("sel", "DELAY0"), ("enable_b", "ENABLE"), ("second", "BUF0"))
-
-
 @dataclass(frozen=True)
 class Comparator:
-    """PMOS pair with an NMOS mirror load, a common-source second stage and an output buffer, powered only while sel.
+    """PMOS pair with an NMOS mirror load and a common-source second stage, powered only while sel.
 
     The first-stage output is on the vcap side, so the second stage's output rises when vcap is above the replica
-    node and cmp_out follows it. While the cell is idle the current sources are cut, the tail is clamped to vbn,
-    the load sources are open, the load gate line and the first-stage output are held at vbn, the second-stage
-    output is held low and the replica node samples vth. At select the replica opens and the load sources close,
-    the current sources follow one gate later, and the holds open once sel_delayed has risen behind two slow
-    inverters (ready = sel AND sel_delayed). At release the holds engage at once.
+    node. While the cell is idle the current sources are cut, the tail is clamped to vbn, the load sources are open,
+    the load gate line and the first-stage output are held at vbn, the second-stage output is held low and the
+    replica node samples vth. At select the replica opens and the load sources close, the current sources follow
+    on enable_b, and the holds open on ready and ready_b, which the cell's sequencing gates drive. The switching
+    nets and the output run on metal 2 tracks across the top of the block, which are their pins.
     """
 
     load_w: float
@@ -100,9 +85,6 @@ class Comparator:
     pair: DiffPair
     replica: MimArray
     sample: ResetSwitch
-    inverter: Inverter
-    delay: Inverter
-    nand: Nand2
     name: str = "comparator"
     ports: tuple[Port, ...] = PORTS
 
@@ -136,8 +118,6 @@ class Comparator:
 
     def subcircuit(self) -> Subcircuit:
         circuit = Subcircuit(self.name, tuple(port.name for port in self.ports))
-        inverter, delay = self.inverter, self.delay
-        supplies = {"vdd": "vdd", "vss": "vss"}
 
         # Replica node and first stage
         circuit.group("replica node").extend([
@@ -150,16 +130,6 @@ class Comparator:
         for label, members in self.devices().items():
             circuit.group(label).extend(members)
 
-        # Output buffer and sequencing
-        circuit.group("output buffer").extend([
-            instance("BUF0", inverter, {"in": "second", "out": "second_b", **supplies}),
-            instance("BUF1", inverter, {"in": "second_b", "out": "cmp_out", **supplies})])
-        circuit.group("sequencing").extend([
-            instance("ENABLE", inverter, {"in": "sel", "out": "enable_b", **supplies}),
-            instance("DELAY0", delay, {"in": "sel", "out": "delayed_b", **supplies}),
-            instance("DELAY1", delay, {"in": "delayed_b", "out": "sel_delayed", **supplies}),
-            instance("READY", self.nand, {"a": "sel", "b": "sel_delayed", "out": "ready_b", **supplies}),
-            instance("READYBUF", inverter, {"in": "ready_b", "out": "ready", **supplies})])
         return circuit
 
     def fingers(self) -> tuple[list[Finger], list[Finger]]:
@@ -182,7 +152,9 @@ class Comparator:
             pmos += [finger(name, flipped) for name, flipped in order]
         return nmos, pmos
 
-    def draw(self) -> Drawing:
+    def draw(self, drops: dict[str, int] | None = None) -> Drawing:
+        """Draw the block; drops gives the place along its track where each switching net is entered from above,
+        and without it every switching track crosses the whole block."""
         drawing = Drawing(self.name)
         nmos_fingers, pmos_fingers = self.fingers()
         nmos, pmos = _islands("n", nmos_fingers), _islands("p", pmos_fingers)
@@ -224,12 +196,15 @@ class Comparator:
         # Enter the other channel tracks from the switch, the gate row and the ports
         landings["sel_b"] = VIA2_RUN // 2 + tech.SPACE[tech.MET2]
         sample_local = by_net(placed_pins(sample_cell, 0, 0))
-        gate_cells = self._gate_cells()
-        drops = self._drops(gate_cells)
-        sel_x = _clear_of(sample_local["gate_b"].rect.cx, [landings["sel_b"], *(column.cx for column in drops.values())])
+        sel_x = _clear_of(sample_local["gate_b"].rect.cx, [landings["sel_b"]])
         entries = [*landings.items(), ("sel", sel_x)]
-        for net, x in entries + [(net, column.cx) for net, column in drops.items()]:
+        for net, x in entries:
             spans[net].append((x - VIA2_RUN // 2, x + VIA2_RUN // 2))
+        for net in SWITCHED:
+            if drops is None:
+                spans[net].append((0, right))
+            else:
+                spans[net].append((drops[net] - VIA2_RUN // 2, drops[net] + VIA2_RUN // 2))
         for net in ("vbn", "vbp"):
             spans[net].append((right - PORT_LENGTH, right))
         spans["sel"].append((0, PORT_LENGTH))
@@ -264,7 +239,6 @@ class Comparator:
         (nmos_inner, nmos_metal), (pmos_inner, pmos_metal) = _draw_rings(
             drawing, [("p", nmos_rows, nmos_xs), ("n", pmos_rows, pmos_xs)], row_y, heights, row_y + lowest)
         pmos_well = pmos_inner.grown(tech.TAP_WIDTH + tech.NWELL_OVER_MV_DIFF)
-        gate_y = pmos_inner.y1 + tech.TAP_WIDTH + NTAP_TO_PTAP - box(gate_cells["READY"], tech.TAP).y0
 
         # Draw each channel track over its own span, and enter the tracks from below on metal 3
         for net, (x0, x1) in extent.items():
@@ -307,9 +281,8 @@ class Comparator:
         if sel_x < gate_b.cx:
             drawing.rect(tech.MET2, Rect(sel_x - VIA2_RUN // 2, gate_b.y0, gate_b.cx, gate_b.y1))
         signals.append(metal3(drawing, sel_x, gate_b.cy, heights["sel"], upright=sel_x == gate_b.cx))
-        drawing.pin("sel", tech.MET2, Rect(0, heights["sel"] - TRACK_HALF, PORT_LENGTH, heights["sel"] + TRACK_HALF))
         for net in ("vbn", "vbp"):
-            drawing.pin(net, tech.MET2, Rect(right - PORT_LENGTH, heights[net] - TRACK_HALF, right,
+            drawing.pin(net, tech.MET2, Rect(extent[net][0], heights[net] - TRACK_HALF, right,
                                              heights[net] + TRACK_HALF))
 
         # Refuse metal 3 of this block within the MIM's reach, where it would be read as part of the bottom plate
@@ -351,97 +324,18 @@ class Comparator:
             drawing.rect(tech.MET1, Rect(x - POWER_WIRE // 2, pair_ring.y1 - WIRE, x + POWER_WIRE // 2,
                                          pmos_metal.y0 + WIRE))
 
-        # Place the gate row above the rings, its p-tap rings toward them
-        self._draw_gates(drawing, gate_cells, gate_y, heights, nmos_metal, pmos_metal)
+        # Mark the switching nets' tracks, the left side of the switch's ring, which is tied to the NMOS ring, and
+        # the top side of the PMOS ring as the supplies
+        for net in SWITCHED:
+            start, end = extent[net]
+            drawing.pin(net, tech.MET2, Rect(start, heights[net] - TRACK_HALF, end, heights[net] + TRACK_HALF))
+        drawing.pin("vss", tech.MET1, sample["vss"].rect)
+        drawing.pin("vdd", tech.MET1, Rect(pmos_metal.x0, pmos_metal.y1 - WIRE, pmos_metal.x1, pmos_metal.y1))
 
         # Cover the block with the thick-oxide marker, which every device here needs
         drawing.rect(tech.HVI, drawing.extent())
         drawing.finish()
         return drawing
-
-    def _draw_gates(self, drawing: Drawing, cells: dict[str, Drawing], y: int, heights: dict[str, int],
-                    nmos_metal: Rect, pmos_metal: Rect) -> None:
-        """Place the gate row at height y, wire it, drop its switching nets to the channel and join its supplies."""
-        nets = self._instance_nets()
-        x = 0
-        columns: dict[str, list[Rect]] = {}
-        drops: dict[str, Rect] = {}
-        supplies: dict[str, Rect] = {}
-        for name, mirror in GATES:
-            for pin in drawing.place(cells[name], x, y, mirror):
-                net = nets[name][pin.net]
-                if pin.layer != tech.MET2:
-                    supplies.setdefault(net, pin.rect)
-                    continue
-                columns.setdefault(net, []).append(pin.rect)
-                if (net, name) in DROPS:
-                    drops[net] = pin.rect
-            x += frame(cells[name]).width
-        width, top = x, y + frame(cells["BUF1"]).height
-
-        # Join the columns of each net on its track over or under the cells
-        for net, height in GATE_TRACKS.items():
-            level = y + height
-            for column in columns[net]:
-                if column.y1 < level:
-                    drawing.rect(tech.MET2, Rect(column.x0, column.y1, column.x1, level))
-                elif column.y0 > level:
-                    drawing.rect(tech.MET2, Rect(column.x0, level, column.x1, column.y0))
-            track(drawing, min(column.x0 for column in columns[net]), max(column.x1 for column in columns[net]), level)
-
-        # Drop each switching net from its column to its channel track on metal 3
-        for net, column in drops.items():
-            if column.y0 > y + DROP_VIA:
-                drawing.rect(tech.MET2, Rect(column.x0, y + DROP_VIA, column.x1, column.y0))
-            metal3(drawing, column.cx, y + DROP_VIA, heights[net], upright=True)
-
-        # Take cmp_out straight up to the top side
-        out = columns["cmp_out"][0]
-        drawing.rect(tech.MET2, Rect(out.x0, out.y1, out.x1, top))
-        drawing.pin("cmp_out", tech.MET2, Rect(out.x0, top - PORT_LENGTH, out.x1, top))
-
-        # Run the rings' outer sides into supply rails along the row, out to the left side, and the vss rail on
-        # over the NMOS ring where the row ends short of it
-        vss, vdd = supplies["vss"], supplies["vdd"]
-        rail_end = max(width - vss.x0, nmos_metal.x0 + 2 * JOINT_INSET)
-        vss_rail = drawing.rect(tech.MET1, Rect(0, vss.y0, rail_end, vss.y0 + WIRE))
-        vdd_rail = drawing.rect(tech.MET1, Rect(0, vdd.y1 - WIRE, width, vdd.y1))
-        drawing.pin("vss", tech.MET1, Rect(0, vss_rail.y0, PORT_LENGTH, vss_rail.y1))
-        drawing.pin("vdd", tech.MET1, Rect(0, vdd_rail.y0, PORT_LENGTH, vdd_rail.y1))
-
-        # Join the NMOS ring to the vss rail, and the PMOS ring to the vdd rail past the row's right end
-        drop = max(width, pmos_metal.x0)
-        drawing.rect(tech.MET1, Rect(width, vdd_rail.y0, drop + POWER_WIRE, vdd_rail.y1))
-        drawing.rect(tech.MET1, Rect(drop, pmos_metal.y1 - WIRE, drop + POWER_WIRE, vdd_rail.y1))
-        if drop + POWER_WIRE > pmos_metal.x1:
-            drawing.rect(tech.MET1, Rect(pmos_metal.x1 - WIRE, pmos_metal.y1 - WIRE, drop + POWER_WIRE, pmos_metal.y1))
-        reach = (max(nmos_metal.x0, vss.x0) + JOINT_INSET, min(nmos_metal.x1, rail_end) - JOINT_INSET)
-        for x in sorted({reach[0], snap((reach[0] + reach[1]) // 2), reach[1]}):
-            drawing.rect(tech.MET1, Rect(x - POWER_WIRE // 2, nmos_metal.y1 - WIRE, x + POWER_WIRE // 2, vss_rail.y1))
-
-    def _gate_cells(self) -> dict[str, Drawing]:
-        """Drawings of the gate row's cells by instance, each kind of cell drawn once."""
-        kinds = {cell.name: cell.draw() for cell in (self.inverter, self.delay, self.nand)}
-        return {element.name: kinds[element.cell] for element in self.subcircuit().elements()
-                if isinstance(element, Instance) and element.cell in kinds}
-
-    def _drops(self, cells: dict[str, Drawing]) -> dict[str, Rect]:
-        """The column, in the gate row placed at height zero, from which each switching net drops to the channel."""
-        nets = self._instance_nets()
-        x, columns = 0, {}
-        for name, mirror in GATES:
-            for pin in placed_pins(cells[name], x, 0, mirror):
-                if (nets[name][pin.net], name) in DROPS:
-                    columns[nets[name][pin.net]] = pin.rect
-            x += frame(cells[name]).width
-        return columns
-
-    def _instance_nets(self) -> dict[str, dict[str, str]]:
-        """Each instance's nets by port, as the subcircuit connects them."""
-        ports = {cell.name: cell.ports for cell in (self.pair, self.replica, self.sample, self.inverter, self.delay,
-                                                     self.nand)}
-        return {element.name: {port.name: net for port, net in zip(ports[element.cell], element.nets)}
-                for element in self.subcircuit().elements() if isinstance(element, Instance)}
 
     def _check(self, rows: list[FingerRow]) -> None:
         """Refuse islands whose transistors differ from devices(), up to names and the order of drain and source."""

@@ -7,10 +7,11 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from cacwin import tech
-from cacwin.blocks.comparator import Comparator
-from cacwin.layout import STACK_PAD, Drawing, Pin, Port, Rect, box, by_net, frame, metal4, placed_pins, stack
+from cacwin.blocks.comparator import SWITCHED, Comparator
+from cacwin.layout import STACK_PAD, Drawing, Pin, Port, Rect, box, by_net, centred, frame, metal4, placed_pins, stack
 from cacwin.netlist import Instance, Subcircuit, instance
-from cacwin.primitives.logic import Inverter, Latch, Nand2, StarvedInverter, Tristate
+from cacwin.primitives.gate_row import GateRow, Member, member
+from cacwin.primitives.logic import CELL_HEIGHT, Inverter, Latch, Nand2, StarvedInverter, Tristate
 from cacwin.primitives.mim_array import MimArray
 from cacwin.primitives.mirror import Mirror
 from cacwin.primitives.switch import ResetSwitch
@@ -21,42 +22,53 @@ PORTS = (Port("vdd", "INOUT", "POWER"), Port("vss", "INOUT", "GROUND"), Port("vr
          Port("vbn", "INPUT", "ANALOG"), Port("xsel", "INPUT", "SIGNAL"), Port("ysel", "INPUT", "SIGNAL"),
          Port("ack", "INPUT", "SIGNAL"), Port("passen", "INPUT", "SIGNAL"), Port("pass", "OUTPUT", "SIGNAL"))
 
-# Gate rows from left to right: the lower row is flipped so that its n-wells meet the comparator's
-LOWER_ROW = ("LATCH", "PASSEN", "DRIVER", "SELECT", "SEL", "HOLD")
-UPPER_ROW = ("ACKBUF", "KEEP", "ACK", "RESETBUF")
+# Gate rows from left to right: the lower row faces the comparator and holds its sequencing and output buffer
+LOWER_ROW = ("BUF0", "BUF1", "SELECT", "SEL", "ENABLE", "DELAY0", "DELAY1", "READY", "READYBUF")
+UPPER_ROW = ("PASSEN", "LATCH", "DRIVER", "HOLD", "ACK", "KEEP", "ACKBUF", "RESETBUF")
 
-# Nets that leave the channel at the left side as ports
-LEFT_PORTS = ("passen", "pass", "ack", "xsel", "ysel")
+# Nets that leave the gate rows at the left side as ports, and nets that drop to the comparator's tracks
+LEFT_PORTS = ("xsel", "ysel", "ack", "passen", "pass")
+COMPARATOR_NETS = ("sel", "sel_b", "ready", "ready_b", "enable_b", "second", "vbn")
 
-# The comparator and the gate rows start at MARGIN, leaving the left margin to vss on metal 1 and to risers: vcap
-# on metal 2 and sel on metal 3
+# Left margin, which carries vss on metal 1 from the mirror's ring to the gate rows and vcap on metal 2 from its
+# bus on metal 4 to the comparator's input
 MARGIN = 800
-VCAP_X = 300
-SELECT_X = 350
 VSS_WIDTH = 300
+VCAP_X = 500
 
-# Spacing of the pair's n-tap from the mirror's p-tap ring, and of the switch's ring from the mirror's
+# Spacings that the floorplan keeps: a tap in an n-well to a p-tap, a MIM to metal 3 that is not its bottom
+# plate, and metal 3 and metal 4 and MIMs of the comparator to those of the tier under it
 NTAP_TO_PTAP = 760
-TAP_SPACE = 270
+MIM_TO_METAL3 = 1340
+WIDE_SPACE = 400
+CLEARANCES = ((tech.MET3, WIDE_SPACE), (tech.MET4, WIDE_SPACE), (tech.CAPM, MIM_TO_METAL3))
+HEIGHT_STEP = 100
 
-# Metal widths: metal 1 and metal 2 wires, supply straps, risers on metal 2, and the pads of via2
-WIRE = tech.LICON_DIFF.size + 2 * tech.MCON_CUT.above_enclosure
-POWER_WIRE = 300
+# Metal widths: risers on metal 2, the pads of via2, port pins, and the gate rows' tracks on metal 3 with their
+# pitch and their distance from the rows' shared rail and outer rails
 RISER = tech.VIA1_CUT.size + 2 * tech.VIA1_CUT.above_enclosure
 VIA2_PAD = tech.VIA2_CUT.size + 2 * tech.VIA2_CUT.above_enclosure
 PORT_LENGTH = 500
+TRACK = VIA2_PAD
+TRACK_PITCH = TRACK + tech.SPACE[tech.MET3]
+ZONE_INSET = 200
+MIN_TRACK = 750
 
-# Channel between the gate rows: metal 1 tracks as high as a via1's metal 1 pad is wide, at a pitch that keeps
-# the pads' ends apart, crossed by the pins' metal 2 columns
-TRACK_WIDTH = tech.VIA1_CUT.size + 2 * tech.VIA1_CUT.below_enclosure
-VIA1_LENGTH = tech.VIA1_CUT.size + 2 * tech.VIA1_CUT.below_end
-TRACK_PITCH = VIA1_LENGTH + tech.SPACE[tech.MET1]
-COLUMN_SPACE = tech.SPACE[tech.MET2]
+# Pitch of the metal 4 drops and jumpers, and the step by which a drop looks for a free place
+DROP_PITCH = STACK_PAD + tech.SPACE[tech.MET4]
+DROP_STEP = 50
 
-# Heights of the vcap bus over div0 and of div1's metal 3 over the bus, which keep the metal 3 apart
-BUS_OVER_DIV = 880
-BUS_TO_DIV = 880
-OUT_INSET = 100
+# Step and count of the places along a gate pin of the tier where its exit is tried
+EXIT_STEP = 50
+EXIT_STEPS = 160
+
+# Room between the left margin's risers and the gate rows, and a height above every block, to which a drop's
+# clearance is checked
+LOGIC_CLEAR = 400
+ABOVE = 1_000_000
+
+# Shift of the node's riser off the switch's node pin, away from the via2 of the dummy's gate beside it
+NODE_SHIFT = 60
 
 
 @dataclass(frozen=True)
@@ -65,7 +77,7 @@ class FilterCell:
 
     sel is xsel AND ysel. The reset switch closes when ack rises while the cell is selected, and a NAND latch keeps
     it closed, whatever ack does, until sel_hold falls. sel_hold follows sel up at once and down only after a
-    starved inverter, biased from vbn, has discharged (about 10 ns), so the switch holds the node at vrs while the
+    starved inverter, biased from vbn, has discharged (about 6 ns), so the switch holds the node at vrs while the
     comparator powers down and its holds settle. The latch is transparent while passen is low and holds the
     comparator's verdict while passen is high, and the tri-state driver puts it on pass while sel is high.
     """
@@ -75,6 +87,7 @@ class FilterCell:
     reset: ResetSwitch
     comparator: Comparator
     inverter: Inverter
+    delay: Inverter
     nand: Nand2
     latch: Latch
     driver: Tristate
@@ -95,8 +108,21 @@ class FilterCell:
                                             "vss": "vss"})])
         circuit.group("comparator").append(
             instance("COMPARATOR", self.comparator, {"vcap": "vcap", "vth": "vth", "vbp": "vbp", "vbn": "vbn",
-                                                      "sel": "sel", "sel_b": "sel_b", "cmp_out": "cmp_out",
-                                                   **supplies}))
+                                                      "sel": "sel", "sel_b": "sel_b", "ready": "ready",
+                                                      "ready_b": "ready_b", "enable_b": "enable_b",
+                                                      "second": "second", **supplies}))
+
+        # Comparator output buffer and sequencing
+        inverter, delay = self.inverter, self.delay
+        circuit.group("comparator output buffer").extend([
+            instance("BUF0", inverter, {"in": "second", "out": "second_b", **supplies}),
+            instance("BUF1", inverter, {"in": "second_b", "out": "cmp_out", **supplies})])
+        circuit.group("comparator sequencing").extend([
+            instance("ENABLE", inverter, {"in": "sel", "out": "enable_b", **supplies}),
+            instance("DELAY0", delay, {"in": "sel", "out": "delayed_b", **supplies}),
+            instance("DELAY1", delay, {"in": "delayed_b", "out": "sel_delayed", **supplies}),
+            instance("READY", self.nand, {"a": "sel", "b": "sel_delayed", "out": "ready_b", **supplies}),
+            instance("READYBUF", inverter, {"in": "ready_b", "out": "ready", **supplies})])
 
         # Select, reset and verdict logic
         circuit.group("handshake logic").extend([
@@ -114,308 +140,386 @@ class FilterCell:
                                               **supplies})])
         return circuit
 
+    def gate_rows(self) -> GateRow:
+        """The gate rows of the cell, drawn with their pins unmarked for the cell to route."""
+        parts = {element.name: element for element in self.subcircuit().elements() if isinstance(element, Instance)}
+        gates = {cell.name: cell for cell in (self.inverter, self.delay, self.nand, self.latch, self.driver, self.hold)}
+
+        def row(names: tuple[str, ...]) -> tuple[Member, ...]:
+            return tuple(member(name, gates[parts[name].cell], dict(zip((port.name for port in
+                                                                        gates[parts[name].cell].ports),
+                                                                       parts[name].nets)))
+                         for name in names)
+
+        return GateRow(row(LOWER_ROW), row(UPPER_ROW), name=f"{self.name}_gates", marked=False)
+
     def draw(self) -> Drawing:
         drawing = Drawing(self.name)
-        mirror_cell, capacitor_cell, switch_cell = self.mirror.draw(), self.capacitor.draw(), self.reset.draw()
-        comparator_cell = self.comparator.draw()
-        mirror_tap, capm = box(mirror_cell, tech.TAP), box(capacitor_cell, tech.CAPM)
+        tier_cell = self.mirror.draw(beside=self.reset.draw(ring=False))
+        capacitor_cell = self.capacitor.draw()
+        logic_cell = self.gate_rows().draw()
 
-        # Place the mirror at the origin and the MIM over it, clear of the stacks at the mirror's output and div
-        # pins, level with the mirror's top or standing on its bottom where it is taller
-        mirror = by_net(drawing.place(mirror_cell, 0, 0))
-        out, div0, div1 = mirror["out"].rect, mirror["div0"].rect, mirror["div1"].rect
-        line_y = out.cy
-        out_x = out.x0 + STACK_PAD // 2 + OUT_INSET
-        stacks_x = max(out_x, div0.cx, div1.cx) + STACK_PAD // 2
-        capacitor_x = stacks_x + max(MIM_TO_METAL3 - capm.x0, WIDE_SPACE)
-        capacitor_y = max(0, frame(mirror_cell).height - frame(capacitor_cell).height)
+        # Place the MIM over the mirror's array, right of the stack on the output track and clear of the reset
+        # switch's stacks, or where it is too wide for that, left of the tier, which then moves right
+        local_tier = by_net(tier_cell.pins)
+        capm, plate = box(capacitor_cell, tech.CAPM), box(capacitor_cell, tech.MET3)
+        out_x = local_tier["out"].rect.x0 + STACK_PAD // 2
+        over = out_x + STACK_PAD // 2 + max(MIM_TO_METAL3 - capm.x0, WIDE_SPACE - plate.x0)
+        switch_x = min(pin.rect.x0 for net, pin in local_tier.items() if net in ("node", "level", "gate", "gate_b"))
+        if over + capm.x1 + MIM_TO_METAL3 + STACK_PAD // 2 <= switch_x:
+            tier_x, capacitor_x = 0, over
+            capacitor_y = max(0, frame(tier_cell).height - frame(capacitor_cell).height)
+        else:
+            capacitor_x = VCAP_X + STACK_PAD // 2 + max(MIM_TO_METAL3 - capm.x0, WIDE_SPACE - plate.x0)
+            tier_x, capacitor_y = capacitor_x + plate.x1 + WIDE_SPACE, 0
+        tier = by_net(drawing.place(tier_cell, tier_x, 0))
         capacitor = by_net(drawing.place(capacitor_cell, capacitor_x, capacitor_y))
-        capm = capm.moved(capacitor_x, capacitor_y)
+        tier_tap = box(tier_cell, tech.TAP).moved(tier_x, 0)
+        out, tier_ring = tier["out"].rect, tier["vss"].rect
 
-        # Place the reset switch at the right side, mirrored so that its node faces the MIM, with its node on the
-        # line of the mirror's output, clear of the mirror's ring and of the MIM's reach, and at least as far
-        # right as the comparator's right side
-        switch_width = frame(switch_cell).width
-        switch_local = by_net(switch_cell.pins)
-        nearest = min(switch_width - pin.rect.cx for pin in switch_local.values() if pin.layer == tech.MET2)
-        cells = self._gate_cells()
-        lower_width = sum(frame(cells[name]).width for name in LOWER_ROW)
-        switch_x = max(mirror_tap.x1 + TAP_SPACE - (switch_width - box(switch_cell, tech.TAP).x1),
-                       capm.x1 + MIM_TO_METAL3 + STACK_PAD // 2 - nearest,
-                       MARGIN + frame(comparator_cell).width - switch_width,
-                       MARGIN + lower_width + RIGHT_ROOM - switch_width)
-
-        # Keep the switch's gate stacks, which reset and reset_b reach from the channel, clear of vbn's riser
-        vbn_x = MARGIN + by_net(comparator_cell.pins)["vbn"].rect.x0 + VBN_INSET
-        gates = [switch_width - switch_local[port].rect.cx for port in ("gate", "gate_b")]
-        if any(abs(switch_x + offset - vbn_x) < RISER_CLEAR for offset in gates):
-            switch_x = max(switch_x, vbn_x + RISER_CLEAR - min(gates))
-        switch_y = line_y - switch_local["node"].rect.cy
-        switch = by_net(drawing.place(switch_cell, switch_x, switch_y, mirror=True))
-        right = switch_x + switch_width
-
-        # Join vcap on metal 4: the mirror's output, the MIM's top plate and the switch's node on one line, and a
-        # bus from the output to the left margin, where it drops to metal 2
-        node, top = switch["node"].rect, capacitor["top"].rect
-        stack(drawing, out_x, line_y)
-        stack(drawing, node.cx, node.cy)
-        metal4(drawing, [(out_x, line_y), (node.cx, line_y)])
-        metal4(drawing, [(top.cx, line_y), (top.cx, top.cy)])
-        bus_y = div0.cy + BUS_OVER_DIV
-        metal4(drawing, [(out_x, line_y), (out_x, bus_y), (VCAP_X, bus_y)])
-        stack(drawing, VCAP_X, bus_y)
-        drawing.label("vcap", tech.MET4, node.cx, line_y)
-
-        # Tie the MIM's bottom plate to the mirror's top ring
+        # Tie the MIM's bottom plate to the top side of the tier's ring, or to the vss strap under it
         bottom = capacitor["bottom"].rect
-        ring_y = mirror_tap.y1 - tech.TAP_WIDTH // 2
-        if not bottom.y0 <= ring_y <= bottom.y1 or bottom.cx > mirror_tap.x1 - tech.TAP_WIDTH:
-            raise ValueError(f"{self.name}: the MIM's bottom plate does not reach the mirror's ring")
+        ring_y = tier_tap.y1 - tech.TAP_WIDTH // 2 if tier_x == 0 else tier_ring.y0 + VSS_WIDTH // 2
+        if not bottom.y0 <= ring_y <= bottom.y1:
+            raise ValueError(f"{self.name}: the MIM's bottom plate does not reach the tier's ring")
         drawing.via(tech.VIA2_CUT, bottom.cx, ring_y)
         drawing.via(tech.VIA1_CUT, bottom.cx, ring_y)
 
-        # Bring the mirror's inputs out to the left side: ssn and iref on metal 2, and the div bits on metal 3,
-        # div1 lowered below the replica capacitor's reach
-        ssn = mirror["ssn"].rect
-        ssn_x = ssn.x0 + RISER
-        drawing.via(tech.VIA1_CUT, ssn_x, ssn.cy)
-        drawing.pin("ssn", tech.MET2, drawing.rect(tech.MET2, Rect(0, ssn.cy - RISER // 2, ssn_x, ssn.cy + RISER // 2)))
-        iref = mirror["iref"].rect
-        drawing.pin("iref", tech.MET2, drawing.rect(tech.MET2, Rect(0, iref.y0, iref.x0 + PORT_LENGTH, iref.y1)))
-        for net, pin, y in (("div0", div0, div0.cy), ("div1", div1, bus_y + BUS_TO_DIV)):
-            drawing.via(tech.VIA1_CUT, pin.cx, pin.cy, horizontal=False)
-            if y != pin.cy:
-                drawing.rect(tech.MET2, Rect(pin.cx - RISER // 2, min(y, pin.cy), pin.cx + RISER // 2, max(y, pin.cy)))
-            drawing.via(tech.VIA2_CUT, pin.cx, y)
-            wire = drawing.rect(tech.MET3, Rect(0, y - VIA2_PAD // 2, pin.cx, y + VIA2_PAD // 2))
-            drawing.pin(net, tech.MET3, Rect(0, wire.y0, PORT_LENGTH, wire.y1))
+        # Join vcap on metal 4: the output track and the MIM's top plate on one line, which runs on as a bus to the
+        # left margin, where it drops to metal 2; a tier right of the MIM reaches the margin on its track
+        top = capacitor["top"].rect
+        line_y = out.cy
+        if tier_x == 0:
+            stack(drawing, tier_x + out_x, line_y)
+        else:
+            drawing.rect(tech.MET2, Rect(VCAP_X - RISER // 2, out.y0, out.x1, out.y1))
+        metal4(drawing, [(VCAP_X, line_y), (top.cx, line_y), (top.cx, top.cy)])
+        stack(drawing, VCAP_X, line_y)
+        drawing.label("vcap", tech.MET4, VCAP_X, line_y)
 
-        # Take vrs from the switch to the right side, and tie the switch's ring to the mirror's on metal 1, filling
-        # the implant between the rings where they stand close
-        level = switch["level"].rect
-        vrs = drawing.rect(tech.MET2, Rect(level.x0, level.y0, right, level.y1))
-        drawing.pin("vrs", tech.MET2, Rect(right - PORT_LENGTH, vrs.y0, right, vrs.y1))
-        ring, mirror_ring = switch["vss"].rect, mirror["vss"].rect
-        switch_left = switch_x + (switch_x + switch_width - ring.x1)
-        drawing.rect(tech.MET1, Rect(frame(mirror_cell).width - mirror_ring.x1, ring.y0, switch_left + WIRE,
-                                     ring.y0 + WIRE))
-        local_tap = box(switch_cell, tech.TAP)
-        tap_left = switch_x + switch_width - local_tap.x1
-        if tap_left - mirror_tap.x1 < 2 * tech.IMPLANT_ENCLOSURE + IMPLANT_SPACE:
-            drawing.rect(tech.PSDM, Rect(mirror_tap.x1, switch_y + local_tap.y0 - tech.IMPLANT_ENCLOSURE, tap_left,
-                                         switch_y + local_tap.y1 + tech.IMPLANT_ENCLOSURE))
+        # Reach the switch's node on metal 2, from the end of the output track up to the first height whose way to
+        # the node is free and then beside the switch, which keeps the metal 4 over the switch free for the drops
+        # to its gates
+        self._node_riser(drawing, tier, frame(tier_cell).height)
 
-        # Place the comparator over the band, its pair's n-tap clear of the mirror's ring and its metal clear of
-        # the band's metal 3, metal 4 and MIM, and rise from the vcap bus to its input on metal 2
-        comparator_y = self._comparator_height(drawing, comparator_cell,
-                                               mirror_tap.y1 + NTAP_TO_PTAP - box(comparator_cell, tech.TAP).y0)
-        comparator_pins = drawing.place(comparator_cell, MARGIN, comparator_y)
-        comparator = {pin.net: pin for pin in comparator_pins if pin.layer != tech.MET3}
-        vcap = comparator["vcap"].rect
-        drawing.rect(tech.MET2, Rect(VCAP_X - RISER // 2, bus_y - STACK_PAD // 2, VCAP_X + RISER // 2, vcap.y1))
+        # Choose where each net drops from the gate rows, to the comparator's tracks and to the reset switch's
+        # gates, from the rows' pins and a first drawing of the comparator, whose width and lower channel do not
+        # depend on the drops
+        probe = self.comparator.draw()
+        ring = _only(by_net_list(probe.pins), "vdd", tech.MET1)
+        strap = _only(by_net_list(logic_cell.pins), "vdd", tech.MET2)
+        logic_x = max(MARGIN + LOGIC_CLEAR, min(frame(probe).width - frame(logic_cell).width,
+                                               ring.x1 - RISER - strap.cx) + MARGIN)
+        comparator_x = max(MARGIN, logic_x + strap.cx + RISER - ring.x1)
+        local: dict[str, list[Pin]] = {}
+        for pin in placed_pins(logic_cell, logic_x, 0):
+            local.setdefault(pin.net, []).append(pin)
+        comparator_y = self._comparator_height(drawing, probe, comparator_x,
+                                               tier_tap.y1 + NTAP_TO_PTAP - box(probe, tech.TAP).y0)
+        fixed = {"reset": tier["gate"].rect, "reset_b": tier["gate_b"].rect}
+        verticals = self._verticals(drawing, local, fixed, probe, comparator_x, comparator_y)
+        switched = {net: x - comparator_x for net, x in verticals.items() if net in SWITCHED}
+
+        # Place the comparator over the tier, its pair's n-tap clear of the tier's p-tap ring and its metal clear
+        # of the tier's metal 3, metal 4 and MIM, where the first drawing stood, since the drops change only its
+        # metal 2
+        comparator_cell = self.comparator.draw(switched)
+        comparator: dict[str, list[Pin]] = {}
+        for pin in drawing.place(comparator_cell, comparator_x, comparator_y):
+            comparator.setdefault(pin.net, []).append(pin)
+        right = max(comparator_x + frame(comparator_cell).width, tier_x + frame(tier_cell).width)
+
+        # Rise from the vcap bus to the comparator's input on metal 2, and bring vth to the left side
+        vcap = comparator["vcap"][0].rect
+        drawing.rect(tech.MET2, Rect(VCAP_X - RISER // 2, line_y - STACK_PAD // 2, VCAP_X + RISER // 2, vcap.y1))
         drawing.rect(tech.MET2, Rect(VCAP_X - RISER // 2, vcap.y0, vcap.x1, vcap.y1))
-        comparator_right = MARGIN + frame(comparator_cell).width
-
-        # Bring the comparator's left pins to the left side, and its vbp and vbn pins are on the right side
-        vth = comparator["vth"].rect
+        vth = _only(comparator, "vth", tech.MET2)
         drawing.pin("vth", tech.MET2, drawing.rect(tech.MET2, Rect(0, vth.y0, vth.x1, vth.y1)))
         for net in ("vbp", "vbn"):
-            pin = comparator[net].rect
-            wire = drawing.rect(tech.MET2, Rect(pin.x0, pin.y0, right, pin.y1))
+            track = _only(comparator, net, tech.MET2)
+            wire = drawing.rect(tech.MET2, Rect(track.x0, track.y0, right, track.y1))
             drawing.pin(net, tech.MET2, Rect(right - PORT_LENGTH, wire.y0, right, wire.y1))
 
-        # Stack the gate rows over the comparator and route them
-        comparator_top = comparator_y + frame(comparator_cell).height
-        wells = comparator_cell.region(tech.NWELL) & db.Region(db.Box(0, frame(comparator_cell).height - WELL_PROBE,
-                                                                      comparator_right, frame(comparator_cell).height))
-        gate_row = (MARGIN + wells.bbox().left, MARGIN + wells.bbox().right)
-        top_y, vss_top = self._draw_logic(drawing, comparator, comparator_pins, switch, comparator_top, gate_row,
-                                          right)
+        # Bring the tier's inputs out: iref and ssn to the left side, vrs and the div bits to the right side
+        self._tier_ports(drawing, tier, right, line_y)
 
-        # Run vss up the left margin from the mirror's ring past the comparator's gate row to the lower gate row
-        vss = comparator["vss"].rect
-        riser = drawing.rect(tech.MET1, Rect(0, mirror_ring.y0, VSS_WIDTH, vss_top))
-        drawing.rect(tech.MET1, Rect(0, vss.y0, vss.x1, vss.y1))
+        # Place the gate rows over the comparator at its right side, their p-tap strip clear of its rings, and
+        # route them
+        comparator_top = comparator_y + box(comparator_cell, tech.TAP).y1
+        logic_y = comparator_top + NTAP_TO_PTAP - tech.HVI_ENCLOSURE
+        logic: dict[str, list[Pin]] = {}
+        for pin in drawing.place(logic_cell, logic_x, logic_y):
+            logic.setdefault(pin.net, []).append(pin)
+        targets = {net: _only(comparator, net, tech.MET2) if net == "vbn" else _track(comparator, net)
+                   for net in COMPARATOR_NETS}
+        targets |= {"reset": tier["gate"].rect, "reset_b": tier["gate_b"].rect}
+        self._route_logic(drawing, logic, logic_y + tech.HVI_ENCLOSURE, verticals, targets)
+
+        # Supplies: vss up the left margin from the tier's ring to the lower gate row, tied to the comparator's
+        # rings on the way, and vdd from the rows' shared rail to the left side and down to the comparator
+        lower_vss = min((pin.rect for pin in logic["vss"]), key=lambda rect: rect.y0)
+        drawing.rect(tech.MET1, Rect(0, tier_ring.y0, tier_ring.x1, tier_ring.y0 + VSS_WIDTH))
+        riser = drawing.rect(tech.MET1, Rect(0, tier_ring.y0, VSS_WIDTH, lower_vss.y1))
+        drawing.rect(tech.MET1, Rect(0, lower_vss.y0, lower_vss.x0, lower_vss.y1))
+        tie = _only(comparator, "vss", tech.MET1)
+        drawing.rect(tech.MET1, Rect(0, tie.cy - VSS_WIDTH // 2, tie.x1, tie.cy + VSS_WIDTH // 2))
         drawing.pin("vss", tech.MET1, Rect(0, riser.y0, VSS_WIDTH, riser.y0 + PORT_LENGTH))
+        rail = _only(logic, "vdd", tech.MET1)
+        drawing.pin("vdd", tech.MET1, drawing.rect(tech.MET1, Rect(0, rail.y0, rail.x1, rail.y1)))
+        strap, ring = _only(logic, "vdd", tech.MET2), _only(comparator, "vdd", tech.MET1)
+        if not ring.x0 + RISER <= strap.cx <= ring.x1 - RISER:
+            raise ValueError(f"{self.name}: the gate rows' vdd strap misses the comparator's PMOS ring")
+        landing = ring.y0 + RISER // 2
+        drawing.rect(tech.MET2, Rect(strap.x0, landing - RISER // 2, strap.x1, strap.y1))
+        drawing.via(tech.VIA1_CUT, strap.cx, landing)
 
         # Cover the cell with the thick-oxide marker, which every device here needs
-        drawing.rect(tech.HVI, Rect(0, 0, right, top_y))
+        drawing.rect(tech.HVI, drawing.extent())
         drawing.finish()
         return drawing
 
-    def _draw_logic(self, drawing: Drawing, comparator: dict[str, Pin], comparator_pins: list[Pin],
-                    switch: dict[str, Pin], base: int, gate_row: tuple[int, int], right: int) -> tuple[int, int]:
-        """Place the two gate rows over the comparator with a routing channel between them, wire them and tie
-        their supplies; returns the cell's top and the top of the lower row's vss rail."""
-        cells = self._gate_cells()
-        nets = self._instance_nets()
-        height = frame(cells["SEL"]).height
+    def _node_riser(self, drawing: Drawing, tier: dict[str, Pin], top: int) -> None:
+        out, node = tier["out"].rect, tier["node"].rect
+        riser_x = node.x1 - RISER // 2 + NODE_SHIFT
+        own = db.Region()
+        for rect in (out, node):
+            own.insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
+        obstacles = drawing.region(tech.MET2).not_interacting(own)
+        for net in ("gate", "gate_b"):
+            pin = tier[net].rect
+            pad = centred(pin.cx, pin.cy, tech.VIA2_CUT.size, tech.VIA2_CUT.size).grown(tech.VIA2_CUT.below_end,
+                                                                                          tech.VIA2_CUT.below_end)
+            obstacles.insert(db.Box(pad.x0, pad.y0, pad.x1, pad.y1))
+        for y in range(out.cy, top - RISER, EXIT_STEP):
+            path = [Rect(out.x1 - RISER, out.cy, out.x1, y + RISER // 2),
+                    Rect(out.x1 - RISER, y - RISER // 2, riser_x + RISER // 2, y + RISER // 2),
+                    Rect(riser_x - RISER // 2, min(node.y0, y), riser_x + RISER // 2, max(node.y1, y))]
+            shapes = db.Region()
+            for rect in path:
+                shapes.insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
+            if (shapes.sized(tech.SPACE[tech.MET2]) & obstacles).is_empty():
+                for rect in path:
+                    drawing.rect(tech.MET2, rect)
+                return
+        raise ValueError(f"{self.name}: the reset switch's node finds no way to the output track")
 
-        # Place the lower row flipped over the comparator, starting at the margin
-        columns: list[_Column] = []
-        supplies: dict[str, list[Rect]] = {"vdd": [], "vss": []}
-        x = MARGIN
-        lower_end = 0
-        for name in LOWER_ROW:
-            for pin in drawing.place(cells[name], x, base, flip=True):
-                net = nets[name][pin.net]
-                if pin.layer != tech.MET2:
-                    supplies[net].append(pin.rect)
-                elif net != "cmp_out":
-                    columns.append(_Column(net, pin.rect, upper=False))
-                else:
-                    latch_d = pin.rect
-            x += frame(cells[name]).width
-            lower_end = x
-        lower_vss_top = max(rect.y1 for rect in supplies["vss"])
-        lower_vdd = min(rect.y0 for rect in supplies["vdd"])
+    def _tier_ports(self, drawing: Drawing, tier: dict[str, Pin], right: int, line_y: int) -> None:
+        """Bring iref and ssn out to the left side on metal 2 under the vcap bus, and div0, div1 and vrs to the
+        right side, each on metal 2 where that is free and else on metal 3."""
+        iref, ssn = tier["iref"].rect, tier["ssn"].rect
+        for rect in (iref, ssn):
+            if rect.y1 + tech.SPACE[tech.MET2] > line_y - STACK_PAD // 2:
+                raise ValueError(f"{self.name}: the tier's inputs must lie under its output track")
+        drawing.pin("iref", tech.MET2, drawing.rect(tech.MET2, Rect(0, iref.y0, iref.x0 + PORT_LENGTH, iref.y1)))
+        ssn_x = ssn.x0 + RISER
+        drawing.via(tech.VIA1_CUT, ssn_x, ssn.cy)
+        drawing.pin("ssn", tech.MET2, drawing.rect(tech.MET2, Rect(0, ssn.cy - RISER // 2, ssn_x, ssn.cy + RISER // 2)))
 
-        # Join cmp_out from the comparator's top straight into the latch's input
-        cmp_out = comparator["cmp_out"].rect
-        if (cmp_out.x0, cmp_out.x1) != (latch_d.x0, latch_d.x1):
-            raise ValueError(f"{self.name}: the comparator's cmp_out does not line up with the latch's input")
-        drawing.rect(tech.MET2, Rect(cmp_out.x0, cmp_out.y0, cmp_out.x1, latch_d.y0))
-        drawing.label("cmp_out", tech.MET2, cmp_out.cx, cmp_out.cy)
+        # The drops to the switch's gates will land on stacks with metal 3 pads there
+        pads = db.Region()
+        for net in ("gate", "gate_b"):
+            pin = tier[net].rect
+            pad = Rect(pin.cx, pin.cy, pin.cx, pin.cy).grown(STACK_PAD // 2, STACK_PAD * 3 // 4)
+            pads.insert(db.Box(pad.x0, pad.y0, pad.x1, pad.y1))
+        for net, source in (("div0", "div0"), ("div1", "div1"), ("vrs", "level")):
+            self._exit(drawing, net, tier[source], right, pads)
 
-        # Choose where vbn rises from the comparator's pin, clear of the comparator's metal 3, of the lower row's
-        # columns and of the switch's gate stacks, and place the upper row as far right as it stays clear of them
-        risers = [switch["gate"].rect.cx, switch["gate_b"].rect.cx]
-        vbn_x = self._vbn_riser(drawing, comparator["vbn"].rect, [column.rect.cx for column in columns] + risers,
-                                base, right)
-        upper_width = sum(frame(cells[name]).width for name in UPPER_ROW)
-        upper_x = right - RIGHT_GAP - upper_width
-        while True:
-            probe: list[_Column] = []
-            x = upper_x
-            for name in UPPER_ROW:
-                for pin in placed_pins(cells[name], x, 0):
-                    if pin.layer == tech.MET2:
-                        probe.append(_Column(nets[name][pin.net], pin.rect, upper=True))
-                x += frame(cells[name]).width
-            if all(abs(column.rect.cx - riser) >= RISER_CLEAR for column in probe for riser in risers + [vbn_x]):
-                break
-            upper_x -= tech.GRID * 10
-            if upper_x < MARGIN:
-                raise ValueError(f"{self.name}: the upper gate row finds no place clear of the switch's risers")
-        exits = self._exits(switch, vbn_x, self._sel_b_column(comparator_pins).cx)
-        tracks = _assign(columns + probe, exits)
-        first = lower_vss_top + RAIL_EXTRA + tech.SPACE[tech.MET1] + VIA1_LENGTH // 2
-        heights = {net: first + index * TRACK_PITCH for net, index in tracks.items()}
-        channel_top = max(heights.values()) + VIA1_LENGTH // 2 + tech.SPACE[tech.MET1]
+    def _exit(self, drawing: Drawing, net: str, placed: Pin, right: int, pads: db.Region) -> None:
+        """Run a pin of the tier straight to the right side, on metal 2 where that crosses no other metal 2, else on
+        metal 3 clear of metal 3, the stacks to come and the MIMs. The pin may be lengthened up or down first, to a
+        height where its vias keep clear of the metal beside it."""
+        pin, on_metal1 = placed.rect, placed.layer == tech.MET1
+        via1, via2 = tech.VIA1_CUT, tech.VIA2_CUT
+        own = db.Region(db.Box(pin.x0, pin.y0, pin.x1, pin.y1))
+        metal1 = drawing.region(tech.MET1).not_interacting(own)
+        metal2 = drawing.region(tech.MET2)
+        if not on_metal1:
+            metal2 = metal2.not_interacting(own)
+        metal3 = drawing.region(tech.MET3) + pads
+        reach = drawing.region(tech.CAPM).sized(MIM_TO_METAL3)
 
-        # Place the upper row with its vss rail clear of the top track
-        upper_vss = min(pin.rect.y0 for pin in cells["SEL"].pins if pin.net == "vss")
-        upper_y = channel_top + RAIL_EXTRA - upper_vss
-        x = upper_x
-        upper_end = upper_x + upper_width
-        upper_supplies: dict[str, list[Rect]] = {"vdd": [], "vss": []}
-        for name in UPPER_ROW:
-            for pin in drawing.place(cells[name], x, upper_y):
-                net = nets[name][pin.net]
-                if pin.layer != tech.MET2:
-                    upper_supplies[net].append(pin.rect)
-                else:
-                    columns.append(_Column(net, pin.rect, upper=True))
-            x += frame(cells[name]).width
-        top_y = upper_y + height + RAIL_EXTRA
+        def clear(shapes: list[Rect], obstacles: db.Region, space: int) -> bool:
+            region = db.Region()
+            for rect in shapes:
+                region.insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
+            return (region.sized(space) & obstacles).is_empty()
 
-        # Draw each net's track, and run each column to its track
-        spans: dict[str, list[int]] = {net: [] for net in tracks}
-        for column in columns:
-            spans[column.net].append(column.rect.cx)
-        for net, xs in exits.items():
-            spans[net].extend(xs)
-        for net, y in heights.items():
-            x0, x1 = min(spans[net]), max(spans[net])
-            drawing.rect(tech.MET1, Rect(x0 - TRACK_WIDTH // 2, y - TRACK_WIDTH // 2, x1 + TRACK_WIDTH // 2,
-                                         y + TRACK_WIDTH // 2))
-        for column in columns:
-            y = heights[column.net]
-            rect = column.rect
-            if column.upper:
-                drawing.rect(tech.MET2, Rect(rect.x0, y - VIA1_LENGTH // 2, rect.x1, rect.y0))
+        steps = [0] + [sign * step * EXIT_STEP for step in range(1, EXIT_STEPS + 1) for sign in (1, -1)]
+        for offset in steps:
+            y = pin.cy + offset
+            cut = centred(pin.cx, y, via1.size, via1.size)
+            strip = Rect(pin.x0, min(pin.y0, y), pin.x1, max(pin.y1, y))
+            lower = [strip, cut.grown(via1.below_enclosure, via1.below_end)]
+            if on_metal1 and not clear(lower, metal1, tech.SPACE[tech.MET1]):
+                continue
+            landing = cut.grown(via1.above_end, via1.above_enclosure) if on_metal1 else strip
+            wire = Rect(pin.cx, y - RISER // 2, right, y + RISER // 2)
+            if clear([landing, wire], metal2, tech.SPACE[tech.MET2]):
+                layer = tech.MET2
             else:
-                drawing.rect(tech.MET2, Rect(rect.x0, rect.y1, rect.x1, y + VIA1_LENGTH // 2))
-            drawing.via(tech.VIA1_CUT, rect.cx, y, horizontal=False)
+                cut2 = centred(pin.cx, y, via2.size, via2.size)
+                wire = Rect(pin.cx - VIA2_PAD // 2, y - VIA2_PAD // 2, right, y + VIA2_PAD // 2)
+                if not (clear([landing, cut2.grown(via2.below_enclosure, via2.below_end)], metal2, tech.SPACE[tech.MET2])
+                        and clear([wire], metal3, tech.SPACE[tech.MET3]) and clear([wire], reach, 0)):
+                    continue
+                layer = tech.MET3
+            if on_metal1:
+                drawing.cuts(via1, cut)
+                for rect in lower:
+                    drawing.rect(tech.MET1, rect)
+            drawing.rect(tech.MET2, landing)
+            if layer == tech.MET3:
+                drawing.via(via2, pin.cx, y, horizontal=False)
+            drawing.rect(layer, wire)
+            drawing.pin(net, layer, Rect(right - PORT_LENGTH, wire.y0, right, wire.y1))
+            return
+        raise ValueError(f"{self.name}: {net} finds no way from the tier to the right side")
 
-        # Ports on the left side
-        for net in LEFT_PORTS:
-            y = heights[net]
-            drawing.pin(net, tech.MET1, Rect(0, y - TRACK_WIDTH // 2, PORT_LENGTH, y + TRACK_WIDTH // 2))
+    def _verticals(self, drawing: Drawing, pins: dict[str, list[Pin]], fixed: dict[str, Rect], probe: Drawing,
+                   shift: int, height: int) -> dict[str, int]:
+        """Where each metal 4 drop and jumper of the gate rows runs: drops at the reset switch's gates, on the
+        comparator's vbn track clear of its metal 3, under their drivers for the comparator's switching tracks, and
+        jumpers between the rows for the nets with pins in both, every one a metal 4 pitch from the others.
 
-        # sel down the margin on metal 3 to the comparator's pin, and sel_b on metal 4 onto the top of the
-        # comparator's own sel_b column on metal 3
-        y, target = heights["sel"], comparator["sel"].rect
-        drawing.via(tech.VIA1_CUT, SELECT_X, y, horizontal=False)
-        drawing.rect(tech.MET2, Rect(SELECT_X - RISER // 2, target.y0, target.x1, target.y1))
-        drawing.via(tech.VIA2_CUT, SELECT_X, y, horizontal=False)
-        drawing.via(tech.VIA2_CUT, SELECT_X, target.cy)
-        drawing.rect(tech.MET3, Rect(SELECT_X - VIA2_PAD // 2, target.cy - VIA2_PAD // 2, SELECT_X + VIA2_PAD // 2,
-                                     y + VIA2_PAD // 2))
-        y, sel_b = heights["sel_b"], self._sel_b_column(comparator_pins)
-        landing = sel_b.y1 - tech.VIA3_CUT.size // 2 - tech.VIA3_CUT.below_end
-        drawing.via(tech.VIA1_CUT, sel_b.cx, y, horizontal=False)
-        stack(drawing, sel_b.cx, y)
-        drawing.via(tech.VIA3_CUT, sel_b.cx, landing, horizontal=False)
-        metal4(drawing, [(sel_b.cx, y), (sel_b.cx, landing)])
+        pins are the rows' pins placed at their final x, at any height, and (shift, height) is the comparator's
+        place. Every drop keeps clear of the metal 4 and the MIMs drawn under the comparator from its landing up.
+        """
+        taken: dict[str, int] = {}
+        signals = {net: found for net, found in pins.items() if net not in ("vdd", "vss")}
+        middle = min(pin.rect.y0 for found in signals.values() for pin in found) + CELL_HEIGHT
+        left = min(pin.rect.x0 for found in signals.values() for pin in found)
+        right = max(pin.rect.x1 for found in signals.values() for pin in found)
+        metal = drawing.region(tech.MET4).sized(tech.SPACE[tech.MET4]) + \
+            drawing.region(tech.CAPM).sized(MIM_TO_METAL3 + STACK_PAD // 2) + \
+            drawing.region(tech.MET3).sized(WIDE_SPACE + STACK_PAD // 2)
+        lowest = min(_track(by_net_list(probe.pins), net).cy for net in SWITCHED)
+        landings = {net: height + lowest for net in SWITCHED}
+        landings |= {net: target.cy for net, target in fixed.items()}
 
-        # vbn down to the comparator's pin on metal 3
-        vbn = comparator["vbn"].rect
-        x_vbn = exits["vbn"][0]
-        drawing.via(tech.VIA1_CUT, x_vbn, heights["vbn"], horizontal=False)
-        drawing.via(tech.VIA2_CUT, x_vbn, heights["vbn"], horizontal=False)
-        drawing.via(tech.VIA2_CUT, x_vbn, vbn.cy)
-        drawing.rect(tech.MET3, Rect(x_vbn - VIA2_PAD // 2, vbn.cy - VIA2_PAD // 2, x_vbn + VIA2_PAD // 2,
-                                     heights["vbn"] + VIA2_PAD // 2))
+        # Keep the landings on the comparator's tracks clear of its metal 3 that stands at their heights, as far as a
+        # MIM's plate needs: vbn's in the channel under the devices and the others anywhere in the channel over them
+        track = _only(by_net_list(probe.pins), "vbn", tech.MET2)
+        landings["vbn"] = height + track.cy
+        reach = STACK_PAD // 2 + MIM_TO_METAL3
+        highest = max(_track(by_net_list(probe.pins), net).cy for net in SWITCHED)
+        bands = {"vbn": (track.cy, track.cy), **{net: (lowest, highest) for net in SWITCHED}}
+        boxes = [polygon.bbox() for polygon in probe.region(tech.MET3).each()]
 
-        # reset and reset_b down to the switch's gates on metal 4
-        for net, port in (("reset", "gate"), ("reset_b", "gate_b")):
-            target = switch[port].rect
-            y = heights[net]
-            drawing.via(tech.VIA1_CUT, target.cx, y, horizontal=False)
-            stack(drawing, target.cx, y)
-            stack(drawing, target.cx, target.cy)
-            metal4(drawing, [(target.cx, y), (target.cx, target.cy)])
+        def free(net: str, x: int) -> bool:
+            if any(abs(x - other) < DROP_PITCH for other in taken.values()):
+                return False
+            if net in bands:
+                low, high = bands[net]
+                if any(box.left - reach < x - shift < box.right + reach and box.bottom - reach < high and
+                       low < box.top + reach for box in boxes):
+                    return False
+            bottom = landings.get(net, ABOVE)
+            line = db.Region(db.Box(x - STACK_PAD // 2, bottom - STACK_PAD, x + STACK_PAD // 2, ABOVE))
+            return (line & metal).is_empty()
 
-        # Rails: the lower row's vdd at its bottom, joined to the comparator's top rail, and its vss at its top;
-        # the upper row's vss at its bottom and vdd at its top
-        blocked = [column.rect.cx for column in columns] + exits["vbn"] + exits["reset"] + exits["reset_b"]
-        vdd_x, vss_x = _free_x(blocked, lower_end, 2)
-        lower_vdd_rail = drawing.rect(tech.MET1, Rect(MARGIN, lower_vdd - RAIL_EXTRA, vdd_x + POWER_WIRE,
-                                                      lower_vdd + WIRE))
-        lower_vss_rail = drawing.rect(tech.MET1, Rect(0, lower_vss_top - WIRE, vss_x + POWER_WIRE,
-                                                      lower_vss_top + RAIL_EXTRA))
-        upper_vss = min(rect.y0 for rect in upper_supplies["vss"])
-        upper_vdd = max(rect.y1 for rect in upper_supplies["vdd"])
-        upper_vss_rail = drawing.rect(tech.MET1, Rect(min(upper_x, vss_x - POWER_WIRE), upper_vss - RAIL_EXTRA,
-                                                      max(upper_end, vss_x + POWER_WIRE), upper_vss + WIRE))
-        vdd_rail = drawing.rect(tech.MET1, Rect(0, upper_vdd - WIRE, max(upper_end, vdd_x + POWER_WIRE),
-                                                upper_vdd + RAIL_EXTRA))
-        drawing.pin("vdd", tech.MET1, Rect(0, vdd_rail.y0, PORT_LENGTH, vdd_rail.y1))
-        comparator_vdd = comparator["vdd"].rect
-        joints = range(gate_row[0] + GATE_RING, gate_row[1] - GATE_RING - POWER_WIRE, JOINT_PITCH)
-        for joint in joints:
-            drawing.rect(tech.MET1, Rect(joint, comparator_vdd.y0, joint + POWER_WIRE, lower_vdd_rail.y1))
-        drawing.rect(tech.NWELL, Rect(gate_row[0], base - WELL_GAP, min(gate_row[1], lower_end), base + WELL_GAP))
+        def place(net: str, preferred: int, low: int, high: int) -> None:
+            for step in range(2 * max(0, high - low) // DROP_STEP + 2):
+                x = preferred + (step + 1) // 2 * DROP_STEP * (1 if step % 2 else -1)
+                if low <= x <= high and free(net, x):
+                    taken[net] = x
+                    return
+            raise ValueError(f"{self.name}: {net} finds no place to drop from the gate rows")
 
-        # Join the rows' vss across the channel on metal 2 and their vdd on metal 4
-        drawing.via(tech.VIA1_CUT, vss_x, lower_vss_rail.cy)
-        drawing.via(tech.VIA1_CUT, vss_x, upper_vss_rail.cy)
-        drawing.rect(tech.MET2, Rect(vss_x - RISER // 2, lower_vss_rail.y0, vss_x + RISER // 2, upper_vss_rail.y1))
-        for y in (lower_vdd_rail.cy, vdd_rail.cy):
-            drawing.via(tech.VIA1_CUT, vdd_x, y)
-            stack(drawing, vdd_x, y)
-        metal4(drawing, [(vdd_x, lower_vdd_rail.cy), (vdd_x, vdd_rail.cy)])
-        return top_y, lower_vss_top
+        for net, target in fixed.items():
+            place(net, target.cx, target.cx, target.cx)
+        place("vbn", right, shift + track.x0, shift + track.x1)
+        for net in SWITCHED:
+            lower = [pin.rect.cx for pin in signals[net] if pin.rect.cy < middle]
+            if not lower:
+                raise ValueError(f"{self.name}: no gate of the lower row has a pin on {net}")
+            place(net, min(lower), left, right)
+        for net, found in signals.items():
+            rows = {pin.rect.cy < middle for pin in found}
+            if rows == {True, False} and net not in taken:
+                place(net, min(pin.rect.cx for pin in found if pin.rect.cy > middle), left, right)
+        return taken
 
-    def _comparator_height(self, drawing: Drawing, comparator: Drawing, lowest: int) -> int:
-        """The lowest height, from lowest up, at which the comparator's metal 3, metal 4 and MIM keep their spacings
-        from those of the band drawn under it, and a MIM of either from the other's metal 3."""
+    def _route_logic(self, drawing: Drawing, pins: dict[str, list[Pin]], y0: int, verticals: dict[str, int],
+                     targets: dict[str, Rect]) -> None:
+        """Route the gate rows over the cells on metal 3 tracks, joined by the metal 4 drops and jumpers, with the
+        ports on their tracks at the left side.
+
+        y0 is the bottom of the lower row's p-tap strip. Each row has its own tracks over its height, and every
+        pin of a row reaches its net's track on its own metal 2 column.
+        """
+        zones = ((y0 + ZONE_INSET, y0 + CELL_HEIGHT - ZONE_INSET),
+                 (y0 + CELL_HEIGHT + ZONE_INSET, y0 + 2 * CELL_HEIGHT - ZONE_INSET))
+        count = (zones[0][1] - zones[0][0] - TRACK) // TRACK_PITCH + 1
+        signals = {net: found for net, found in pins.items() if net not in ("vdd", "vss")}
+
+        def row_of(pin: Pin) -> int:
+            return 0 if pin.rect.cy < y0 + CELL_HEIGHT else 1
+
+        # Give each net a track in every row where it has pins, spanning its pins, its drop and its port
+        reach = (tech.VIA3_CUT.size + 2 * tech.VIA3_CUT.below_end) // 2
+        spans: list[dict[str, tuple[int, int]]] = [{}, {}]
+        for net, found in signals.items():
+            for row in (0, 1):
+                xs = [pin.rect.cx for pin in found if row_of(pin) == row]
+                if not xs:
+                    continue
+                if net in verticals:
+                    xs.append(verticals[net])
+                start = 0 if net in LEFT_PORTS else min(xs) - reach
+                end = max(max(xs) + reach, start + MIN_TRACK)
+                spans[row][net] = (start, end)
+        heights: list[dict[str, int]] = [{}, {}]
+        for row in (0, 1):
+            tracks: list[list[tuple[int, int]]] = []
+            for net, (start, end) in sorted(spans[row].items(), key=lambda item: (item[1][0], item[0])):
+                for index, used in enumerate(tracks):
+                    if all(start >= other_end + tech.SPACE[tech.MET3] or end + tech.SPACE[tech.MET3] <= other_start
+                           for other_start, other_end in used):
+                        used.append((start, end))
+                        break
+                else:
+                    tracks.append([(start, end)])
+                    index = len(tracks) - 1
+                if index >= count:
+                    raise ValueError(f"{self.name}: the {('lower', 'upper')[row]} gate row needs more than {count} "
+                                     "tracks")
+                heights[row][net] = zones[row][0] + TRACK // 2 + index * TRACK_PITCH
+
+        # Draw the tracks, and rise to each from its pins on their own columns
+        half = tech.VIA2_CUT.size // 2 + tech.VIA2_CUT.below_end
+        for row in (0, 1):
+            for net, (start, end) in spans[row].items():
+                y = heights[row][net]
+                track = drawing.rect(tech.MET3, Rect(start, y - TRACK // 2, end, y + TRACK // 2))
+                if net in LEFT_PORTS:
+                    drawing.pin(net, tech.MET3, Rect(0, track.y0, PORT_LENGTH, track.y1))
+                for pin in signals[net]:
+                    if row_of(pin) == row:
+                        rect = pin.rect
+                        drawing.rect(tech.MET2, Rect(rect.x0, min(rect.y0, y - half), rect.x1, max(rect.y1, y + half)))
+                        drawing.via(tech.VIA2_CUT, rect.cx, y, horizontal=False)
+
+        # Draw the drops and jumpers, landing on every track of their net and on their target
+        for net, x in verticals.items():
+            levels = [heights[row][net] for row in (0, 1) if net in heights[row]]
+            for y in levels:
+                drawing.via(tech.VIA3_CUT, x, y)
+            if net in targets:
+                target = targets[net]
+                if not target.x0 <= x <= target.x1:
+                    raise ValueError(f"{self.name}: {net} drops beside its target {target} at {x}")
+                stack(drawing, x, target.cy)
+                levels.append(target.cy)
+            metal4(drawing, [(x, min(levels)), (x, max(levels))])
+
+    def _comparator_height(self, drawing: Drawing, comparator: Drawing, x: int, lowest: int) -> int:
+        """The lowest height, from lowest up, at which the comparator placed at x keeps its metal 3, metal 4 and MIM
+        at their spacings from those of the tier drawn under it, and a MIM of either from the other's metal 3."""
         band = {layer: drawing.region(layer) for layer, _ in CLEARANCES}
         own = {layer: comparator.region(layer) for layer, _ in CLEARANCES}
         y = lowest
         while True:
-            shift = db.Trans(MARGIN, y)
+            shift = db.Trans(x, y)
             clear = True
             for layer, space in CLEARANCES:
                 if not (own[layer].transformed(shift).sized(space) & band[layer]).is_empty():
@@ -428,134 +532,26 @@ class FilterCell:
                 return y
             y += HEIGHT_STEP
 
-    @staticmethod
-    def _sel_b_column(pins: list[Pin]) -> Rect:
-        """The comparator's sel_b column on metal 3, which rises from its pin at the left side."""
-        columns = [pin.rect for pin in pins if pin.net == "sel_b" and pin.layer == tech.MET3]
-        if len(columns) != 1:
-            raise ValueError("the comparator must mark exactly one sel_b column on metal 3")
-        return columns[0]
 
-    def _vbn_riser(self, drawing: Drawing, pin: Rect, columns: list[int], top: int, right: int) -> int:
-        """The first place along vbn's pin, from its inner end toward the right side, where a metal 3 riser keeps
-        its spacing from the metal 3 and the MIMs drawn so far and its pads keep clear of the columns and the other
-        risers."""
-        metal, mims = drawing.region(tech.MET3), drawing.region(tech.CAPM).sized(MIM_TO_METAL3)
-        x = pin.x0 + VBN_INSET
-        while x <= right - VBN_INSET:
-            riser = db.Box(x - VIA2_PAD // 2, pin.cy - VIA2_PAD // 2, x + VIA2_PAD // 2, top)
-            reach = riser.enlarged(WIDE_SPACE, WIDE_SPACE)
-            if (metal & db.Region(reach)).is_empty() and (mims & db.Region(riser)).is_empty() and \
-                    all(abs(x - other) >= RISER_CLEAR for other in columns):
-                return x
-            x += tech.GRID * 10
-        raise ValueError(f"{self.name}: vbn finds no place to rise from the comparator's pin")
-
-    def _exits(self, switch: dict[str, Pin], vbn_x: int, sel_b_x: int) -> dict[str, list[int]]:
-        """Where each net leaves the channel besides its columns."""
-        exits = {net: [TRACK_WIDTH // 2] for net in LEFT_PORTS}
-        exits["sel"] = [SELECT_X]
-        exits["sel_b"] = [sel_b_x]
-        exits["vbn"] = [vbn_x]
-        exits["reset"] = [switch["gate"].rect.cx]
-        exits["reset_b"] = [switch["gate_b"].rect.cx]
-        return exits
-
-    def _gate_cells(self) -> dict[str, Drawing]:
-        """Drawings of the gate rows' cells by instance, each kind of cell drawn once."""
-        kinds = {cell.name: cell.draw() for cell in (self.inverter, self.nand, self.latch, self.driver, self.hold)}
-        return {element.name: kinds[element.cell] for element in self.subcircuit().elements()
-                if isinstance(element, Instance) and element.cell in kinds}
-
-    def _instance_nets(self) -> dict[str, dict[str, str]]:
-        """Each instance's nets by port, as the subcircuit connects them."""
-        ports = {cell.name: cell.ports for cell in (self.mirror, self.capacitor, self.reset, self.comparator,
-                                                     self.inverter, self.nand, self.latch, self.driver, self.hold)}
-        return {element.name: {port.name: net for port, net in zip(ports[element.cell], element.nets)}
-                for element in self.subcircuit().elements() if isinstance(element, Instance)}
-
-
-# Gap between the upper row and the right side, inset of vbn's riser from the right side, and the comparator's
-# gate row, ring inset and joint pitch for the vdd joints under the lower row
-RIGHT_GAP = 800
-
-# Room right of the lower row for the supply straps that cross the channel, and the distance that keeps a riser's
-# pads clear of another riser or column
-RIGHT_ROOM = 2000
-RISER_CLEAR = 800
-VBN_INSET = 250
-
-# Spacings that the floorplan keeps: implants of one kind, a MIM to metal 3 that is not its bottom plate, and
-# metal 3 and metal 4 and MIMs of the comparator to those of the band under it
-IMPLANT_SPACE = 380
-MIM_TO_METAL3 = 1340
-WIDE_SPACE = 400
-CLEARANCES = ((tech.MET3, WIDE_SPACE), (tech.MET4, WIDE_SPACE), (tech.CAPM, MIM_TO_METAL3))
-HEIGHT_STEP = 100
-GATE_RING = 500
-WELL_PROBE = 500
-JOINT_PITCH = 4000
-WELL_GAP = 400
-
-# Width that the rails gain outward of the rings, so that a via1's pad lies on the rail
-RAIL_EXTRA = 100
-
-
-@dataclass(frozen=True)
-class _Column:
-    """A gate's pin on metal 2, run into the channel from the lower row upward or from the upper row downward."""
-
-    net: str
-    rect: Rect
-    upper: bool
-
-
-def _assign(columns: list[_Column], exits: dict[str, list[int]]) -> dict[str, int]:
-    """Give each net of the channel a track, lowest first.
-
-    A net of the lower row must lie below a net of the upper row whose column overlaps its own, and sel lies
-    two tracks below sel_b, whose risers share the margin.
-    """
-    nets = sorted({column.net for column in columns})
-    spans = {net: [column.rect.cx for column in columns if column.net == net] + exits.get(net, []) for net in nets}
-    below: dict[str, set[str]] = {net: set() for net in nets}
-    for lower in (column for column in columns if not column.upper):
-        for upper in (column for column in columns if column.upper):
-            if lower.net != upper.net and lower.rect.x0 - COLUMN_SPACE < upper.rect.x1 and \
-                    upper.rect.x0 - COLUMN_SPACE < lower.rect.x1:
-                below[upper.net].add(lower.net)
-    order: list[str] = []
-    while len(order) < len(nets):
-        ready = [net for net in nets if net not in order and below[net] <= set(order)]
-        if not ready:
-            raise ValueError("the gate rows' columns cross in the channel in a cycle")
-        order.append(min(ready, key=lambda net: (min(spans[net]), net)))
-    taken: list[list[tuple[int, int]]] = []
-    chosen: dict[str, int] = {}
-    gap = TRACK_WIDTH + tech.SPACE[tech.MET1]
-    for net in order:
-        x0, x1 = min(spans[net]), max(spans[net])
-        floor = max((chosen[other] + 1 for other in below[net]), default=0)
-        if net == "sel_b" and "sel" in chosen:
-            floor = max(floor, chosen["sel"] + 2)
-        index = floor
-        while index < len(taken) and any(x0 < end + gap and start < x1 + gap for start, end in taken[index]):
-            index += 1
-        while len(taken) <= index:
-            taken.append([])
-        taken[index].append((x0, x1))
-        chosen[net] = index
-    return chosen
-
-
-def _free_x(blocked: list[int], start: int, count: int) -> list[int]:
-    """The first places from start where a strap crosses the channel clear of the columns and risers at blocked."""
-    found: list[int] = []
-    x = start + POWER_WIRE
-    reach = RISER + COLUMN_SPACE
-    while len(found) < count:
-        if all(abs(x - other) >= RISER_CLEAR for other in blocked) and \
-                all(abs(x - other) >= 2 * reach for other in found):
-            found.append(x)
-        x += tech.GRID * 10
+def by_net_list(pins: list[Pin]) -> dict[str, list[Pin]]:
+    found: dict[str, list[Pin]] = {}
+    for pin in pins:
+        found.setdefault(pin.net, []).append(pin)
     return found
+
+
+def _only(pins: dict[str, list[Pin]], net: str, layer: tech.Layer) -> Rect:
+    """The one pin of a net on a layer."""
+    found = [pin.rect for pin in pins.get(net, []) if pin.layer == layer]
+    if len(found) != 1:
+        raise ValueError(f"expected one pin of {net} on {layer.name}, found {len(found)}")
+    return found[0]
+
+
+def _track(pins: dict[str, list[Pin]], net: str) -> Rect:
+    """The highest metal 2 pin of a switching net of the comparator, which is its track in the channel over the
+    devices."""
+    found = [pin.rect for pin in pins.get(net, []) if pin.layer == tech.MET2]
+    if not found:
+        raise ValueError(f"the comparator has no metal 2 pin on {net}")
+    return max(found, key=lambda rect: rect.cy)

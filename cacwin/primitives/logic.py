@@ -7,7 +7,6 @@ from dataclasses import dataclass
 from cacwin import tech
 from cacwin.layout import Drawing, Port, Rect
 from cacwin.netlist import Subcircuit
-from cacwin.primitives.guard_ring import GuardRing
 from cacwin.primitives.mosfet import FingerRow, RowShapes, gate_contact, mos
 
 SUPPLIES = (Port("vdd", "INOUT", "POWER"), Port("vss", "INOUT", "GROUND"))
@@ -20,20 +19,27 @@ STARVED_PORTS = (Port("in", "INPUT", "SIGNAL"), Port("out", "OUTPUT", "SIGNAL"),
 LATCH_PORTS = (Port("d", "INPUT", "SIGNAL"), Port("qb", "OUTPUT", "SIGNAL"), Port("en", "INPUT", "SIGNAL"),
                Port("enb", "INPUT", "SIGNAL"), *SUPPLIES)
 
-# Widest device that a row of the common frame holds
-WIDEST_ROW = 2000
+# Widest finger that a row of the common frame holds
+WIDEST_ROW = 1000
 
-# Room from a row's diffusion to its ring: the gate pad's licon and its spacing to the tap
+# Room from a row's diffusion to its tap strip (the gate pad's licon and its spacing), and from the NMOS row's
+# facing edge to the PMOS row's, which holds both rows' gate pads and a metal 1 track between them
 ROW_CLEARANCE = 2 * tech.POLY_LICON_TO_DIFF + tech.LICON_DIFF.size
+FACING_GAP = 1550
 
-# Room beside the rows, and the gap between the rings (Magic's least space from a tap in an n-well to a p-tap)
-SIDE_CLEARANCE = tech.MV_NDIFF_TO_PTAP
-RING_GAP = 760
+# Heights in a gate cell: the facing edges of the NMOS and PMOS rows, the n-tap strip and the middle of the vdd
+# rail, which is the top of the cell; the p-tap strip lies from zero to the tap width, under the vss rail
+NMOS_TOP = tech.TAP_WIDTH + ROW_CLEARANCE + WIDEST_ROW
+PMOS_BOTTOM = NMOS_TOP + FACING_GAP
+NTAP_Y = PMOS_BOTTOM + WIDEST_ROW + ROW_CLEARANCE
+CELL_HEIGHT = NTAP_Y + tech.TAP_WIDTH // 2
+VSS_RAIL = tech.TAP_WIDTH // 2
 
-# Heights of the inner edges of the p-tap ring and of the n-tap ring above it
-SUBSTRATE = (0, WIDEST_ROW + 2 * ROW_CLEARANCE)
-WELL_BOTTOM = SUBSTRATE[1] + 2 * tech.TAP_WIDTH + RING_GAP
-WELL = (WELL_BOTTOM, WELL_BOTTOM + WIDEST_ROW + 2 * ROW_CLEARANCE)
+# Contacted diffusion beside a gate, wide enough that neighbouring pins on metal 2 each take a via2 at one height,
+# and
+# the width of a pin's metal 2, which encloses a via2
+PIN_WIDTH = tech.VIA2_CUT.size + 2 * tech.VIA2_CUT.below_enclosure
+INNER = 2 * (PIN_WIDTH + tech.SPACE[tech.MET2]) - tech.nm(tech.MOS_L_MIN_UM)
 
 # Metal 1 track beside a row, clear of the straps' ends with room for a via
 WIRE = tech.LICON_DIFF.size + 2 * tech.MCON_CUT.above_enclosure
@@ -48,62 +54,35 @@ def pad_of(row: RowShapes, index: int) -> Rect:
 
 
 class GateLayout:
-    """A gate cell under construction: its PMOS row in an n-tap ring above its NMOS row in a p-tap ring.
+    """A gate cell under construction: its PMOS row over its NMOS row, without taps.
 
-    The rows' facing edges and both rings sit at the same heights in every gate cell, and the n-well and the
-    thick-oxide marker reach the cell's sides, so that cells placed side by side share them.
+    The cell is drawn for a gate row, which runs a p-tap strip under every cell and an n-tap strip over it, and
+    draws the wells, implants and thick-oxide marker. The rows' facing edges sit at the same heights in every cell,
+    and every supply strap is tied straight outward to the rail over its strip.
     """
 
     def __init__(self, name: str, pmos: FingerRow, nmos: FingerRow) -> None:
         for row in (pmos, nmos):
             if row.w > WIDEST_ROW:
-                raise ValueError(f"{name}: a {row.w} nm device is wider than the {WIDEST_ROW} nm of a gate row")
+                raise ValueError(f"{name}: a {row.w} nm finger is wider than the {WIDEST_ROW} nm of a gate row")
         self.drawing = Drawing(name)
-        self.pmos = pmos.draw(self.drawing, 0, WELL[0] + ROW_CLEARANCE)
-        self.nmos = nmos.draw(self.drawing, 0, SUBSTRATE[1] - ROW_CLEARANCE - nmos.w)
-
-        # Draw both rings around the wider row
-        width = max(pmos.width, nmos.width)
-        self.well = Rect(-SIDE_CLEARANCE, WELL[0], width + SIDE_CLEARANCE, WELL[1])
-        self.substrate = Rect(-SIDE_CLEARANCE, SUBSTRATE[0], width + SIDE_CLEARANCE, SUBSTRATE[1])
-        self.well_ring, self.substrate_ring = GuardRing("n", "vdd"), GuardRing("p", "vss")
-        self.well_ring.draw(self.drawing, self.well)
-        self.substrate_ring.draw(self.drawing, self.substrate)
-
-    def metal(self, inner: Rect) -> Rect:
-        """The outer edge of the metal 1 of the ring around inner."""
-        return (self.well_ring if inner is self.well else self.substrate_ring).metal(inner)
+        self.pmos = pmos.draw(self.drawing, 0, PMOS_BOTTOM)
+        self.nmos = nmos.draw(self.drawing, 0, NMOS_TOP - nmos.w)
 
     def tie(self, strap: Rect) -> Rect:
-        """Tie an end strap sideways to the nearer side of its ring."""
-        inner = self.well if strap.y0 > self.substrate.y1 else self.substrate
-        half = self.well_ring.metal_width // 2
-        metal = self.metal(inner)
-        if strap.cx < inner.cx:
-            return self.drawing.rect(tech.MET1, Rect(metal.x0 + half, strap.y0, strap.x1, strap.y1))
-        return self.drawing.rect(tech.MET1, Rect(strap.x0, strap.y0, metal.x1 - half, strap.y1))
-
-    def tie_across(self, strap: Rect) -> Rect:
-        """Tie a strap to the side of its ring that faces the other row."""
-        half = self.well_ring.metal_width // 2
-        if strap.y0 > self.substrate.y1:
-            return self.drawing.rect(tech.MET1, Rect(strap.x0, self.metal(self.well).y0 + half, strap.x1, strap.y1))
-        return self.drawing.rect(tech.MET1, Rect(strap.x0, strap.y0, strap.x1, self.metal(self.substrate).y1 - half))
+        """Tie a supply strap straight outward to its rail."""
+        if strap.y0 > NMOS_TOP:
+            return self.drawing.rect(tech.MET1, Rect(strap.x0, strap.y0, strap.x1, CELL_HEIGHT))
+        return self.drawing.rect(tech.MET1, Rect(strap.x0, VSS_RAIL, strap.x1, strap.y1))
 
     def crossing(self, x0: int, x1: int, top: int, bottom: int) -> Rect:
-        """Run metal 1 from the PMOS side down to the NMOS side through windows in both rings' metal."""
-        space = tech.SPACE[tech.MET1]
-        windows = (Rect(x0 - space, self.well.y0 - tech.TAP_WIDTH, x1 + space, self.well.y0),
-                   Rect(x0 - space, self.substrate.y1, x1 + space, self.substrate.y1 + tech.TAP_WIDTH))
-        for window in windows:
-            self.drawing.clear(tech.MET1, window)
-            self.drawing.clear(tech.MCON, window.grown(tech.MCON_CUT.above_end, 0), whole=True)
+        """Run metal 1 from the PMOS side down to the NMOS side."""
         return self.drawing.rect(tech.MET1, Rect(x0, bottom, x1, top))
 
     @property
     def gap(self) -> int:
-        """Height of the middle of the gap between the rings."""
-        return (self.substrate.y1 + self.well.y0) // 2
+        """Height of the middle of the gap between the rows."""
+        return (NMOS_TOP + PMOS_BOTTOM) // 2
 
     def outward(self, row: RowShapes) -> int:
         """Height of the metal 1 track on the side of a row away from the other row."""
@@ -156,27 +135,18 @@ class GateLayout:
         """Cover a net's landings with one metal 2 rectangle and mark it as the net's pin."""
         rect = Rect(min(land.x0 for land in landings), min(land.y0 for land in landings),
                     max(land.x1 for land in landings), max(land.y1 for land in landings))
+        if rect.width < PIN_WIDTH:
+            rect = rect.grown((PIN_WIDTH - rect.width) // 2, 0)
         self.drawing.rect(tech.MET2, rect)
         self.drawing.pin(net, tech.MET2, rect)
         return rect
 
     def finish(self) -> Drawing:
-        """Spread the n-well and the thick-oxide marker to the cell's sides, mark the supplies and set the boundary."""
-        drawing = self.drawing
-        well_outer = self.well.grown(tech.TAP_WIDTH)
-        margin = tech.NWELL_OVER_MV_DIFF + tech.HVI_ENCLOSURE
-        boundary = Rect(well_outer.x0 - margin, self.substrate.y0 - tech.TAP_WIDTH - tech.HVI_ENCLOSURE,
-                        well_outer.x1 + margin, well_outer.y1 + margin)
-        drawing.rect(tech.HVI, boundary)
-        drawing.rect(tech.NWELL, Rect(boundary.x0, well_outer.y0 - tech.NWELL_OVER_MV_DIFF, boundary.x1,
-                                      well_outer.y1 + tech.NWELL_OVER_MV_DIFF))
-
-        # Mark the left side of each ring as its supply pin
-        for net, inner in (("vdd", self.well), ("vss", self.substrate)):
-            metal = self.metal(inner)
-            drawing.pin(net, tech.MET1, Rect(metal.x0, metal.y0, metal.x0 + self.well_ring.metal_width, metal.y1))
-        drawing.finish()
-        return drawing
+        """Set the boundary from the rail under the cell to the middle of the rail over it, as wide as the cell's
+        shapes, whose thick-oxide marker keeps the diffusion of neighbouring cells apart."""
+        extent = self.drawing.extent()
+        self.drawing.finish(bounds=Rect(extent.x0, 0, extent.x1, CELL_HEIGHT))
+        return self.drawing
 
 
 def circuit_of(name: str, ports: tuple[Port, ...]) -> Subcircuit:
@@ -201,14 +171,25 @@ class Inverter:
         return circuit
 
     def draw(self) -> Drawing:
-        l = tech.nm(self.l)
-        cell = GateLayout(self.name, FingerRow("p", tech.nm(self.wp), l, ("in",), ("out", "vdd"), ("bottom",), "vdd"),
-                          FingerRow("n", tech.nm(self.wn), l, ("in",), ("out", "vss"), ("top",), "vss"))
+        l, wp = tech.nm(self.l), tech.nm(self.wp)
+        if wp <= WIDEST_ROW:
+            pmos = FingerRow("p", wp, l, ("in",), ("vdd", "out"), ("bottom",), "vdd", inner=INNER, end=INNER)
+        elif wp % (2 * tech.GRID) == 0 and wp <= 2 * WIDEST_ROW:
+            pmos = FingerRow("p", wp // 2, l, ("in", "in"), ("vdd", "out", "vdd"), ("bottom", "bottom"), "vdd", inner=INNER, end=INNER)
+        else:
+            raise ValueError(f"{self.name}: wp = {self.wp:g} um does not fit one or two fingers of a gate row")
+        cell = GateLayout(self.name, pmos, FingerRow("n", tech.nm(self.wn), l, ("in",), ("vss", "out"), ("top",), "vss", inner=INNER, end=INNER))
         up, down = cell.pmos, cell.nmos
-        cell.tie(up.straps[1])
-        cell.tie(down.straps[1])
+
+        # Tie the sources, and join the PMOS fingers' gates
+        for strap, net in zip(up.straps, pmos.diffusions):
+            if net == "vdd":
+                cell.tie(strap)
+        cell.tie(down.straps[0])
+        if len(pmos.gates) > 1:
+            cell.join(up, 0, 1)
         cell.pin("in", cell.land_gate(up, 0), cell.land_gate(down, 0))
-        cell.pin("out", cell.land(up.straps[0].cx, up.straps[0].cy), cell.land(down.straps[0].cx, down.straps[0].cy))
+        cell.pin("out", cell.land(up.straps[1].cx, up.straps[1].cy), cell.land(down.straps[1].cx, down.straps[1].cy))
         return cell.finish()
 
 
@@ -238,14 +219,14 @@ class StarvedInverter:
         l = tech.nm(self.l)
         if self.wb != self.wn:
             raise ValueError(f"{self.name}: the bias device shares the input device's diffusion, so wb must equal wn")
-        cell = GateLayout(self.name, FingerRow("p", tech.nm(self.wp), l, ("in",), ("out", "vdd"), ("bottom",), "vdd"),
+        cell = GateLayout(self.name, FingerRow("p", tech.nm(self.wp), l, ("in",), ("out", "vdd"), ("bottom",), "vdd", inner=INNER, end=INNER),
                           FingerRow("n", tech.nm(self.wn), l, ("in", "bias"), ("out", "mid", "vss"), ("top", "top"),
-                                    "vss", (l, tech.nm(self.lb))))
+                                    "vss", (l, tech.nm(self.lb)), INNER, INNER))
         up, down = cell.pmos, cell.nmos
 
         # Tie the PMOS source down to the near side of its ring, because the ring reaches far past it over the
         # long NMOS row and a sideways tie would cross the output
-        cell.tie_across(up.straps[1])
+        cell.tie(up.straps[1])
         cell.tie(down.straps[2])
         cell.pin("in", cell.land_gate(up, 0), cell.land_gate(down, 0))
         cell.pin("bias", cell.land_gate(down, 1))
@@ -257,8 +238,8 @@ class StarvedInverter:
 class Nand2:
     """Two PMOS in parallel over two NMOS in series, input a on the NMOS next to the output."""
 
-    wn: float = 2.0
-    wp: float = 2.0
+    wn: float = 1.0
+    wp: float = 1.0
     l: float = 0.5
     name: str = "nand2"
     ports: tuple[Port, ...] = NAND2_PORTS
@@ -275,8 +256,8 @@ class Nand2:
     def draw(self) -> Drawing:
         l = tech.nm(self.l)
         cell = GateLayout(self.name,
-                          FingerRow("p", tech.nm(self.wp), l, ("a", "b"), ("vdd", "out", "vdd"), ("bottom",) * 2, "vdd"),
-                          FingerRow("n", tech.nm(self.wn), l, ("a", "b"), ("out", "mid", "vss"), ("top",) * 2, "vss"))
+                          FingerRow("p", tech.nm(self.wp), l, ("a", "b"), ("vdd", "out", "vdd"), ("bottom",) * 2, "vdd", inner=INNER, end=INNER),
+                          FingerRow("n", tech.nm(self.wn), l, ("a", "b"), ("out", "mid", "vss"), ("top",) * 2, "vss", inner=INNER, end=INNER))
         up, down = cell.pmos, cell.nmos
         cell.tie(up.straps[0])
         cell.tie(up.straps[2])
@@ -300,8 +281,8 @@ class Tristate:
     Each PMOS is drawn as two fingers of half its width, so that the PMOS row is no taller than the frame.
     """
 
-    wn: float = 2.0
-    wp: float = 4.0
+    wn: float = 1.0
+    wp: float = 2.0
     l: float = 0.5
     name: str = "tristate"
     ports: tuple[Port, ...] = TRISTATE_PORTS
@@ -321,8 +302,8 @@ class Tristate:
             raise ValueError(f"{self.name}: wp = {self.wp:g} um does not split into two fingers on the grid")
         cell = GateLayout(self.name,
                           FingerRow("p", finger, l, ("in", "enb", "enb", "in"), ("vdd", "p1", "out", "p1", "vdd"),
-                                    ("bottom", "top", "top", "bottom"), "vdd"),
-                          FingerRow("n", tech.nm(self.wn), l, ("in", "en"), ("vss", "n1", "out"), ("top", "top"), "vss"))
+                                    ("bottom", "top", "top", "bottom"), "vdd", inner=INNER, end=INNER),
+                          FingerRow("n", tech.nm(self.wn), l, ("in", "en"), ("vss", "n1", "out"), ("top", "top"), "vss", inner=INNER, end=INNER))
         up, down = cell.pmos, cell.nmos
         cell.tie(up.straps[0])
         cell.tie(up.straps[4])
@@ -356,7 +337,7 @@ class Latch:
     """
 
     wn: float = 1.0
-    wp: float = 2.0
+    wp: float = 1.0
     l: float = 0.5
     name: str = "latch"
     ports: tuple[Port, ...] = LATCH_PORTS
@@ -378,32 +359,28 @@ class Latch:
         l = tech.nm(self.l)
         cell = GateLayout(self.name,
                           FingerRow("p", tech.nm(self.wp), l, ("enb", "en", "qb", "x"), ("d", "x", "f1", "vdd", "qb"),
-                                    ("bottom", "bottom", "top", "bottom"), "vdd"),
+                                    ("bottom", "bottom", "top", "bottom"), "vdd", inner=INNER, end=INNER),
                           FingerRow("n", tech.nm(self.wn), l, ("en", "enb", "qb", "x"), ("d", "x", "f2", "vss", "qb"),
-                                    ("top", "bottom", "bottom", "top"), "vss"))
+                                    ("top", "bottom", "bottom", "top"), "vss", inner=INNER, end=INNER))
         up, down = cell.pmos, cell.nmos
-        cell.tie_across(up.straps[3])
-        cell.tie_across(down.straps[3])
+        cell.tie(up.straps[3])
+        cell.tie(down.straps[3])
 
-        # Bring x across at its diffusion and at its gate, and join the two in the gap between the rings
+        # Bring x across at its diffusion and at its gate, and join the two in the gap between the rows
         drain = up.straps[1], down.straps[1]
         cell.crossing(drain[0].x0, drain[0].x1, drain[0].y0, drain[1].y1)
         gates = cell.contact(up, 3), cell.contact(down, 3)
         cell.crossing(gates[0].x0, gates[0].x1, gates[0].y0, gates[1].y1)
         cell.track(drain[0].x0, gates[0].x1, cell.gap)
 
-        # Tie each feedback gate to qb on the outward track
-        qb = up.straps[4], down.straps[4]
-        for row, strap in ((up, qb[0]), (down, qb[1])):
-            y = cell.outward(row)
-            cell.contact(row, 2)
-            cell.reach(strap, y)
-            cell.track(row.gates[2].cx - WIRE // 2, strap.x1, y)
-
         # Land the pins, carrying en and enb of the NMOS row along li to the columns of their PMOS gates
         d = up.straps[0], down.straps[0]
         cell.pin("d", cell.land(d[0].cx, d[0].cy), cell.land(d[1].cx, d[1].cy))
         cell.pin("en", cell.land_gate(up, 1), cell.carry(down, 0, up.gates[1].cx))
         cell.pin("enb", cell.land_gate(up, 0), cell.carry(down, 1, up.gates[0].cx))
-        cell.pin("qb", cell.land(qb[0].cx, qb[0].cy), cell.land(qb[1].cx, qb[1].cy))
+
+        # Tie each feedback gate to qb on metal 2, because the supply straps beside them run outward on metal 1
+        qb = up.straps[4], down.straps[4]
+        cell.pin("qb", cell.land(qb[0].cx, qb[0].cy), cell.land(qb[1].cx, qb[1].cy), cell.land_gate(up, 2),
+                 cell.land_gate(down, 2))
         return cell.finish()

@@ -34,7 +34,8 @@ class FingerRow:
 
     Gate i lies between diffusions i and i + 1. A gate contacted on the top or bottom ends in a poly pad with
     its licons and li, and a gate marked "" ends in a plain endcap. Every gate is l long unless lengths gives
-    each gate its own length, which lets devices in series share a diffusion.
+    each gate its own length, which lets devices in series share a diffusion, and inner is the width of each
+    diffusion between two gates and end that of the two at the ends.
     """
 
     kind: str
@@ -45,6 +46,8 @@ class FingerRow:
     contacts: tuple[str, ...]
     body: str
     lengths: tuple[int, ...] = ()
+    inner: int = INNER_DIFFUSION
+    end: int = END_DIFFUSION
 
     def __post_init__(self) -> None:
         if len(self.diffusions) != len(self.gates) + 1 or len(self.contacts) != len(self.gates):
@@ -63,7 +66,7 @@ class FingerRow:
 
     @property
     def width(self) -> int:
-        return 2 * END_DIFFUSION + sum(self.gate_lengths) + (len(self.gates) - 1) * INNER_DIFFUSION
+        return 2 * self.end + sum(self.gate_lengths) + (len(self.gates) - 1) * self.inner
 
     @property
     def pad_reach(self) -> int:
@@ -76,10 +79,10 @@ class FingerRow:
         licon, mcon = tech.LICON_DIFF, tech.MCON_CUT
 
         # Place the gates and the diffusion between them
-        edges, position = [], x + END_DIFFUSION
+        edges, position = [], x + self.end
         for length in self.gate_lengths:
             edges.append((position, position + length))
-            position += length + INNER_DIFFUSION
+            position += length + self.inner
         spans = [(x, edges[0][0])] + [(edges[i][1], edges[i + 1][0]) for i in range(len(edges) - 1)]
         spans.append((edges[-1][1], x + self.width))
 

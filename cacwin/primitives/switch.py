@@ -50,8 +50,10 @@ class ResetSwitch:
         circuit.group("charge-injection dummy").append(mos("MD", "n", "node", "gate_b", "node", "vss", w // 2, l))
         return circuit
 
-    def draw(self) -> Drawing:
-        drawing = Drawing(self.name)
+    def draw(self, ring: bool = True) -> Drawing:
+        """Draw the switch in its p-tap ring, or without it, under a name of its own, for a place inside the ring
+        of another block."""
+        drawing = Drawing(self.name if ring else f"{self.name}_bare")
         row = self.row()
         shapes = row.draw(drawing, 0, 0)
         level, node = (shapes.straps[0], shapes.straps[3]), (shapes.straps[1], shapes.straps[2])
@@ -85,7 +87,8 @@ class ResetSwitch:
             metal = drawing.via(via, x, y, horizontal=False).grown(via.above_enclosure, via.above_end)
             drawing.pin(net, tech.MET2, metal)
 
-        # Surround the switch with its p-tap ring, which is its only substrate tie
-        GuardRing("p", "vss").surround(drawing)
+        # Surround the switch with its p-tap ring, its only substrate tie unless the ring of a block around it is
+        if ring:
+            GuardRing("p", "vss").surround(drawing)
         drawing.finish()
         return drawing

@@ -6,7 +6,7 @@ The first block is the discharge-compare-reset cell of a spatiotemporal correlat
 
 ## Cells
 
-All transistors are nfet_g5v0d10v5 and pfet_g5v0d10v5. Every cell below has a SPICE view. The cells marked drawn also have a layout and a LEF abstract and pass DRC, LVS, extraction and the LEF check in sign-off. The filter cell is drawn too, at 39.99 um x 65.38 um, and its testbenches run on its extracted netlist. It misses the specification's 40 um height and, through a fault of the extraction, its droop row at 85 C (signoff/pending gives both).
+All transistors are nfet_g5v0d10v5 and pfet_g5v0d10v5. Every cell below has a SPICE view. The cells marked drawn also have a layout and a LEF abstract and pass DRC, LVS, extraction and the LEF check in sign-off. The filter cell is drawn too, at 39.99 um x 39.41 um, and its testbenches run on its extracted netlist. Through a fault of the extraction it misses its droop row at 85 C (signoff/pending gives the reason).
 
 | cell | contents | ports | drawn |
 |---|---|---|---|
@@ -14,15 +14,16 @@ All transistors are nfet_g5v0d10v5 and pfet_g5v0d10v5. Every cell below has a SP
 | mirror | discharge transistor M1 (two chains of two series units), reference bank of eight units in groups of 1, 1, 2 and 4, drain switches on div0 and div1, dummy columns at both ends, p-tap ring | iref, out, ssn, div0, div1, vss | yes |
 | diff_pair | comparator PMOS input pair, common-centroid fingers with dummies at both ends, n-tap ring | inp, inn, outp, outn, tail, vdd | yes |
 | reset_switch | NMOS switch from level to node with a half-width dummy on node, p-tap ring | node, level, gate, gate_b, vss | yes |
-| inverter, delay_inverter | inverter at 0.5 um, and the slow 2 um stage of the comparator's hold delay | in, out, vdd, vss | yes |
-| nand2 | two-input NAND | a, b, out, vdd, vss | yes |
-| latch | transmission-gate latch, transparent while en is high, output inverted | d, qb, en, enb, vdd, vss | yes |
-| tristate | tri-state inverter, driving while en is high | in, out, en, enb, vdd, vss | yes |
-| starved_inverter | inverter whose output falls slowly through an NMOS on a bias line, which keeps the reset switch closed after select falls | in, out, bias, vdd, vss | yes |
-| comparator | power-gated two-stage comparator with its replica node (a second mim_array sampled through a second reset_switch) | vcap, vth, vbp, vbn, sel, sel_b, cmp_out, vdd, vss | yes |
+| inverter, delay_inverter | inverter at 0.5 um, and the slow 2 um stage of the comparator's hold delay | in, out, vdd, vss | in gate_row |
+| nand2 | two-input NAND | a, b, out, vdd, vss | | in gate_row |
+| latch | transmission-gate latch, transparent while en is high, output inverted | d, qb, en, enb, vdd, vss | | in gate_row |
+| tristate | tri-state inverter, driving while en is high | in, out, en, enb, vdd, vss | | in gate_row |
+| starved_inverter | inverter whose output falls slowly through an NMOS on a bias line, which keeps the reset switch closed after select falls | in, out, bias, vdd, vss | | in gate_row |
+| gate_row | one gate of each kind in two rows that share their n-well and vdd rail, tied by tap strips | vdd, vss and each gate's ports | yes |
+| comparator | power-gated two-stage comparator with its replica node (a second mim_array sampled through a second reset_switch); its output buffer and sequencing gates are the filter cell's | vcap, vth, vbp, vbn, sel, sel_b, ready, ready_b, enable_b, second, vdd, vss | yes |
 | filter_cell | mirror, capacitor, reset switch, comparator and handshake logic | vdd, vss, vrs, vth, ssn, iref, div0, div1, vbp, vbn, xsel, ysel, ack, passen, pass | yes |
 
-The mirror divides iref by N = 1, 2, 4 or 8 for div = 0, 1, 2 or 3 (div1 is the upper bit). Every source of the mirror is on ssn. Each gate cell sits in an n-tap ring over a p-tap ring of a common height, so gate cells can be placed side by side. The ring of each cell is the only tie of its well or substrate.
+The mirror divides iref by N = 1, 2, 4 or 8 for div = 0, 1, 2 or 3 (div1 is the upper bit). Every source of the mirror is on ssn. The gates carry no taps: they stand side by side in two mirrored rows that share an n-well, tied by a p-tap strip under each row and an n-tap strip between them. Every other cell's ring is the only tie of its well or substrate.
 
 ## Building
 
@@ -102,7 +103,7 @@ designs/filter_cell.toml is the one description of the cell. Every key must be p
 
 Side a of the pair takes the outer fingers and side b the inner ones, so both sit common-centroid about the middle of the row. Where each outer group has an odd number of fingers (2, 6, 10 or 14 fingers a side), the row starts and ends on side a's drain next to the dummies. A finger width off the 0.005 um grid is refused rather than rounded, so the drawn pair always equals the description.
 
-Each cell's tap ring is its only tie, and the latch-up rules (LU.2 and LU.3) need every diffusion within 15 um of a tap. That sets the upper ends of three ranges. A finger of the pair wider than 26 um, a mirror switch wider than 20 um and a comparator transistor wider than 10 um would reach beyond 15 um (the comparator's ring grows tall under a large replica capacitor), so they are refused. A mirror unit wider than 10 um is refused too: M1's drains on the capacitor node leak about 0.3 pA per um of unit width at 85 C, and the mirror, at least fourteen units across, would be several times the cell's 40 um. Where the mirror's ring alone would leave the tops of its columns or its switches out of reach, the mirror draws a p-tap strip across the ring above the array.
+Each cell's tap ring is its only tie, and the latch-up rules (LU.2 and LU.3) need every diffusion within 15 um of a tap. That sets the upper ends of three ranges. A finger of the pair wider than 26 um, a mirror switch wider than 20 um and a comparator transistor wider than 10 um would reach beyond 15 um (the comparator's ring grows tall under a large replica capacitor), so they are refused. A mirror unit wider than 10 um is refused too: M1's drains on the capacitor node leak about 0.3 pA per um of unit width at 85 C, and the mirror, at least fourteen units across, would be several times the cell's 40 um. The mirror's drain switches sit in its ring beside the array, so the ring alone keeps the standalone mirror within reach at every size. When a block such as the bare reset switch is placed in the ring above the switches (the mirror's tier) and the ring alone would leave a diffusion out of reach, the mirror draws a p-tap strip across the ring above the array and the switches, and places the block over it. A drawing that would still leave a diffusion out of reach stops the build.
 
 ### Size cases
 

@@ -5,3 +5,4 @@ A test that the generator fails stays in the suite, marked `xfail(strict=True)` 
 | test | what fails | why |
 |---|---|---|
 | test_timing_benches.py::test_droop_of_a_settling_node | A stand-in node that settles through 10 Gohm toward 1.05 V (6 pA at release) reads leak_pa = 0.098 pA. | leak_pa is C times the first 0.1 V move or, if the node moves less, its average move over 100 ms, as the plan's testbench table defines it. A node that settles within 0.1 V of its start therefore reads its average and not its leak at release (finding H5 of the design review). |
+| test_window_hand.py::test_window_matches_charge_over_current | On the schematic the window bench reads 81.88 us against 86.36 us from C dV / I at the idle operating point (5.2%, against a 5% bound). Before the gate rows were resized the same test read 82.05 us and passed by 0.01 us. | Each reset kicks the mirror's gate line through M1's Cgd, and I1 runs a few percent high for tens of microseconds after it (finding L11 of the design review), so the fall is shorter than the idle current gives. The bench and the fall to vth agree within 2% (the other test of the file). |
