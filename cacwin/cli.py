@@ -129,7 +129,7 @@ def main(argv: list[str] | None = None) -> int:
 
     try:
         names = build(arguments.description, arguments.out, arguments.suffix)
-    except DescriptionError as error:
+    except (DescriptionError, ValueError) as error:
         print(f"cacwin: error: {error}", file=sys.stderr)
         return 2
     print(f"cacwin: built {', '.join(names)} into {arguments.out}")

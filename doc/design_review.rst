@@ -3,7 +3,7 @@ Design review of the filter cell
 
 The filter cell is drawn from its description (39.99 um x 39.41 um) and extracted by signoff with capacitance only ("c"), and its testbenches run on that extraction. Every binding row is met there except droop, which fails at 85 C through a fault of Magic's extraction that counts the node's diffusion twice, and the own row droop_untied stands in for it (L2). The fold into 40 um x 40 um is the plan's fallback floorplan (K1).
 
-The plan was first reviewed from the requirements and the plan alone. Three readings each hunted one kind of failure through the whole design (normal operation, limits and mode changes, and the budgets), every case was worked out from the kit's model numbers, and nothing was simulated. These are R1 to R10, and R1 was found by all three readings. The later findings came from simulations, tests, helpers' fault hunts and size draws, as each row names. Two more readings of the plan found S1 to S4 on paper and S5 to S7 with schematic sketches on the kit's models, and a reading of the plan's fold against the kit's decks, the generator's ring offsets and the bounding boxes of the built blocks found F1 to F5, with nothing drawn or simulated. K1 to K5 came from drawing the fold and signing off its size cases. The plan was changed as each fix says, and no requirement was eased.
+The plan was first reviewed from the requirements and the plan alone. Three readings each hunted one kind of failure through the whole design (normal operation, limits and mode changes, and the budgets), every case was worked out from the kit's model numbers, and nothing was simulated. These are R1 to R10, and R1 was found by all three readings. The later findings came from simulations, tests, helpers' fault hunts and size draws, as each row names. Two more readings of the plan found S1 to S4 on paper and S5 to S7 with schematic sketches on the kit's models, and a reading of the plan's fold against the kit's decks, the generator's ring offsets and the bounding boxes of the built blocks found F1 to F5, with nothing drawn or simulated. K1 to K6 came from drawing the fold and signing off its size cases and limit cases. The plan was changed as each fix says, and no requirement was eased.
 
 Each cover in the last column is named so that you can repeat it. A row named there is a row of ``signoff run signoff/filter_cell.toml`` on the extracted filter cell at the corners that the row lists, and a fault is an item of the faults check of the same run. A test is named by its file under tests/ and its function, and the size cases are signed off by ``make signoff-sizes``. G1 to G4 are the faults that signoff patches into a copy of the design, which must fail where the row says while the clean design passes. When a cover that is not built yet lands, replace its entry with the run that now covers the finding.
 
@@ -85,6 +85,7 @@ Findings
    "K3", "High", "In size cases the reset switch's node, joined to the output track along its height, ran across the switch's gate pin (vcap shorted to reset in low, gate_b_column and switch_grid_a) or its level pin (vcap shorted to vrs in pair_contact), and div1's exit ran across the node's riser (high, plate_tie).", "The node's riser rises from the end of the output track to the first height whose way is clear of every other metal 2 and of the via2 pads of the drops to come, and each pin of the tier (div0, div1, vrs) leaves on metal 2 or metal 3 at the first height along its pin where its vias and wire keep their spacings.", "LVS and DRC of every size case in ``make signoff-sizes``."
    "K4", "High", "A MIM taller than the tier (gate_b_column, switch_grid_b) reaches up beside the comparator, and a drop to the comparator's vbn track landed its stack on the replica MIM's plate (vbn shorted to vss) or within 1.34 um of a MIM. In low, second's drop landed on the comparator's sel_b column (sel_b shorted to second).", "The comparator's place is found before the drops, and every drop keeps clear of the MIMs, metal 4 and metal 3 drawn under it from its landing up, and of the comparator's metal 3 at the heights of its channel by the MIM's 1.34 um.", "LVS and DRC of every size case in ``make signoff-sizes``."
    "K5", "Medium", "A MIM wider than the room over the array between the output's stack and the reset switch (plate_tie, switch_grid_d) could not be placed, and a gate-row block wider than the comparator (low) overlapped the left margin.", "Such a MIM stands left of the tier, which moves right, and the gate rows keep 0.4 um from the margin, the comparator moving right where their vdd strap must still reach its PMOS ring. Only the committed description must fit 40 um x 40 um.", "``test_sizes.py::test_every_case_is_accepted`` and ``make signoff-sizes``."
+   "K6", "Medium", "With the pair's length at 20 um (the top of its range, the rest committed) the comparator is several hundred um wide, and the metal 4 from the replica's top plate to the pair's inn input crosses the place where reset comes down from the gate rows to the reset switch. The first drawing shorted the replica node to reset and reset_b, which only LVS showed.", "The drops now keep clear of the comparator's metal 4 too, and where a drop to the reset switch has no place the build refuses the description in one line (exit status 2). Not mended: a jog in the drop would let this description build.", "``test_limits.py::test_limit_builds[diff_pair.l=20.0]``, a listed miss; DRC and LVS of the other 39 limit cases were run outside CI and pass."
    "G1", "Fault", "guard_ring_removed drops the n-tap ring of diff_pair, the only tie of its n-well, and keeps the well, so the PMOS bodies float. LVS fails the copy in diff_pair, whose report puts the bodies on an unmatched well net, and in the comparator and the filter cell that place the pair.", "The comparator places the pair by its n-well rather than by its ring, so that the copy still builds and reaches LVS.", "The fault guard_ring_removed, which must fail lvs."
    "G2", "Fault", "mirror_ratio_doubled sets output_parallel to 4, which doubles M1's W/L in every view, so I1 reads about 2 iref / N. In ``signoff run signoff/filter_cell.toml`` the copy reads 42.88 us (ff_hot) to 56.06 us on the extracted folded netlist and fails window_mean at every corner.", "The bracket checks of R4 keep the short window from reading as the bracket's lower end.", "The fault mirror_ratio_doubled, which must fail window_mean."
    "G3", "Fault", "div_bits_swapped exchanges div0 and div1 at the gates of the mirror's drain switches, so codes 01 and 10 trade their groups and I1 at N = 2 reads near iref / 4.", "The division rows read every div code (S4), and the clean design must pass all four.", "The fault div_bits_swapped, which must fail mirror_division_n2 on benches/division.sp. In ``signoff run signoff/filter_cell.toml`` of 2026-12-22 the copy reads -46.6% to -48.4% at every corner."

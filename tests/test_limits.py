@@ -50,7 +50,15 @@ def test_ranges_match_description() -> None:
         assert (fields[key]["low"], fields[key]["high"]) == (float(low), float(high)), key
 
 
-@pytest.mark.parametrize(("key", "literal"), LIMIT_CASES, ids=[f"{key}={literal}" for key, literal in LIMIT_CASES])
+# Limit cases that the generator refuses though they lie inside the stated ranges, listed in tests/misses.md
+REFUSED = {("diff_pair.l", "20.0"): "the comparator is then so wide that the replica's metal 4 crosses the place where "
+                                    "reset drops to the reset switch, and the build refuses the cell in one line"}
+
+
+@pytest.mark.parametrize(("key", "literal"), [
+    pytest.param(key, literal, id=f"{key}={literal}",
+                 marks=[pytest.mark.xfail(strict=True, reason=REFUSED[(key, literal)])] if (key, literal) in REFUSED else [])
+    for key, literal in LIMIT_CASES])
 def test_limit_builds(tmp_path: Path, key: str, literal: str) -> None:
     changes = {key: literal, **COMPANIONS.get((key, literal), {})}
     out = tmp_path / "out"

@@ -392,6 +392,7 @@ class FilterCell:
         metal = drawing.region(tech.MET4).sized(tech.SPACE[tech.MET4]) + \
             drawing.region(tech.CAPM).sized(MIM_TO_METAL3 + STACK_PAD // 2) + \
             drawing.region(tech.MET3).sized(WIDE_SPACE + STACK_PAD // 2)
+        metal += probe.region(tech.MET4).moved(shift, height).sized(tech.SPACE[tech.MET4])
         lowest = min(_track(by_net_list(probe.pins), net).cy for net in SWITCHED)
         landings = {net: height + lowest for net in SWITCHED}
         landings |= {net: target.cy for net, target in fixed.items()}

@@ -41,7 +41,7 @@ which runs `python -m cacwin build designs/filter_cell.toml` and writes the view
 
 The SPICE and LEF views are also committed under views/, and sign-off checks that they equal the ones just built. After you change the description or the generator, run `make` and copy build/spice/*.spice and build/lef/*.lef into views/.
 
-A description that cannot be built stops the build before anything is written. You get one line that names the file and the key (or the line of a TOML syntax error), and exit status 2. The build writes into a staging folder and only then moves the views into place, so a failed build leaves the previous views intact.
+A description that cannot be built stops the build before anything is written. You get one line that names the file and the key (or the line of a TOML syntax error), and exit status 2. The build writes into a staging folder and only then moves the views into place, so a failed build leaves the previous views intact. A description inside the ranges whose cell the generator cannot draw clean is refused the same way, with a line that names the cell and the net or block that finds no place; one such case is known (the pair's length at 20 um, listed in tests/misses.md).
 
 ## Testing and sign-off
 
