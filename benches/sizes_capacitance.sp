@@ -27,6 +27,14 @@ vswitch_grid_c top_switch_grid_c 0 dc 0 ac 1
 xswitch_grid_d top_switch_grid_d 0 mim_array_switch_grid_d
 vswitch_grid_d top_switch_grid_d 0 dc 0 ac 1
 
+xnode_riser top_node_riser 0 mim_array_node_riser
+vnode_riser top_node_riser 0 dc 0 ac 1
+xdiv_exit top_div_exit 0 mim_array_div_exit
+vdiv_exit top_div_exit 0 dc 0 ac 1
+xreplica_wide top_replica_wide 0 mim_array_replica_wide
+vreplica_wide top_replica_wide 0 dc 0 ac 1
+xswitch_riser top_switch_riser 0 mim_array_switch_riser
+vswitch_riser top_switch_riser 0 dc 0 ac 1
 .control
 set num_threads=1
 ac lin 1 1meg 1meg
@@ -54,5 +62,13 @@ let c_switch_grid_c_ff = -1e15 * imag(i(vswitch_grid_c)) / (2 * pi * 1e6)
 echo "c_switch_grid_c_ff = $&c_switch_grid_c_ff"
 let c_switch_grid_d_ff = -1e15 * imag(i(vswitch_grid_d)) / (2 * pi * 1e6)
 echo "c_switch_grid_d_ff = $&c_switch_grid_d_ff"
+let c_node_riser_ff = -1e15 * imag(i(vnode_riser)) / (2 * pi * 1e6)
+echo "c_node_riser_ff = $&c_node_riser_ff"
+let c_div_exit_ff = -1e15 * imag(i(vdiv_exit)) / (2 * pi * 1e6)
+echo "c_div_exit_ff = $&c_div_exit_ff"
+let c_replica_wide_ff = -1e15 * imag(i(vreplica_wide)) / (2 * pi * 1e6)
+echo "c_replica_wide_ff = $&c_replica_wide_ff"
+let c_switch_riser_ff = -1e15 * imag(i(vswitch_riser)) / (2 * pi * 1e6)
+echo "c_switch_riser_ff = $&c_switch_riser_ff"
 .endc
 .end

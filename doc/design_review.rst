@@ -3,7 +3,7 @@ Design review of the filter cell
 
 The filter cell is drawn from its description (39.99 um x 39.41 um) and extracted by signoff with capacitance only ("c"), and its testbenches run on that extraction. Every binding row is met there except droop, which fails at 85 C through a fault of Magic's extraction that counts the node's diffusion twice, and the own row droop_untied stands in for it (L2). The fold into 40 um x 40 um is the plan's fallback floorplan (K1).
 
-The plan was first reviewed from the requirements and the plan alone. Three readings each hunted one kind of failure through the whole design (normal operation, limits and mode changes, and the budgets), every case was worked out from the kit's model numbers, and nothing was simulated. These are R1 to R10, and R1 was found by all three readings. The later findings came from simulations, tests, helpers' fault hunts and size draws, as each row names. Two more readings of the plan found S1 to S4 on paper and S5 to S7 with schematic sketches on the kit's models, and a reading of the plan's fold against the kit's decks, the generator's ring offsets and the bounding boxes of the built blocks found F1 to F5, with nothing drawn or simulated. K1 to K6 came from drawing the fold and signing off its size cases and limit cases. The plan was changed as each fix says, and no requirement was eased.
+The plan was first reviewed from the requirements and the plan alone. Three readings each hunted one kind of failure through the whole design (normal operation, limits and mode changes, and the budgets), every case was worked out from the kit's model numbers, and nothing was simulated. These are R1 to R10, and R1 was found by all three readings. The later findings came from simulations, tests, helpers' fault hunts and size draws, as each row names. Two more readings of the plan found S1 to S4 on paper and S5 to S7 with schematic sketches on the kit's models, and a reading of the plan's fold against the kit's decks, the generator's ring offsets and the bounding boxes of the built blocks found F1 to F5, with nothing drawn or simulated. K1 to K6 came from drawing the fold and signing off its size cases and limit cases, and P1 to P7 from one fresh reader who hunted faults in the first drawing of the fold with the requirements, on a copy of the project, with builds, sign-off of scratch configurations and testbenches on the extracted cell, and 180 random descriptions inside the ranges. The plan was changed as each fix says, and no requirement was eased.
 
 Each cover in the last column is named so that you can repeat it. A row named there is a row of ``signoff run signoff/filter_cell.toml`` on the extracted filter cell at the corners that the row lists, and a fault is an item of the faults check of the same run. A test is named by its file under tests/ and its function, and the size cases are signed off by ``make signoff-sizes``. G1 to G4 are the faults that signoff patches into a copy of the design, which must fail where the row says while the clean design passes. When a cover that is not built yet lands, replace its entry with the run that now covers the finding.
 
@@ -81,11 +81,18 @@ Findings
    "F4", "Minor", "A floorplan written as fixed coordinates would break builds that CI must run, because the fault mirror_ratio_doubled draws M1 with eight units (18 columns, 41.1 um before the ring) and the size case high puts 30 um MIM units over the mirror. A fault whose build fails catches nothing.", "Places are computed from the drawn blocks and the rule gaps, and only the committed description must fit.", "The fault mirror_ratio_doubled (G2) and ``make signoff-sizes``."
    "F5", "Risk", "In the fold the replica node crosses about 13.5 um past the PMOS devices and the gate rows, whose enable and ready lines switch while it floats, and each 0.1 fF of coupling from a 2.7 V edge moves it by about 2.3 mV.", "The replica node runs shielded on its whole length.", "The fallback of K1 keeps the replica node over the pair, away from the gate rows. Row comparator_offset, and the replica node's coupling (0.11 fF to sel_b and 0.10 fF to sel, its own sampling switch's gates, and 0.005 fF to ready_b) read from build/extracted/filter_cell.spice."
    "K1", "Departure", "The plan's main fold puts the pair in two rows beside the comparator's devices, which needs the comparator redrawn. Its fallback stacks the mirror tier (10.29 um), the comparator as drawn without its gate row and two gate rows, and was estimated to leave 1.8 um.", "The fallback is drawn: the comparator keeps its pair and device band (18.10 um with its switching tracks cut at the drops), and all 17 gates stand in one two-row block of 10.90 um routed over the gates on metal 3 and metal 4, so no channel is needed between the rows. The cell is 39.99 um x 39.41 um. The replica node stays over the pair's left end, so it does not cross the PMOS devices or the gate rows (F5 does not arise).", "Rows cell_width and cell_height; the coupling of vcap and the replica node to the switching nets, read from build/extracted/filter_cell.spice, is under Layout of the filter cell in the datasheet."
-   "K2", "Medium", "Rows of fingers at most 1 um wide fit the height only with the NAND at 1/1 um (from 2/2 um), the tri-state driver at 1/2 um (from 2/4 um) and the latch's PMOS at 1 um (from 2 um). The lighter load on the starved inverter shortens the hold of the reset switch after sel falls from 11 ns to 6.1 ns, and the node at release then holds vrs within 2.73 mV at vth = 0.9 V, against 1.3 mV before and the test's 3 mV.", "Not mended. comparator_delay moved from 14.70 ns to 15.17 ns at sf, reset_settling is unchanged (12.46 ns). A longer bias device in the starved inverter would restore the hold, and the tri-state driver's drive into the array's pass line must be checked when the array exists.", "``test_filter_cell.py`` (release within 3 mV), row comparator_delay."
+   "K2", "Medium", "Rows of fingers at most 1 um wide fit the height only with the NAND at 1/1 um (from 2/2 um), the tri-state driver at 1/2 um (from 2/4 um) and the latch's PMOS at 1 um (from 2 um). The lighter load on the starved inverter shortens the hold of the reset switch after sel falls from 11 ns to 6.1 ns, and the node at release then holds vrs within 2.73 mV at vth = 0.9 V, against 1.3 mV before and the test's 3 mV.", "Not mended. comparator_delay moved from 14.70 ns to 15.17 ns at sf, reset_settling is unchanged (12.46 ns). On the extracted cell the hold is 10.3 ns to 15.7 ns against 21.0 ns to 30.3 ns before, and the node's error after release at vth = 0.9 V grows to -5.15 mV at fs (-2.60 mV before), P6. A longer bias device in the starved inverter would restore the hold, and the tri-state driver's drive into the array's pass line must be checked when the array exists.", "``test_filter_cell.py`` (release within 3 mV), row comparator_delay."
    "K3", "High", "In size cases the reset switch's node, joined to the output track along its height, ran across the switch's gate pin (vcap shorted to reset in low, gate_b_column and switch_grid_a) or its level pin (vcap shorted to vrs in pair_contact), and div1's exit ran across the node's riser (high, plate_tie).", "The node's riser rises from the end of the output track to the first height whose way is clear of every other metal 2 and of the via2 pads of the drops to come, and each pin of the tier (div0, div1, vrs) leaves on metal 2 or metal 3 at the first height along its pin where its vias and wire keep their spacings.", "LVS and DRC of every size case in ``make signoff-sizes``."
    "K4", "High", "A MIM taller than the tier (gate_b_column, switch_grid_b) reaches up beside the comparator, and a drop to the comparator's vbn track landed its stack on the replica MIM's plate (vbn shorted to vss) or within 1.34 um of a MIM. In low, second's drop landed on the comparator's sel_b column (sel_b shorted to second).", "The comparator's place is found before the drops, and every drop keeps clear of the MIMs, metal 4 and metal 3 drawn under it from its landing up, and of the comparator's metal 3 at the heights of its channel by the MIM's 1.34 um.", "LVS and DRC of every size case in ``make signoff-sizes``."
    "K5", "Medium", "A MIM wider than the room over the array between the output's stack and the reset switch (plate_tie, switch_grid_d) could not be placed, and a gate-row block wider than the comparator (low) overlapped the left margin.", "Such a MIM stands left of the tier, which moves right, and the gate rows keep 0.4 um from the margin, the comparator moving right where their vdd strap must still reach its PMOS ring. Only the committed description must fit 40 um x 40 um.", "``test_sizes.py::test_every_case_is_accepted`` and ``make signoff-sizes``."
    "K6", "Medium", "With the pair's length at 20 um (the top of its range, the rest committed) the comparator is several hundred um wide, and the metal 4 from the replica's top plate to the pair's inn input crosses the place where reset comes down from the gate rows to the reset switch. The first drawing shorted the replica node to reset and reset_b, which only LVS showed.", "The drops now keep clear of the comparator's metal 4 too, and where a drop to the reset switch has no place the build refuses the description in one line (exit status 2). Not mended: a jog in the drop would let this description build.", "``test_limits.py::test_limit_builds[diff_pair.l=20.0]``, a listed miss; DRC and LVS of the other 39 limit cases were run outside CI and pass."
+   "P1", "Blocker", "vcap shorted to reset, vrs or div1 in six size cases and in two one-key changes of the committed description (mirror unit_l 4 um, switch_w 8 um), where the metal 2 from the output track to the switch's node crossed the tier's other pins.", "Mended as K3. The two one-key changes are size cases node_riser and div_exit.", "LVS of every size case in ``make signoff-sizes``."
+   "P2", "Blocker", "The metal 4 drops ignored what lay under them: vbn landed in the timing MIM (gate_b_column, vbn shorted to vss and vcap), next to the replica MIM (switch_grid_b), and second's drop on the comparator's sel_b column (low). Where no place was free, 5 of 180 random descriptions inside the ranges stopped with a traceback.", "Mended as K4. The comparator stands over a MIM that is taller than the tier, and vbn may drop onto its port wire past the comparator where a large replica covers its track. The failing random description is size case replica_wide, and a refused description gets one line and exit status 2.", "LVS and DRC of every size case in ``make signoff-sizes``; the five random descriptions build and pass DRC and LVS in a run outside CI."
+   "P3", "High", "The mirror failed to draw for switch_w of 0.590, 0.595, 1.590 and 1.595 um: a switch strap at its track's height gave a riser of zero length.", "A riser of zero length draws only its via. The case is size case switch_riser.", "``make signoff-sizes``."
+   "P4", "Medium", "In size case low the via1 on the div1 pin came within 0.125 um of a metal 1 strap.", "Mended by the exit search of K3, which places the via along the pin where it keeps its spacings.", "DRC of size case low."
+   "P5", "High", "Two cells side by side merge A's div0 with B's ssn and A's vbn with B's vth, and a 2 x 2 array at the cell's pitch breaks nwell.8, psdm.1 and m2.1 at the joints. Every port has one pin on one side.", "Not mended. The abutment pin plan (each shared net at one height on opposite edges, wells and implants kept off the joints) belongs to the array's release, which signoff/pending holds as filter_array.", "None yet."
+   "P6", "Medium", "On the extracted cell the reset switch now stays closed 10.3 ns to 15.7 ns after sel falls (21.0 ns to 30.3 ns before), and the node's error after release at vth = 0.9 V and vrs = 1.15 V reads -3.47 mV at tt, -4.15 mV at ff_cold, -5.15 mV at fs and -4.12 mV at tt_3v3 (-2.85, -3.59, -2.60 and -3.27 mV before).", "Not mended (K2). A longer bias device in the starved inverter would bring the hold back to 20 ns to 25 ns. No row of the specification reads this error, and the unit test reads the schematic only.", "``test_filter_cell.py`` on the schematic (2.73 mV against 3 mV)."
+   "P7", "Minor", "The README and the datasheet described the cell before the fold.", "Both describe the folded cell.", "None needed."
    "G1", "Fault", "guard_ring_removed drops the n-tap ring of diff_pair, the only tie of its n-well, and keeps the well, so the PMOS bodies float. LVS fails the copy in diff_pair, whose report puts the bodies on an unmatched well net, and in the comparator and the filter cell that place the pair.", "The comparator places the pair by its n-well rather than by its ring, so that the copy still builds and reaches LVS.", "The fault guard_ring_removed, which must fail lvs."
    "G2", "Fault", "mirror_ratio_doubled sets output_parallel to 4, which doubles M1's W/L in every view, so I1 reads about 2 iref / N. In ``signoff run signoff/filter_cell.toml`` the copy reads 42.88 us (ff_hot) to 56.06 us on the extracted folded netlist and fails window_mean at every corner.", "The bracket checks of R4 keep the short window from reading as the bracket's lower end.", "The fault mirror_ratio_doubled, which must fail window_mean."
    "G3", "Fault", "div_bits_swapped exchanges div0 and div1 at the gates of the mirror's drain switches, so codes 01 and 10 trade their groups and I1 at N = 2 reads near iref / 4.", "The division rows read every div code (S4), and the clean design must pass all four.", "The fault div_bits_swapped, which must fail mirror_division_n2 on benches/division.sp. In ``signoff run signoff/filter_cell.toml`` of 2026-12-22 the copy reads -46.6% to -48.4% at every corner."

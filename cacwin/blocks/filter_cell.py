@@ -58,6 +58,10 @@ MIN_TRACK = 750
 DROP_PITCH = STACK_PAD + tech.SPACE[tech.MET4]
 DROP_STEP = 50
 
+# How far past the comparator's side and its metal 3 vbn may drop onto its port wire, where a large replica MIM
+# covers its track
+VBN_BEYOND = 2 * DROP_PITCH
+
 # Step and count of the places along a gate pin of the tier where its exit is tried
 EXIT_STEP = 50
 EXIT_STEPS = 160
@@ -174,6 +178,7 @@ class FilterCell:
             tier_x, capacitor_y = capacitor_x + plate.x1 + WIDE_SPACE, 0
         tier = by_net(drawing.place(tier_cell, tier_x, 0))
         capacitor = by_net(drawing.place(capacitor_cell, capacitor_x, capacitor_y))
+        over_tier = capacitor_y + frame(capacitor_cell).height > frame(tier_cell).height
         tier_tap = box(tier_cell, tech.TAP).moved(tier_x, 0)
         out, tier_ring = tier["out"].rect, tier["vss"].rect
 
@@ -214,20 +219,23 @@ class FilterCell:
         local: dict[str, list[Pin]] = {}
         for pin in placed_pins(logic_cell, logic_x, 0):
             local.setdefault(pin.net, []).append(pin)
-        comparator_y = self._comparator_height(drawing, probe, comparator_x,
-                                               tier_tap.y1 + NTAP_TO_PTAP - box(probe, tech.TAP).y0)
+        lowest = max(tier_tap.y1 + NTAP_TO_PTAP - box(probe, tech.TAP).y0,
+                     capacitor_y + frame(capacitor_cell).height + MIM_TO_METAL3 if over_tier else 0)
+        comparator_y = self._comparator_height(drawing, probe, comparator_x, lowest)
         fixed = {"reset": tier["gate"].rect, "reset_b": tier["gate_b"].rect}
         verticals = self._verticals(drawing, local, fixed, probe, comparator_x, comparator_y)
         switched = {net: x - comparator_x for net, x in verticals.items() if net in SWITCHED}
 
         # Place the comparator over the tier, its pair's n-tap clear of the tier's p-tap ring and its metal clear
-        # of the tier's metal 3, metal 4 and MIM, where the first drawing stood, since the drops change only its
+        # of the tier's metal 3, metal 4 and MIM, and over a MIM that stands taller than the tier, so that the drops
+        # to it keep clear of the MIM; it stands where the first drawing stood, since the drops change only its
         # metal 2
         comparator_cell = self.comparator.draw(switched)
         comparator: dict[str, list[Pin]] = {}
         for pin in drawing.place(comparator_cell, comparator_x, comparator_y):
             comparator.setdefault(pin.net, []).append(pin)
-        right = max(comparator_x + frame(comparator_cell).width, tier_x + frame(tier_cell).width)
+        right = max(comparator_x + frame(comparator_cell).width, tier_x + frame(tier_cell).width,
+                    verticals["vbn"] + STACK_PAD)
 
         # Rise from the vcap bus to the comparator's input on metal 2, and bring vth to the left side
         vcap = comparator["vcap"][0].rect
@@ -235,10 +243,11 @@ class FilterCell:
         drawing.rect(tech.MET2, Rect(VCAP_X - RISER // 2, vcap.y0, vcap.x1, vcap.y1))
         vth = _only(comparator, "vth", tech.MET2)
         drawing.pin("vth", tech.MET2, drawing.rect(tech.MET2, Rect(0, vth.y0, vth.x1, vth.y1)))
+        wires = {}
         for net in ("vbp", "vbn"):
             track = _only(comparator, net, tech.MET2)
-            wire = drawing.rect(tech.MET2, Rect(track.x0, track.y0, right, track.y1))
-            drawing.pin(net, tech.MET2, Rect(right - PORT_LENGTH, wire.y0, right, wire.y1))
+            wires[net] = drawing.rect(tech.MET2, Rect(track.x0, track.y0, right, track.y1))
+            drawing.pin(net, tech.MET2, Rect(right - PORT_LENGTH, track.y0, right, track.y1))
 
         # Bring the tier's inputs out: iref and ssn to the left side, vrs and the div bits to the right side
         self._tier_ports(drawing, tier, right, line_y)
@@ -250,8 +259,7 @@ class FilterCell:
         logic: dict[str, list[Pin]] = {}
         for pin in drawing.place(logic_cell, logic_x, logic_y):
             logic.setdefault(pin.net, []).append(pin)
-        targets = {net: _only(comparator, net, tech.MET2) if net == "vbn" else _track(comparator, net)
-                   for net in COMPARATOR_NETS}
+        targets = {net: wires[net] if net == "vbn" else _track(comparator, net) for net in COMPARATOR_NETS}
         targets |= {"reset": tier["gate"].rect, "reset_b": tier["gate_b"].rect}
         self._route_logic(drawing, logic, logic_y + tech.HVI_ENCLOSURE, verticals, targets)
 
@@ -428,7 +436,7 @@ class FilterCell:
 
         for net, target in fixed.items():
             place(net, target.cx, target.cx, target.cx)
-        place("vbn", right, shift + track.x0, shift + track.x1)
+        place("vbn", right, shift + track.x0, shift + max([track.x1] + [box.right + reach for box in boxes]) + VBN_BEYOND)
         for net in SWITCHED:
             lower = [pin.rect.cx for pin in signals[net] if pin.rect.cy < middle]
             if not lower:

@@ -162,5 +162,6 @@ def gate_pin(drawing: Drawing, net: str, pad: Rect, gate: Rect) -> Rect:
 def riser(drawing: Drawing, cx: int, y0: int, y1: int) -> Rect:
     """Run a metal 1 wire up or down from y0 at x = cx and drop a via onto metal 2 at y1."""
     half = (tech.LICON_DIFF.size + 2 * tech.MCON_CUT.above_enclosure) // 2
-    drawing.rect(tech.MET1, Rect(cx - half, min(y0, y1), cx + half, max(y0, y1)))
+    if y0 != y1:
+        drawing.rect(tech.MET1, Rect(cx - half, min(y0, y1), cx + half, max(y0, y1)))
     return drawing.via(tech.VIA1_CUT, cx, y1, horizontal=False)

@@ -41,7 +41,7 @@ which runs `python -m cacwin build designs/filter_cell.toml` and writes the view
 
 The SPICE and LEF views are also committed under views/, and sign-off checks that they equal the ones just built. After you change the description or the generator, run `make` and copy build/spice/*.spice and build/lef/*.lef into views/.
 
-A description that cannot be built stops the build before anything is written. You get one line that names the file and the key (or the line of a TOML syntax error), and exit status 2. The build writes into a staging folder and only then moves the views into place, so a failed build leaves the previous views intact. A description inside the ranges whose cell the generator cannot draw clean is refused the same way, with a line that names the cell and the net or block that finds no place; one such case is known (the pair's length at 20 um, listed in tests/misses.md).
+A description that cannot be built stops the build before anything is written. You get one line that names the file and the key (or the line of a TOML syntax error), and exit status 2. The build writes into a staging folder and only then moves the views into place, so a failed build leaves the previous views intact. A description inside the ranges whose cell the generator cannot draw clean is refused the same way, with a line that names the cell and the net or block that finds no place. One such case is known (the pair's length at 20 um, listed in tests/misses.md).
 
 ## Testing and sign-off
 
@@ -107,4 +107,4 @@ Each cell's tap ring is its only tie, and the latch-up rules (LU.2 and LU.3) nee
 
 ### Size cases
 
-tests/cases/sizes holds descriptions that sign-off builds on every run of `make test`: every key at the low end of its range (low.toml), every key at the high end (high.toml), and nine descriptions drawn at random inside the ranges, which once failed. `make sizes` builds each of them, and the committed description, with the names of its sized cells ending in the case's name (mirror_low, comparator_switch_grid_a), and gathers the views in build/sizes/views. `make signoff-sizes` then runs `signoff run signoff/sizes.toml`, which checks DRC, LVS, extraction and the LEF of every such cell. You add a case by adding its description to tests/cases/sizes and its six cells (mim_array, mirror, diff_pair, reset_switch, comparator and filter_cell, each with the case's name) to signoff/sizes.toml.
+tests/cases/sizes holds descriptions that sign-off builds on every run of `make test`: every key at the low end of its range (low.toml), every key at the high end (high.toml), nine descriptions drawn at random inside the ranges, which once failed, and four descriptions of the folded cell that a fault hunt found failing (node_riser, div_exit, replica_wide and switch_riser). `make sizes` builds each of them, and the committed description, with the names of its sized cells ending in the case's name (mirror_low, comparator_switch_grid_a), and gathers the views in build/sizes/views. `make signoff-sizes` then runs `signoff run signoff/sizes.toml`, which checks DRC, LVS, extraction and the LEF of every such cell. You add a case by adding its description to tests/cases/sizes and its six cells (mim_array, mirror, diff_pair, reset_switch, comparator and filter_cell, each with the case's name) to signoff/sizes.toml.
