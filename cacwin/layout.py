@@ -151,15 +151,15 @@ class Drawing:
 
     def place(self, other: Drawing, x: int, y: int, mirror: bool = False, flip: bool = False) -> list[Pin]:
         """Place a finished cell as an instance with its boundary's lower left corner at (x, y), mirrored left to
-        right, flipped top to bottom or both if asked, and return its pins where they land."""
+        right or flipped top to bottom if asked, and return its pins where they land."""
         if other.boundary is None:
             raise ValueError(f"{self.name}: {other.name} must be finished before it is placed")
+        if mirror and flip:
+            raise ValueError(f"{self.name}: {other.name} is either mirrored or flipped, not both")
         if not self.layout.has_cell(other.name):
             self.layout.create_cell(other.name).copy_tree(other.cell)
         cell = self.layout.cell(other.name)
-        if mirror and flip:
-            trans = db.Trans(db.Trans.R180, x + other.boundary.width, y + other.boundary.height)
-        elif mirror:
+        if mirror:
             trans = db.Trans(db.Trans.M90, x + other.boundary.width, y)
         elif flip:
             trans = db.Trans(db.Trans.M0, x, y + other.boundary.height)
@@ -228,6 +228,31 @@ def track(drawing: Drawing, x0: int, x1: int, cy: int) -> Rect:
 def by_net(pins: list[Pin]) -> dict[str, Pin]:
     """Pins by net, for a cell with one pin per net."""
     return {pin.net: pin for pin in pins}
+
+
+def pins_by_net(pins: list[Pin]) -> dict[str, list[Pin]]:
+    """Pins by net, for a cell with any number of pins per net."""
+    found: dict[str, list[Pin]] = {}
+    for pin in pins:
+        found.setdefault(pin.net, []).append(pin)
+    return found
+
+
+def pack(extent: dict[str, tuple[int, int]], nets: tuple[str, ...], space: int) -> dict[str, int]:
+    """Give the nets tracks in order, sharing a track where spans keep the given spacing; track 0 is the first."""
+    tracks: list[list[tuple[int, int]]] = []
+    chosen = {}
+    for net in nets:
+        x0, x1 = extent[net]
+        for index, taken in enumerate(tracks):
+            if all(x0 >= end + space or x1 <= start - space for start, end in taken):
+                taken.append((x0, x1))
+                chosen[net] = index
+                break
+        else:
+            tracks.append([(x0, x1)])
+            chosen[net] = len(tracks) - 1
+    return chosen
 
 
 def box(drawing: Drawing, layer: Layer) -> Rect:

@@ -5,8 +5,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from cacwin import tech
-from cacwin.layout import (STACK_PAD, Drawing, Pin, Port, Rect, box, by_net, frame, metal3, metal4, placed_pins, snap,
-                           stack, track)
+from cacwin.layout import (STACK_PAD, Drawing, Pin, Port, Rect, box, by_net, frame, metal3, metal4, pack, placed_pins,
+                           snap, stack, track)
 from cacwin.netlist import Device, Subcircuit, instance
 from cacwin.primitives.diff_pair import DiffPair
 from cacwin.primitives.guard_ring import GuardRing
@@ -209,7 +209,8 @@ class Comparator:
             spans[net].append((right - PORT_LENGTH, right))
         spans["sel"].append((0, PORT_LENGTH))
         extent = {net: (min(x0 for x0, _ in pieces), max(x1 for _, x1 in pieces)) for net, pieces in spans.items()}
-        below, above = _pack(extent, QUIET), _pack(extent, SWITCHED)
+        space = tech.SPACE[tech.MET2]
+        below, above = pack(extent, QUIET, space), pack(extent, SWITCHED, space)
 
         # Raise the islands until their rings clear the pair's ring
         reach = nmos_rows[0].pad_reach
@@ -514,24 +515,6 @@ def _draw_rings(drawing: Drawing, groups: list[tuple[str, list[FingerRow], list[
         drawing.paste(group)
         edges.append((inner, metal))
     return edges
-
-
-def _pack(extent: dict[str, tuple[int, int]], nets: tuple[str, ...]) -> dict[str, int]:
-    """Give the nets tracks in order, sharing a track where spans keep the metal 2 spacing; track 0 is outermost."""
-    tracks: list[list[tuple[int, int]]] = []
-    chosen = {}
-    space = tech.SPACE[tech.MET2]
-    for net in nets:
-        x0, x1 = extent[net]
-        for index, taken in enumerate(tracks):
-            if all(x0 >= end + space or x1 <= start - space for start, end in taken):
-                taken.append((x0, x1))
-                chosen[net] = index
-                break
-        else:
-            tracks.append([(x0, x1)])
-            chosen[net] = len(tracks) - 1
-    return chosen
 
 
 def _gate_centres(row: FingerRow, x0: int) -> list[int]:

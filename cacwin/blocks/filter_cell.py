@@ -8,7 +8,8 @@ import klayout.db as db
 
 from cacwin import tech
 from cacwin.blocks.comparator import SWITCHED, Comparator
-from cacwin.layout import STACK_PAD, Drawing, Pin, Port, Rect, box, by_net, centred, frame, metal4, placed_pins, stack
+from cacwin.layout import (STACK_PAD, Drawing, Pin, Port, Rect, box, by_net, centred, frame, metal4, pack,
+                           pins_by_net, placed_pins, stack)
 from cacwin.netlist import Instance, Subcircuit, instance
 from cacwin.primitives.gate_row import GateRow, Member, member
 from cacwin.primitives.logic import CELL_HEIGHT, Inverter, Latch, Nand2, StarvedInverter, Tristate
@@ -211,14 +212,12 @@ class FilterCell:
         # gates, from the rows' pins and a first drawing of the comparator, whose width and lower channel do not
         # depend on the drops
         probe = self.comparator.draw()
-        ring = _only(by_net_list(probe.pins), "vdd", tech.MET1)
-        strap = _only(by_net_list(logic_cell.pins), "vdd", tech.MET2)
+        ring = _only(pins_by_net(probe.pins), "vdd", tech.MET1)
+        strap = _only(pins_by_net(logic_cell.pins), "vdd", tech.MET2)
         logic_x = max(MARGIN + LOGIC_CLEAR, min(frame(probe).width - frame(logic_cell).width,
                                                ring.x1 - RISER - strap.cx) + MARGIN)
         comparator_x = max(MARGIN, logic_x + strap.cx + RISER - ring.x1)
-        local: dict[str, list[Pin]] = {}
-        for pin in placed_pins(logic_cell, logic_x, 0):
-            local.setdefault(pin.net, []).append(pin)
+        local = pins_by_net(placed_pins(logic_cell, logic_x, 0))
         lowest = max(tier_tap.y1 + NTAP_TO_PTAP - box(probe, tech.TAP).y0,
                      capacitor_y + frame(capacitor_cell).height + MIM_TO_METAL3 if over_tier else 0)
         comparator_y = self._comparator_height(drawing, probe, comparator_x, lowest)
@@ -231,9 +230,7 @@ class FilterCell:
         # to it keep clear of the MIM; it stands where the first drawing stood, since the drops change only its
         # metal 2
         comparator_cell = self.comparator.draw(switched)
-        comparator: dict[str, list[Pin]] = {}
-        for pin in drawing.place(comparator_cell, comparator_x, comparator_y):
-            comparator.setdefault(pin.net, []).append(pin)
+        comparator = pins_by_net(drawing.place(comparator_cell, comparator_x, comparator_y))
         right = max(comparator_x + frame(comparator_cell).width, tier_x + frame(tier_cell).width,
                     verticals["vbn"] + STACK_PAD)
 
@@ -256,9 +253,7 @@ class FilterCell:
         # route them
         comparator_top = comparator_y + box(comparator_cell, tech.TAP).y1
         logic_y = comparator_top + NTAP_TO_PTAP - tech.HVI_ENCLOSURE
-        logic: dict[str, list[Pin]] = {}
-        for pin in drawing.place(logic_cell, logic_x, logic_y):
-            logic.setdefault(pin.net, []).append(pin)
+        logic = pins_by_net(drawing.place(logic_cell, logic_x, logic_y))
         targets = {net: wires[net] if net == "vbn" else _track(comparator, net) for net in COMPARATOR_NETS}
         targets |= {"reset": tier["gate"].rect, "reset_b": tier["gate_b"].rect}
         self._route_logic(drawing, logic, logic_y + tech.HVI_ENCLOSURE, verticals, targets)
@@ -401,16 +396,17 @@ class FilterCell:
             drawing.region(tech.CAPM).sized(MIM_TO_METAL3 + STACK_PAD // 2) + \
             drawing.region(tech.MET3).sized(WIDE_SPACE + STACK_PAD // 2)
         metal += probe.region(tech.MET4).moved(shift, height).sized(tech.SPACE[tech.MET4])
-        lowest = min(_track(by_net_list(probe.pins), net).cy for net in SWITCHED)
+        probed = pins_by_net(probe.pins)
+        lowest = min(_track(probed, net).cy for net in SWITCHED)
         landings = {net: height + lowest for net in SWITCHED}
         landings |= {net: target.cy for net, target in fixed.items()}
 
         # Keep the landings on the comparator's tracks clear of its metal 3 that stands at their heights, as far as a
         # MIM's plate needs: vbn's in the channel under the devices and the others anywhere in the channel over them
-        track = _only(by_net_list(probe.pins), "vbn", tech.MET2)
+        track = _only(probed, "vbn", tech.MET2)
         landings["vbn"] = height + track.cy
         reach = STACK_PAD // 2 + MIM_TO_METAL3
-        highest = max(_track(by_net_list(probe.pins), net).cy for net in SWITCHED)
+        highest = max(_track(probed, net).cy for net in SWITCHED)
         bands = {"vbn": (track.cy, track.cy), **{net: (lowest, highest) for net in SWITCHED}}
         boxes = [polygon.bbox() for polygon in probe.region(tech.MET3).each()]
 
@@ -479,16 +475,8 @@ class FilterCell:
                 spans[row][net] = (start, end)
         heights: list[dict[str, int]] = [{}, {}]
         for row in (0, 1):
-            tracks: list[list[tuple[int, int]]] = []
-            for net, (start, end) in sorted(spans[row].items(), key=lambda item: (item[1][0], item[0])):
-                for index, used in enumerate(tracks):
-                    if all(start >= other_end + tech.SPACE[tech.MET3] or end + tech.SPACE[tech.MET3] <= other_start
-                           for other_start, other_end in used):
-                        used.append((start, end))
-                        break
-                else:
-                    tracks.append([(start, end)])
-                    index = len(tracks) - 1
+            order = tuple(sorted(spans[row], key=lambda net: (spans[row][net][0], net)))
+            for net, index in pack(spans[row], order, tech.SPACE[tech.MET3]).items():
                 if index >= count:
                     raise ValueError(f"{self.name}: the {('lower', 'upper')[row]} gate row needs more than {count} "
                                      "tracks")
@@ -540,13 +528,6 @@ class FilterCell:
             if clear:
                 return y
             y += HEIGHT_STEP
-
-
-def by_net_list(pins: list[Pin]) -> dict[str, list[Pin]]:
-    found: dict[str, list[Pin]] = {}
-    for pin in pins:
-        found.setdefault(pin.net, []).append(pin)
-    return found
 
 
 def _only(pins: dict[str, list[Pin]], net: str, layer: tech.Layer) -> Rect:

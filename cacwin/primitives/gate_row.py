@@ -33,19 +33,18 @@ class Gate(Protocol):
 
 @dataclass(frozen=True)
 class Member:
-    """One gate of a row: its instance name, its cell, its nets by port and whether it is mirrored."""
+    """One gate of a row: its instance name, its cell and its nets by port."""
 
     name: str
     gate: Gate
     nets: tuple[tuple[str, str], ...]
-    mirrored: bool = False
 
     def net(self, port: str) -> str:
         return dict(self.nets)[port]
 
 
-def member(name: str, gate: Gate, nets: dict[str, str], mirrored: bool = False) -> Member:
-    return Member(name, gate, tuple(nets.items()), mirrored)
+def member(name: str, gate: Gate, nets: dict[str, str]) -> Member:
+    return Member(name, gate, tuple(nets.items()))
 
 
 @dataclass(frozen=True)
@@ -99,7 +98,7 @@ class GateRow:
             x = LEFT_END
             for part in parts:
                 cell = kinds[part.gate.name]
-                for pin in drawing.place(cell, x, CELL_HEIGHT if flipped else 0, part.mirrored, flipped):
+                for pin in drawing.place(cell, x, CELL_HEIGHT if flipped else 0, flip=flipped):
                     drawing.pin(part.net(pin.net), pin.layer, pin.rect, self.marked)
                 x += frame(cell).width
             ends.append(x)
