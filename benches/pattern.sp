@@ -9,21 +9,26 @@
 * right verdict. Both inputs have moved by then, so margin_mv is not in the terms of the comparator
 * bench's trip point (offset_mv), which is a level held on the node before select. eN_above_vth_mv
 * is each event's vcap less vth 1 ns before its select edge, in those terms: the event passes when
-* it lies above the trip point.
+* it lies above the trip point. The levels, iref and the div code are parameters, so that the same
+* bench runs at the crossings of the operating ranges (dt follows them, and the largest step is dt / 50).
 
-.param t1=1u t2={1u + 503.25u} t3={1u + 503.25u + 1509.75u}
+.param ssn_level=0.3 vrs_level=1.11 vth_level=0.5 iref_level=800p div0_level=1 div1_level=1
+.param n_div={2 ** (div0_level + 2 * div1_level)}
+.param dt={165f * (vrs_level - vth_level) * n_div / iref_level}
+.param t1=1u t2={t1 + 0.5 * dt} t3={t2 + 1.5 * dt}
+.csparam t_stop={t3 + 0.5u} t_max={dt / 50}
 
 xdut vdd vss vrs vth ssn iref div0 div1 vbp vbn xsel ysel ack passen pass filter_cell
 
-* Supplies, levels and the mirror at N = 8
+* Supplies, levels and the mirror, at N = 8 unless the div levels say otherwise
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-vssn ssn 0 0.3
-vvrs vrs 0 1.11
-vvth vth 0 0.5
-iiref 0 iref 800p
-vdiv0 div0 0 {vdd}
-vdiv1 div1 0 {vdd}
+vssn ssn 0 {ssn_level}
+vvrs vrs 0 {vrs_level}
+vvth vth 0 {vth_level}
+iiref 0 iref {iref_level}
+vdiv0 div0 0 {div0_level * vdd}
+vdiv1 div1 0 {div1_level * vdd}
 
 * Comparator bias, as the array periphery will give it, with its shared lines loaded
 ibp vbp 0 10u
@@ -55,7 +60,7 @@ rpass pass vss 10meg
 
 .control
 set num_threads=1
-tran 0.1n 2014.5u 0 20u
+tran 0.1n $&t_stop 0 $&t_max
 let half = v(vdd)[0] / 2
 
 * Read each verdict, the node against vth before select, and the node against the sampled vth 1 ns

@@ -1,0 +1,1 @@
+"""Studies and the datasheet of the filter cell."""
