@@ -9,7 +9,7 @@ import tempfile
 from pathlib import Path
 from typing import Protocol
 
-from cacwin import lef, netlist
+from cacwin import lef, netlist, xschem
 from cacwin.blocks.comparator import Comparator
 from cacwin.blocks.filter_cell import FilterCell
 from cacwin.description import Description, DescriptionError, load
@@ -21,8 +21,11 @@ from cacwin.primitives.mim_array import MimArray
 from cacwin.primitives.mirror import Mirror
 from cacwin.primitives.switch import ResetSwitch
 
-VIEWS = ("spice", "gds", "lef")
+VIEWS = ("spice", "gds", "lef", "xschem")
 GATES = (Inverter, Nand2, Latch, Tristate, StarvedInverter)
+
+# Cells that designers place in their own schematics, which get an xschem symbol
+SYMBOLS = (FilterCell,)
 
 
 class Cell(Protocol):
@@ -78,14 +81,17 @@ def _nets(prefix: str, gate: Cell) -> dict[str, str]:
 
 
 def write_views(cell: Cell, folder: Path, suffix: str = "") -> None:
-    """Write a cell's SPICE, and its GDS and LEF where it has a layout of its own; a gate is drawn only inside a
-    gate row, which gives it its taps."""
+    """Write a cell's SPICE, its GDS and LEF where it has a layout of its own, and its xschem symbol where it has
+    one; a gate is drawn only inside a gate row, which gives it its taps."""
     drawing = None if isinstance(cell, GATES) else cell.draw()
     title = TITLES[cell.name.removesuffix(suffix)]
-    circuits = [cell.subcircuit()]
+    circuit = cell.subcircuit()
+    circuits = [circuit]
     if isinstance(cell, GateRow):
         circuits = cell.gate_subcircuits() + circuits
     netlist.write_spice(circuits, f"{cell.name}: {title}", folder / "spice" / f"{cell.name}.spice")
+    if isinstance(cell, SYMBOLS):
+        xschem.write_symbol(circuit, cell.ports, f"{cell.name}: {title}", folder / "xschem" / f"{cell.name}.sym")
     if drawing is not None:
         drawing.write_gds(str(folder / "gds" / f"{cell.name}.gds"))
         lef.write_lef(drawing, cell.ports, folder / "lef" / f"{cell.name}.lef")
@@ -118,7 +124,8 @@ def build(description_path: Path, out: Path, suffix: str = "") -> list[str]:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m cacwin", description="Generate the views of the filter cell.")
     commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser("build", help="write SPICE, GDS and LEF of every cell into the output folder")
+    command = commands.add_parser("build", help="write SPICE, GDS and LEF of every cell, and the filter cell's "
+                                                 "xschem symbol, into the output folder")
     command.add_argument("description", nargs="?", default="designs/filter_cell.toml", type=Path)
     command.add_argument("--out", default=Path("build"), type=Path, help="output folder (default: build)")
     command.add_argument("--suffix", default="", help="end of the names of the cells that the description sizes")

@@ -24,7 +24,7 @@ VIEWS = ("spice", "gds", "lef")
 # the gate row's netlist holds the gates' subcircuits again, so CELLS leaves it out of the decks that include them
 DRAWN = tuple(cell for cell in CELLS if cell not in GATES) + ("gate_row",)
 VIEW_FILES = sorted([f"spice/{cell}.spice" for cell in (*CELLS, "gate_row")] +
-                    [f"{view}/{cell}.{view}" for view in VIEWS[1:] for cell in DRAWN])
+                    [f"{view}/{cell}.{view}" for view in VIEWS[1:] for cell in DRAWN] + ["xschem/filter_cell.sym"])
 
 # Time-out of one build, which takes about a second
 BUILD_TIMEOUT_S = 120

@@ -22,4 +22,4 @@ def test_failed_build_keeps_views(tmp_path: Path) -> None:
 
     # Check the earlier views and that no staging folder is left
     assert contents(out) == before
-    assert sorted(path.name for path in out.iterdir()) == ["gds", "lef", "spice"]
+    assert sorted(path.name for path in out.iterdir()) == ["gds", "lef", "spice", "xschem"]

@@ -67,4 +67,4 @@ def test_limit_builds(tmp_path: Path, key: str, literal: str) -> None:
     views = contents(out)
     assert sorted(views) == VIEW_FILES
     assert all(views.values())
-    assert sorted(path.name for path in out.iterdir()) == ["gds", "lef", "spice"]
+    assert sorted(path.name for path in out.iterdir()) == ["gds", "lef", "spice", "xschem"]

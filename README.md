@@ -38,8 +38,13 @@ which runs `python -m cacwin build designs/filter_cell.toml` and writes the view
 | build/spice | one subcircuit per cell, with kit devices in micrometres |
 | build/gds | one layout per cell, with pins and labels on metal |
 | build/lef | one abstract per cell, CLASS BLOCK |
+| build/xschem | an xschem symbol of the filter cell only, with its pins in the subcircuit's port order |
 
-The SPICE and LEF views are also committed under views/, and sign-off checks that they equal the ones just built. After you change the description or the generator, run `make` and copy build/spice/*.spice and build/lef/*.lef into views/.
+The SPICE, LEF and xschem views are also committed under views/, and sign-off checks that they equal the ones just built. After you change the description or the generator, run `make` and copy build/spice/*.spice, build/lef/*.lef and build/xschem/*.sym into views/.
+
+The symbol is written from the same subcircuit as the SPICE view, with the supplies at the top and bottom, pass on the right and the other pins on the left (the analog pins above the logic inputs). It is a primitive, so xschem netlists an instance as one line, such as `Xcell vdd vss vrs vth ssn iref div0 div1 vbp vbn xsel ysel ack passen pass filter_cell`, and looks for no schematic of the cell. Your netlist must include views/spice/filter_cell.spice and the subcircuits that it uses (mim_array, mirror, reset_switch, diff_pair, comparator and gate_row, which holds the gates). tests/cases/xschem holds a testbench that uses the symbol and an xschemrc that finds it in views/xschem, so you can load the testbench with
+
+    xschem --rcfile tests/cases/xschem/xschemrc tests/cases/xschem/filter_cell_tb.sch
 
 A description that cannot be built stops the build before anything is written. You get one line that names the file and the key (or the line of a TOML syntax error), and exit status 2. The build writes into a staging folder and only then moves the views into place, so a failed build leaves the previous views intact. A description inside the ranges whose cell the generator cannot draw clean is refused the same way, with a line that names the cell and the net or block that finds no place. One such case is known (the pair's length at 20 um, listed in tests/misses.md).
 
@@ -74,7 +79,8 @@ The specification's benches all run at N = 8, so the project's own rows mirror_d
 |---|---|
 | Python 3.11 with klayout (installed by pip from pyproject.toml) | the generator |
 | pytest and mypy | the unit tests and type checks |
-| ngspice | the capacitance test of mim_array, the function tests of the logic cells and the tests of the mirror, comparator and reset benches |
+| ngspice | the capacitance test of mim_array, the function tests of the logic cells, the tests of the mirror, comparator and reset benches and the run of the xschem testbench |
+| xschem | the test of the filter cell's symbol, which netlists the testbench in tests/cases/xschem |
 | signoff | sign-off: DRC, LVS, extraction, LEF checks, the specification's rows, the rebuilt views and the faults |
 | Magic, Netgen and KLayout | called by signoff |
 | the sky130A kit under $PDK_ROOT | models, DRC decks and extraction rules |
@@ -107,4 +113,4 @@ Each cell's tap ring is its only tie, and the latch-up rules (LU.2 and LU.3) nee
 
 ### Size cases
 
-tests/cases/sizes holds descriptions that sign-off builds on every run of `make test`: every key at the low end of its range (low.toml), every key at the high end (high.toml), nine descriptions drawn at random inside the ranges, which once failed, and four descriptions of the folded cell that a fault hunt found failing (node_riser, div_exit, replica_wide and switch_riser). `make sizes` builds each of them, and the committed description, with the names of its sized cells ending in the case's name (mirror_low, comparator_switch_grid_a), and gathers the views in build/sizes/views. `make signoff-sizes` then runs `signoff run signoff/sizes.toml`, which checks DRC, LVS, extraction and the LEF of every such cell. You add a case by adding its description to tests/cases/sizes and its six cells (mim_array, mirror, diff_pair, reset_switch, comparator and filter_cell, each with the case's name) to signoff/sizes.toml.
+tests/cases/sizes holds descriptions that sign-off builds on every run of `make test`: every key at the low end of its range (low.toml), every key at the high end (high.toml), nine descriptions drawn at random inside the ranges, which once failed, and four descriptions of the folded cell that a fault hunt found failing (node_riser, div_exit, replica_wide and switch_riser). `make sizes` builds each of them, and the committed description, with the names of its sized cells ending in the case's name (mirror_low, comparator_switch_grid_a), and gathers the SPICE, GDS and LEF views in build/sizes/views. The symbol that each case's build writes for its filter cell (filter_cell_low.sym) is not gathered, and sign-off does not check it. `make signoff-sizes` then runs `signoff run signoff/sizes.toml`, which checks DRC, LVS, extraction and the LEF of every such cell. You add a case by adding its description to tests/cases/sizes and its six cells (mim_array, mirror, diff_pair, reset_switch, comparator and filter_cell, each with the case's name) to signoff/sizes.toml.
