@@ -10,13 +10,16 @@
 * bench's trip point (offset_mv), which is a level held on the node before select. eN_above_vth_mv
 * is each event's vcap less vth 1 ns before its select edge, in those terms: the event passes when
 * it lies above the trip point. The levels, iref and the div code are parameters, so that the same
-* bench runs at the crossings of the operating ranges (dt follows them, and the largest step is dt / 50).
+* bench runs at the crossings of the operating ranges. The event times follow dt, and the largest step is
+* dt / 50 up to 20 us, because ngspice merges breakpoints closer than 5e-5 of the largest step and would
+* lose the handshake's 1 ns edges. The run ends 10 ppm after the third event, which outlasts the six
+* digits to which the control language passes the stop time.
 
 .param ssn_level=0.3 vrs_level=1.11 vth_level=0.5 iref_level=800p div0_level=1 div1_level=1
 .param n_div={2 ** (div0_level + 2 * div1_level)}
 .param dt={165f * (vrs_level - vth_level) * n_div / iref_level}
 .param t1=1u t2={t1 + 0.5 * dt} t3={t2 + 1.5 * dt}
-.csparam t_stop={t3 + 0.5u} t_max={dt / 50}
+.csparam t_stop={t3 * 1.00001 + 0.5u} t_max={min(dt / 50, 20u)}
 
 xdut vdd vss vrs vth ssn iref div0 div1 vbp vbn xsel ysel ack passen pass filter_cell
 
@@ -38,19 +41,35 @@ ibn vdd vbn 5u
 xbn vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
 cbn vbn vss 5p
 
-* Three handshakes
-vxsel xsel 0 pwl(0 0 {t1} 0 {t1 + 1n} {vdd} {t1 + 130n} {vdd} {t1 + 131n} 0
-+ {t2} 0 {t2 + 1n} {vdd} {t2 + 130n} {vdd} {t2 + 131n} 0
-+ {t3} 0 {t3 + 1n} {vdd} {t3 + 130n} {vdd} {t3 + 131n} 0)
-vysel ysel 0 pwl(0 0 {t1} 0 {t1 + 1n} {vdd} {t1 + 130n} {vdd} {t1 + 131n} 0
-+ {t2} 0 {t2 + 1n} {vdd} {t2 + 130n} {vdd} {t2 + 131n} 0
-+ {t3} 0 {t3 + 1n} {vdd} {t3 + 130n} {vdd} {t3 + 131n} 0)
-vpassen passen 0 pwl(0 0 {t1 + 30n} 0 {t1 + 31n} {vdd} {t1 + 131n} {vdd} {t1 + 132n} 0
-+ {t2 + 30n} 0 {t2 + 31n} {vdd} {t2 + 131n} {vdd} {t2 + 132n} 0
-+ {t3 + 30n} 0 {t3 + 31n} {vdd} {t3 + 131n} {vdd} {t3 + 132n} 0)
-vack ack 0 pwl(0 0 {t1 + 40n} 0 {t1 + 41n} {vdd} {t1 + 140n} {vdd} {t1 + 141n} 0
-+ {t2 + 40n} 0 {t2 + 41n} {vdd} {t2 + 140n} {vdd} {t2 + 141n} 0
-+ {t3 + 40n} 0 {t3 + 41n} {vdd} {t3 + 140n} {vdd} {t3 + 141n} 0)
+* Three handshakes. Each control line is the sum of one delayed pwl per event, scaled to vdd, so that an
+* event's nanosecond edges keep their places at event times of seconds, where a pwl written in absolute
+* times rounds them together.
+vsel1 sel1 0 pwl(0 0 1n 1 130n 1 131n 0) td={t1}
+vsel2 sel2 sel1 pwl(0 0 1n 1 130n 1 131n 0) td={t2}
+vsel3 sel3 sel2 pwl(0 0 1n 1 130n 1 131n 0) td={t3}
+exsel xsel 0 sel3 0 {vdd}
+eysel ysel 0 sel3 0 {vdd}
+vpassen1 passen1 0 pwl(0 0 30n 0 31n 1 131n 1 132n 0) td={t1}
+vpassen2 passen2 passen1 pwl(0 0 30n 0 31n 1 131n 1 132n 0) td={t2}
+vpassen3 passen3 passen2 pwl(0 0 30n 0 31n 1 131n 1 132n 0) td={t3}
+epassen passen 0 passen3 0 {vdd}
+vack1 ack1 0 pwl(0 0 40n 0 41n 1 140n 1 141n 0) td={t1}
+vack2 ack2 ack1 pwl(0 0 40n 0 41n 1 140n 1 141n 0) td={t2}
+vack3 ack3 ack2 pwl(0 0 40n 0 41n 1 140n 1 141n 0) td={t3}
+eack ack 0 ack3 0 {vdd}
+
+* Strobes that rise through 0.5 V 1 ns before each select edge, 29 ns after it (the decision) and 100 ns
+* after it (pass, while passen is high). The verdicts are read where a strobe rises, because the control
+* language keeps times to six digits, which is microseconds at event times of seconds.
+vbefore1 before1 0 pwl(0 0 0.95n 0 1.05n 1 1.5n 1 1.6n 0) td={t1 - 2n}
+vbefore2 before2 before1 pwl(0 0 0.95n 0 1.05n 1 1.5n 1 1.6n 0) td={t2 - 2n}
+vbefore3 strobe_before before2 pwl(0 0 0.95n 0 1.05n 1 1.5n 1 1.6n 0) td={t3 - 2n}
+vdecision1 decision1 0 pwl(0 0 28.95n 0 29.05n 1 29.5n 1 29.6n 0) td={t1}
+vdecision2 decision2 decision1 pwl(0 0 28.95n 0 29.05n 1 29.5n 1 29.6n 0) td={t2}
+vdecision3 strobe_decision decision2 pwl(0 0 28.95n 0 29.05n 1 29.5n 1 29.6n 0) td={t3}
+vread1 read1 0 pwl(0 0 99.95n 0 100.05n 1 100.5n 1 100.6n 0) td={t1}
+vread2 read2 read1 pwl(0 0 99.95n 0 100.05n 1 100.5n 1 100.6n 0) td={t2}
+vread3 strobe_read read2 pwl(0 0 99.95n 0 100.05n 1 100.5n 1 100.6n 0) td={t3}
 
 * Pass line load
 cpass pass vss 100f
@@ -72,16 +91,12 @@ let expected = vector(3) eq 1
 let event = 0
 while event < 3
   let count = event + 1
-  meas tran start when v(xsel)=$&half rise=$&count
-  let t_read = start + 100n
-  let t_decision = start + 29n
-  let t_before = start - 1n
-  meas tran before find v(xdut.vcap) at=$&t_before
-  meas tran threshold find v(vth) at=$&t_before
+  meas tran before find v(xdut.vcap) when v(strobe_before)=0.5 rise=$&count
+  meas tran threshold find v(vth) when v(strobe_before)=0.5 rise=$&count
   let levels[event] = 1000 * (before - threshold)
-  meas tran level find v(pass) at=$&t_read
-  meas tran node find v(xdut.vcap) at=$&t_decision
-  meas tran sampled find v(xdut.xcomparator.replica) at=$&t_decision
+  meas tran level find v(pass) when v(strobe_read)=0.5 rise=$&count
+  meas tran node find v(xdut.vcap) when v(strobe_decision)=0.5 rise=$&count
+  meas tran sampled find v(xdut.xcomparator.replica) when v(strobe_decision)=0.5 rise=$&count
   let verdicts[event] = level gt half
   let margins[event] = (2 * expected[event] - 1) * (node - sampled)
   let event = event + 1
