@@ -5,13 +5,17 @@ DESCRIPTION ?= designs/filter_cell.toml
 CONFIG ?= signoff/filter_cell.toml
 SIZES := $(sort $(basename $(notdir $(wildcard tests/cases/sizes/*.toml))))
 
+# Studies: mismatch samples per sampled row, and the cores that each signoff sim may use
+SAMPLES ?= 300
+JOBS ?= 2
+
 # Sign-off's own builds call python, which must be the environment's
 RUN := PATH="$(abspath $(VENV))/bin:$$PATH"
 
 # The environment is made only when PYTHON is its interpreter
 ENVIRONMENT := $(filter $(VENV)/bin/python,$(PYTHON))
 
-.PHONY: all views sizes test unit typecheck signoff signoff-sizes clean
+.PHONY: all views sizes test unit typecheck signoff signoff-sizes mc crossings datasheet clean
 
 all: views
 
@@ -32,6 +36,24 @@ typecheck: $(ENVIRONMENT)
 
 signoff: views
 	$(RUN) signoff run $(CONFIG)
+	$(PYTHON) -m cacwin.studies.record build/runs/signoff.json --command "make signoff" \
+		--output build/signoff/filter_cell/report.json
+
+# Run the sampled rows with more seeds, and write doc/mismatch.rst
+mc: views
+	$(RUN) signoff sim $(CONFIG) pattern window comparator --samples $(SAMPLES) -j $(JOBS) --out build/mc
+	$(PYTHON) -m cacwin.studies.record build/runs/mc.json --command "make mc SAMPLES=$(SAMPLES)" \
+		--output build/mc/spec/values.csv
+	$(PYTHON) -m cacwin.studies.mismatch
+
+# Run the shortest benches at the crossings of the operating ranges, and write doc/crossings.rst
+crossings: views
+	$(RUN) $(PYTHON) -m cacwin.studies.crossings run -j $(JOBS)
+	$(PYTHON) -m cacwin.studies.crossings write
+
+# Write doc/filter_cell.rst from the last sign-off run and the committed studies
+datasheet: $(ENVIRONMENT)
+	$(PYTHON) -m cacwin.studies.datasheet
 
 # Build each size case and the committed description with its own cell names, and gather the views in one folder
 sizes: $(ENVIRONMENT)

@@ -191,6 +191,9 @@ class Drawing:
     def write_gds(self, path: str) -> None:
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
+
+        # Leave out the write time, so that the same description always gives the same file
+        options.gds2_write_timestamps = False
         self.layout.write(path, options)
 
 

@@ -1,81 +1,9 @@
-Filter cell datasheet
-=====================
+Design of the filter cell
+=========================
 
 The filter cell holds a timing capacitor that is reset to vrs on acknowledge, discharged by I1 through a mirror with a programmable ratio and a shifted source, and compared with vth on the next event, as in "Design of a Spatiotemporal Correlation Filter for Event-based Sensors" (section III). An event passes when it arrives within dT = C (vrs - vth) / I1 of the previous one. Every circuit of the cell is drawn and signed off as its own cell, and the filter cell is drawn from the same description and signed off on its extracted netlist. It is 39.99 um wide and 39.41 um tall, inside the specification's 40 um x 40 um (see Layout of the filter cell). Every binding row is met after extraction, except droop at 85 C, which an extraction fault of Magic inflates (see Window, pattern and droop).
 
 Every transistor is an nfet_g5v0d10v5 or a pfet_g5v0d10v5. Each block sits in its own tap rings, and a ring is the only tie of its well or substrate. The logic gates have no taps of their own: they stand in a gate row, whose tap strips tie them (see Logic cells).
-
-Ports
------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Function
-   * - vdd, vss
-     - supply
-     - 3.3 V nominal (2.7 V to 3.6 V) and ground
-   * - vrs
-     - analog input
-     - reset level of the capacitor, 1.11 V in the testbenches and at most 1.15 V at 2.7 V
-   * - vth
-     - analog input
-     - comparator threshold, 0.50 V in the testbenches
-   * - ssn
-     - analog input
-     - shifted source of the discharge mirror, 0.30 V in the testbenches
-   * - iref
-     - analog input
-     - reference current, sunk into the cell (10 pA to 0.3 uA)
-   * - div0, div1
-     - digital input
-     - mirror division, I1 = iref / N with N = 1, 2, 4, 8 for div1 div0 = 00, 01, 10, 11
-   * - vbp
-     - analog input
-     - gate bias of the comparator's PMOS current sources (see Comparator)
-   * - vbn
-     - analog input
-     - operating level of the comparator's NMOS load gates, which it drives while the cell is idle
-   * - xsel, ysel
-     - digital input
-     - row and column select
-   * - ack
-     - digital input
-     - acknowledge, which resets the selected cell
-   * - passen
-     - digital input
-     - latches the verdict while high
-   * - pass
-     - tri-state output
-     - verdict, high for an event inside the window, driven only while the cell is selected
-
-Operation
----------
-
-sel is xsel AND ysel. While sel is low the cell is idle: the comparator draws no current, its replica node samples vth and the capacitor discharges through M1. An event is then handled in the four phases of the handshake.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Phase
-     - Inputs
-     - What the cell does
-   * - select
-     - xsel and ysel rise
-     - The replica node opens and holds vth, the comparator powers up and compares vcap with it, and the latch, which is transparent while passen is low, passes the comparator's output to pass.
-   * - latch
-     - passen rises
-     - The latch holds the verdict, which stays on pass while sel is high.
-   * - reset
-     - ack rises
-     - The reset switch connects the capacitor to vrs.
-   * - release
-     - xsel or ysel falls, then ack and passen fall
-     - The comparator powers down and pass floats. The reset switch opens about 6 ns after sel falls, whenever ack falls, and the discharge of the next window starts.
-
-The reset switch closes when ack rises while the cell is selected. A latch of two NAND gates then keeps it closed, whatever ack does, until sel_hold falls. sel_hold rises with sel and falls about 6 ns after it, through a starved inverter whose pull-down runs through a long NMOS biased from vbn. While the switch is still closed the comparator powers down, its holds pull the first stage back to vbn and its tail is clamped, and the switch absorbs the charge that this couples into the node. The node therefore holds vrs within about 1 mV, however soon after xsel ack falls (findings C2 and D1 of the design review). The hold lasts about 5 ns at the top of the bias range and longer at its bottom, where the vbn line is lower. The latch is transparent whenever passen is low, also while the cell is idle, when the comparator's output is held low. pass is driven only while sel is high, so this has no effect outside the handshake.
 
 Cells
 -----
@@ -797,10 +725,3 @@ The gate row (gate_row, 15.38 um x 10.90 um) is the signed-off cell: one gate of
 The NAND, the tri-state driver and the latch were halved from 2 um devices (4 um for the driver's PMOS) so that the rows fit the cell's height. The rows are routed on the metal above the gates, not in a channel between them (see Layout of the filter cell).
 
 The filter cell uses a NAND and an inverter for sel and sel_b, the starved inverter for sel_hold, an inverter on ack, two NAND gates latching the reset and an inverter driving the switch, an inverter for passen, the latch (transparent while passen is low) and the tri-state driver on pass. The unit tests run every gate inside the signed-off gate row in ngspice at tt on the built netlists and check each truth table, the tri-state driver's floating output, the latch's hold and the starved inverter's slow fall (4.6 ns against 0.17 ns for its rise, in the run of the unit tests of 2026-12-22; it was 8.3 ns while its load was a 2 um NAND input). They also release the filter cell's schematic with ack falling 10 ns after xsel and together with it, at vth = 0.5 V and at vth = 0.9 V with vrs = 1.15 V, and check that the node holds vrs within 3 mV (it holds within 0.75 mV to 2.73 mV, the largest at vth = 0.9 V, where it held within 1.3 mV before the gates were halved) and that the switch stays closed about 6.1 ns after sel falls (11 ns before).
-
-Sign-off
---------
-
-``signoff run signoff/filter_cell.toml`` of 2026-12-22 on the folded cell (the views of the commit that folded it) ends SIGNOFF OPEN. It passes lock, drc, lvs, pex, lef, rebuilt and faults for every drawn cell, including the filter cell and the gate row. On the filter cell's extraction it meets every binding row of the specification but droop: pattern_yield and pattern_corners (1), window_spread (2.66% at ff_cold), window_mean (87.59 us at ff_hot to 113.69 us at ss_cold), comparator_offset (sigma 3.13 mV), comparator_delay (15.17 ns at sf, 14.70 ns before the fold), cell_width (39.99 um) and cell_height (39.41 um). It meets the own rows droop_target, droop_untied (0.84 pA at ff_hot), reset_settling (12.46 ns), mirror_division_n1 to mirror_division_n8 (2.87% to 7.87%) and mirror_switch_drop (2.69 mV). droop stays open in signoff/pending: it reads 1.79 pA at ss_hot and 1.90 pA at ff_hot through the extraction fault described under Window, pattern and droop, with droop_untied standing in. The faults guard_ring_removed (lvs), mirror_ratio_doubled (window_mean, 42.88 us to 56.06 us), div_bits_swapped and div_pins_swapped (mirror_division_n2, -46.6% to -48.4%) are each caught. The stretch rows comparator_delay_paper, droop_long_window, idle_current, droop_target_hot and cell_area_paper are printed and missed.
-
-The MIM was kept at 3.45 um units after the fold: the folded cell's windows, 98.03 us at tt, leave 7.59 us and 6.31 us to the row's bounds at its two ends, against 7.4 us and 6.5 us before.
