@@ -79,7 +79,7 @@ def test_a_row_holds_inside_its_limits_only(value: float, holds: bool) -> None:
 
 # Corner crossings
 def _crossing_run(root: Path, crossing: crossings.Crossing, logs: dict[str, str], values: dict[str, float]) -> None:
-    spec = root / crossings.OUT / crossing.name / "spec"
+    spec = root / crossings.OUT / crossing.name / "pattern" / "spec"
     for run, text in logs.items():
         folder = spec / "pattern" / run
         folder.mkdir(parents=True)
@@ -125,7 +125,17 @@ def test_every_crossing_names_known_corners_and_benches() -> None:
     for crossing in crossings.CROSSINGS:
         assert set(crossing.corners) <= corners
         assert set(crossing.benches) <= set(crossings.JUDGED)
-        assert crossing.command(2)[:3] == ["signoff", "sim", "signoff/study.toml"]
+        for bench in crossing.benches:
+            command = crossing.command(bench, 2, ROOT)
+            assert command[:4] == ["signoff", "sim", "signoff/study.toml", bench]
+            assert crossing.runs(bench, ROOT) >= len(crossing.corners)
+
+
+def test_a_crossing_gives_each_bench_only_the_levels_it_takes() -> None:
+    crossing = crossings.Crossing("top", "top", ("pattern", "reset"), ("tt",),
+                                  (("vth_level", "0.9"), ("start_level", "0.7"), ("vdd", "3.6")))
+    assert crossing.levels("pattern", ROOT) == (("vth_level", "0.9"), ("vdd", "3.6"))
+    assert crossing.levels("reset", ROOT) == (("start_level", "0.7"), ("vdd", "3.6"))
 
 
 # Mismatch study

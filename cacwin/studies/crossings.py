@@ -36,16 +36,21 @@ class Crossing:
     corners: tuple[str, ...]
     at: tuple[tuple[str, str], ...] = ()
 
-    def command(self, jobs: int) -> list[str]:
-        words = ["signoff", "sim", str(CONFIG), *self.benches, "--samples", "0", "-j", str(jobs),
-                 "--corner", ",".join(self.corners)]
-        for name, values in self.at:
-            words += ["--at", f"{name}={values}"]
-        return words + ["--out", str(OUT / self.name)]
+    def levels(self, bench: str, root: Path) -> tuple[tuple[str, str], ...]:
+        """The crossing's levels that the bench takes, since signoff refuses a parameter that a deck never uses."""
+        taken = runs.parameters(root / "benches" / f"{bench}.sp") | {"vdd", "temp"}
+        return tuple((name, values) for name, values in self.at if name in taken)
 
-    def runs(self) -> int:
+    def command(self, bench: str, jobs: int, root: Path) -> list[str]:
+        words = ["signoff", "sim", str(CONFIG), bench, "--samples", "0", "-j", str(jobs),
+                 "--corner", ",".join(self.corners)]
+        for name, values in self.levels(bench, root):
+            words += ["--at", f"{name}={values}"]
+        return words + ["--out", str(OUT / self.name / bench)]
+
+    def runs(self, bench: str, root: Path) -> int:
         count = len(self.corners)
-        for _, values in self.at:
+        for _, values in self.levels(bench, root):
             count *= len(values.split(","))
         return count
 
@@ -91,17 +96,17 @@ class Result:
 
 
 def collect(crossing: Crossing, root: Path, limits: dict[str, runs.Row]) -> list[Result]:
-    """Read every run of a crossing from its folder; a missing or void run is a result with an error."""
-    out = root / OUT / crossing.name
-    judged = runs.judged(out / "spec" / "values.csv") if (out / "spec" / "values.csv").is_file() else {}
+    """Read every run of a crossing from its folders; a void run is a result with an error."""
     results = []
     for bench in crossing.benches:
+        out = root / OUT / crossing.name / bench
+        judged = runs.judged(out / "spec" / "values.csv") if (out / "spec" / "values.csv").is_file() else {}
         names = runs.echoed(root / "benches" / f"{bench}.sp")
         row = limits[JUDGED[bench]]
         folders = sorted(path for path in (out / "spec" / bench).glob("*") if path.is_dir())
-        if len(folders) != crossing.runs():
+        if len(folders) != crossing.runs(bench, root):
             raise ValueError(f"{crossing.name}: {len(folders)} runs of {bench} in {out}, where the crossing "
-                             f"makes {crossing.runs()}")
+                             f"makes {crossing.runs(bench, root)}")
         for folder in folders:
             value = judged.get((row.name, folder.name))
             try:
@@ -118,25 +123,28 @@ def run(root: Path, jobs: int) -> list[Result]:
     """Run every crossing with signoff sim, and read its runs."""
     limits = runs.rows(CONFIG, root)
     results: list[Result] = []
-    (root / OUT).mkdir(parents=True, exist_ok=True)
     for crossing in CROSSINGS:
-        command = crossing.command(jobs)
-        print(f"crossings: {shlex.join(command)}", flush=True)
-        done = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=TIMEOUT_S)
-        (root / OUT / f"{crossing.name}.txt").write_text(done.stdout + done.stderr)
+        for bench in crossing.benches:
+            command = crossing.command(bench, jobs, root)
+            print(f"crossings: {shlex.join(command)}", flush=True)
+            (root / OUT / crossing.name).mkdir(parents=True, exist_ok=True)
+            done = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=TIMEOUT_S)
+            (root / OUT / crossing.name / f"{bench}.txt").write_text(done.stdout + done.stderr)
         results += collect(crossing, root, limits)
     summary = {"crossings": [{"name": crossing.name, "title": crossing.title,
-                              "command": shlex.join(crossing.command(jobs))} for crossing in CROSSINGS],
+                              "commands": [shlex.join(crossing.command(bench, jobs, root))
+                                           for bench in crossing.benches]} for crossing in CROSSINGS],
                "results": [result.as_dict() for result in results]}
     (root / SUMMARY).write_text(json.dumps(summary, indent=1) + "\n")
     return results
 
 
-def load(root: Path) -> tuple[list[dict[str, str]], list[Result]]:
+def load(root: Path) -> tuple[list[dict[str, object]], list[Result]]:
     try:
         summary = json.loads((root / SUMMARY).read_text())
-        crossings = [{key: str(entry[key]) for key in ("name", "title", "command")}
-                     for entry in summary["crossings"]]
+        crossings: list[dict[str, object]] = [{"name": str(entry["name"]), "title": str(entry["title"]),
+                                               "commands": [str(line) for line in entry["commands"]]}
+                                              for entry in summary["crossings"]]
         results = [Result(str(entry["crossing"]), str(entry["bench"]), str(entry["run"]),
                           {str(key): float(value) for key, value in entry["figures"].items()}, str(entry["row"]),
                           None if entry["value"] is None else float(entry["value"]), bool(entry["met"]),
@@ -161,11 +169,14 @@ def table(results: list[Result], corners: tuple[str, ...]) -> str:
     return "\n".join(lines)
 
 
-def sections(crossings: list[dict[str, str]], results: list[Result]) -> str:
-    parts = []
+def sections(crossings: list[dict[str, object]], results: list[Result]) -> str:
+    parts: list[str] = []
     for crossing in crossings:
-        heading = crossing["title"][0].upper() + crossing["title"][1:]
-        parts += [heading, "-" * len(heading), "", "::", "", f"   {crossing['command']}", ""]
+        title = str(crossing["title"])
+        heading = title[0].upper() + title[1:]
+        commands = crossing["commands"]
+        assert isinstance(commands, list)
+        parts += [heading, "-" * len(heading), "", "::", "", *[f"   {line}" for line in commands], ""]
         mine = [result for result in results if result.crossing == crossing["name"]]
         for bench in dict.fromkeys(result.bench for result in mine):
             parts += [table([result for result in mine if result.bench == bench], CORNERS), ""]

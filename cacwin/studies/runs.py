@@ -82,6 +82,15 @@ def echoed(deck: Path) -> tuple[str, ...]:
     return tuple(names)
 
 
+def parameters(deck: Path) -> set[str]:
+    """The names that a deck's .param lines define."""
+    found: set[str] = set()
+    for line in deck.read_text().splitlines():
+        if line.lower().startswith(".param"):
+            found |= set(re.findall(r"(\w+)\s*=", line[len(".param"):]))
+    return found
+
+
 def figures(log: Path, names: tuple[str, ...]) -> dict[str, float]:
     """The last value that a run's log prints for each name; every name must be there as a number."""
     try:
