@@ -11,7 +11,7 @@ RUN := PATH="$(abspath $(VENV))/bin:$$PATH"
 # The environment is made only when PYTHON is its interpreter
 ENVIRONMENT := $(filter $(VENV)/bin/python,$(PYTHON))
 
-.PHONY: all views sizes test unit typecheck signoff signoff-sizes clean
+.PHONY: all views sizes test unit typecheck signoff signoff-sizes sweeps clean
 
 all: views
 
@@ -47,6 +47,10 @@ sizes: $(ENVIRONMENT)
 
 signoff-sizes: sizes
 	$(RUN) signoff run signoff/sizes.toml
+
+# Sweep the window, the comparator delay and the pattern on the extracted cell, and write doc/sweeps
+sweeps: views
+	$(RUN) $(PYTHON) -m cacwin.studies.sweeps
 
 test: unit typecheck views signoff signoff-sizes
 

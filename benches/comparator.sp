@@ -3,11 +3,13 @@
 * the pair is off when the reset switch opens, restores vth, idles for 100 us and then selects the
 * cell once more without ack. The trial reads the level held on the node 1 ns before that select
 * edge and cmp_out 35 ns after it, and every transient ends 40 ns after t_decide. The offset is the
-* held level at the trip point minus vth, so the reset's own error is not counted in it.
+* held level at the trip point minus vth, so the reset's own error is not counted in it. Each delay is
+* timed at the overdrive beyond the trip point (10 mV unless set), and a sign whose cmp_out has not
+* settled by the end of its transient leaves every delay unprinted.
 
-.param x=0 vth0=0.5 vth_reset=-0.1 grid=0
+.param x=0 vth0=0.5 vth_reset=-0.1 grid=0 overdrive=10m
 .param t_reset=1u t_release=1.15u t_restore=1.2u t_decide=101.3u
-.csparam vth_nominal={vth0} t_grid={t_decide}
+.csparam vth_nominal={vth0} t_grid={t_decide} overdrive_level={overdrive}
 
 xdut vdd vss vrs vth ssn iref div0 div1 vbp vbn xsel ysel ack passen pass filter_cell
 
@@ -69,6 +71,7 @@ let vrs_level = 0
 let offset_mv = 0
 let sign = 1
 let settled = 0
+let unsettled = 0
 let this_ns = 0
 let delay_ns = 0
 let delay_pass_ns = 0
@@ -129,10 +132,10 @@ if level_low < half
     let offset_mv = 1000 * ((held_low + held_high) / 2 - threshold)
     echo "offset_mv = $&offset_mv"
 
-* Time each sign at 10 mV beyond the trip point, up to the last sample on the wrong side of vdd/2
+* Time each sign at the overdrive beyond the trip point, up to the last sample on the wrong side of vdd/2
     alter @vgrid[pulse] = [ 0 1 $&t_grid 125p 125p 125p 500p ]
     while sign > -2
-      let middle = trip + sign * 0.01
+      let middle = trip + sign * overdrive_level
       let vrs_level = vth_nominal + middle
       alter vvrs = $&vrs_level
       tran 0.1n 101.34u 0 1u
@@ -146,6 +149,11 @@ if level_low < half
       end
       let last = vecmax(wrong * (time gt t_select) * index)
       let settled = t_select
+      if last >= length(time) - 1
+        echo "cmp_out had not settled when the transient ended"
+        let unsettled = 1
+        let last = 0
+      end
       if last > 0
         let next = last + 1
         let settled = time[last] + (half - out[last]) * (time[next] - time[last]) / (out[next] - out[last])
@@ -162,9 +170,11 @@ if level_low < half
       destroy all
       let sign = sign - 2
     end
-    echo "delay_pass_ns = $&delay_pass_ns"
-    echo "delay_reject_ns = $&delay_reject_ns"
-    echo "delay_ns = $&delay_ns"
+    if unsettled eq 0
+      echo "delay_pass_ns = $&delay_pass_ns"
+      echo "delay_reject_ns = $&delay_reject_ns"
+      echo "delay_ns = $&delay_ns"
+    end
   else
     echo "the +30 mV end rejected, so the trip point lies outside the bracket"
   end

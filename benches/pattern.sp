@@ -11,12 +11,14 @@
 * is each event's vcap less vth 1 ns before its select edge, in those terms: the event passes when
 * it lies above the trip point. The levels, iref and the div code are parameters, so that the same
 * bench runs at the crossings of the operating ranges (dt follows them, and the largest step is dt / 50).
+* With waves=1 the run also writes the handshake lines, the node, vth, the replica node and the
+* comparator's output into waves.data in its own folder, for plots.
 
-.param ssn_level=0.3 vrs_level=1.11 vth_level=0.5 iref_level=800p div0_level=1 div1_level=1
+.param ssn_level=0.3 vrs_level=1.11 vth_level=0.5 iref_level=800p div0_level=1 div1_level=1 waves=0
 .param n_div={2 ** (div0_level + 2 * div1_level)}
 .param dt={165f * (vrs_level - vth_level) * n_div / iref_level}
 .param t1=1u t2={t1 + 0.5 * dt} t3={t2 + 1.5 * dt}
-.csparam t_stop={t3 + 0.5u} t_max={dt / 50}
+.csparam t_stop={t3 + 0.5u} t_max={dt / 50} waves_on={waves}
 
 xdut vdd vss vrs vth ssn iref div0 div1 vbp vbn xsel ysel ack passen pass filter_cell
 
@@ -62,6 +64,13 @@ rpass pass vss 10meg
 set num_threads=1
 tran 0.1n $&t_stop 0 $&t_max
 let half = v(vdd)[0] / 2
+
+* Write the waveforms for plots
+if waves_on > 0
+  set wr_singlescale
+  set wr_vecnames
+  wrdata waves.data v(xsel) v(ack) v(passen) v(pass) v(xdut.vcap) v(vth) v(xdut.xcomparator.replica) v(xdut.cmp_out)
+end
 
 * Read each verdict, the node against vth before select, and the node against the sampled vth 1 ns
 * before passen rises

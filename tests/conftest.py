@@ -114,6 +114,14 @@ def bench_deck(bench: Path, cells: list[Path], library: Path | None, lines: tupl
     return "\n".join(header + [f".include {cell}" for cell in cells] + list(lines) + [bench.read_text()])
 
 
+def with_parameters(deck: str, parameters: dict[str, str]) -> str:
+    """A deck with parameters set after its own, before its .end, as signoff sim --at sets them."""
+    head, end, tail = deck.rpartition("\n.end")
+    if not end:
+        raise ValueError("the deck has no .end line")
+    return head + "".join(f"\n.param {name}={value}" for name, value in parameters.items()) + end + tail
+
+
 def run_ngspice(deck: str, run: Path, name: str = "run.cir") -> str:
     """Run a deck in batch mode in its own folder, and return everything that ngspice printed."""
     if shutil.which("ngspice") is None:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, ROOT, MeasurementError, bench_deck, figures, models, run_ngspice
+from conftest import CASES, ROOT, MeasurementError, bench_deck, figures, models, run_ngspice, with_parameters
 
 BENCH = ROOT / "benches" / "comparator.sp"
 STANDIN = CASES / "comparator" / "standin.spice"
@@ -21,10 +21,11 @@ OFFSET_TOLERANCE_MV = 0.2
 DELAY_TOLERANCE_NS = 0.2
 
 
-def run_standin(run: Path, offset_mv: float, idle: int, cell: Path = STANDIN, drop_mv: float = 0) -> str:
+def run_standin(run: Path, offset_mv: float, idle: int, cell: Path = STANDIN, drop_mv: float = 0,
+                parameters: dict[str, str] | None = None) -> str:
     lines = (f".param standin_offset_mv={offset_mv} standin_delay={HAND_DELAY_NS}n standin_idle={idle} "
              f"standin_drop={drop_mv / 1000}",)
-    return run_ngspice(bench_deck(BENCH, [cell], models(), lines), run)
+    return run_ngspice(with_parameters(bench_deck(BENCH, [cell], models(), lines), parameters or {}), run)
 
 
 def printed(output: str, name: str) -> bool:
@@ -70,6 +71,29 @@ def test_trip_outside_bracket_leaves_no_figure(tmp_path: Path, offset_mv: float)
         assert not printed(output, name), name
     with pytest.raises(MeasurementError):
         figures(output, ("offset_mv",))
+
+
+@pytest.mark.parametrize(("overdrive", "idle"), [("1m", 0), ("100m", 1)], ids=["1mV_pass", "100mV_reject"])
+def test_delay_at_an_overdrive(tmp_path: Path, overdrive: str, idle: int) -> None:
+    found = figures(run_standin(tmp_path / "run", 7.3, idle, parameters={"overdrive": overdrive}), FIGURES)
+    print(overdrive, found)
+
+    # The idle level decides which sign the stand-in has to move, and that sign takes its delay
+    assert found["offset_mv"] == pytest.approx(7.3, abs=OFFSET_TOLERANCE_MV)
+    moving = "delay_reject_ns" if idle else "delay_pass_ns"
+    assert found[moving] == pytest.approx(HAND_DELAY_NS, abs=DELAY_TOLERANCE_NS)
+    assert found["delay_ns"] == found[moving]
+
+
+def test_unsettled_output_leaves_no_delay(tmp_path: Path) -> None:
+    output = run_standin(tmp_path / "run", 7.3, 0, parameters={"overdrive": "-1m"})
+    print(output[-300:])
+
+    # A negative overdrive puts the pass trial under the trip point, so its cmp_out never leaves the idle low level
+    assert "cmp_out had not settled" in output
+    assert figures(output, ("offset_mv",))["offset_mv"] == pytest.approx(7.3, abs=OFFSET_TOLERANCE_MV)
+    for name in FIGURES[1:]:
+        assert not printed(output, name), name
 
 
 def test_missing_output_fails(tmp_path: Path) -> None:
