@@ -586,7 +586,10 @@ def simulate(name: str, command: list[str], output: Callable[[], Path], reuse: b
         result = subprocess.run(command, env=environment)
     except OSError as error:
         raise SweepError(f"signoff cannot be run: {error}") from None
-    if result.returncode != 0:
+
+    # Accept status 1, which signoff sim gives when a row misses, as it must away from the rows' own conditions.
+    # Every run's log is read for its figures below, so a void run still fails the sweep.
+    if result.returncode not in (0, 1):
         raise SweepError(f"{text} exited with status {result.returncode}")
 
     # Record the run
