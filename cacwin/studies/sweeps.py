@@ -400,9 +400,9 @@ def summary(window: record.Run, delay: record.Run, pattern: record.Run, check: t
     if departed:
         lines += [f"The points below lie more than {100 * DEPARTURE_LIMIT:g}% off the line. At the low end leakage "
                   "into the node and the mirror's ratio at small currents can lengthen the window. At the high end "
-                  "the handshake adds a fixed time (the node discharges from the end of the reset, 130 ns after "
-                  "select, until the next decision, 30 ns after select), and the mirror runs at large currents. "
-                  "The sweep does not separate these causes.", ""]
+                  "the handshake adds about 0.1 us, because the node discharges from the end of the reset (130 ns "
+                  "after select) until the next decision (30 ns after select), and the mirror's output may leave "
+                  "saturation as vcap nears vth. The sweep does not separate these causes.", ""]
         lines += [f"- {line}" for line in departed]
     else:
         lines.append(f"Every point lies within {100 * DEPARTURE_LIMIT:g}% of the line.")
