@@ -15,7 +15,7 @@ RUN := PATH="$(abspath $(VENV))/bin:$$PATH"
 # The environment is made only when PYTHON is its interpreter
 ENVIRONMENT := $(filter $(VENV)/bin/python,$(PYTHON))
 
-.PHONY: all views sizes test unit typecheck signoff signoff-sizes mc crossings datasheet clean
+.PHONY: all views sizes test unit typecheck signoff signoff-sizes mc crossings sweeps datasheet clean
 
 all: views
 
@@ -39,8 +39,13 @@ signoff: views
 	$(PYTHON) -m cacwin.studies.record build/runs/signoff.json --command "make signoff" \
 		--output build/signoff/filter_cell/report.json
 
+# Add the plotting library to the environment
+$(VENV)/.plot: $(ENVIRONMENT)
+	$(PYTHON) -m pip install --quiet -e ".[plot]"
+	touch $@
+
 # Run the sampled rows with more seeds, and write doc/mismatch.rst
-mc: views
+mc: views $(VENV)/.plot
 	$(RUN) signoff sim $(CONFIG) pattern window comparator --samples $(SAMPLES) -j $(JOBS) --out build/mc
 	$(PYTHON) -m cacwin.studies.record build/runs/mc.json --command "make mc SAMPLES=$(SAMPLES)" \
 		--output build/mc/spec/values.csv
@@ -69,6 +74,10 @@ sizes: $(ENVIRONMENT)
 
 signoff-sizes: sizes
 	$(RUN) signoff run signoff/sizes.toml
+
+# Sweep the window, the comparator delay and the pattern on the extracted cell, and write doc/sweeps
+sweeps: views $(VENV)/.plot
+	$(RUN) $(PYTHON) -m cacwin.studies.sweeps
 
 test: unit typecheck views signoff signoff-sizes
 

@@ -3,6 +3,8 @@ Design of the filter cell
 
 The filter cell holds a timing capacitor that is reset to vrs on acknowledge, discharged by I1 through a mirror with a programmable ratio and a shifted source, and compared with vth on the next event, as in "Design of a Spatiotemporal Correlation Filter for Event-based Sensors" (section III). An event passes when it arrives within dT = C (vrs - vth) / I1 of the previous one. Every circuit of the cell is drawn and signed off as its own cell, and the filter cell is drawn from the same description and signed off on its extracted netlist. It is 39.99 um wide and 39.41 um tall, inside the specification's 40 um x 40 um (see Layout of the filter cell). Every binding row is met after extraction, except droop at 85 C, which an extraction fault of Magic inflates (see Window, pattern and droop).
 
+The datasheet (doc/filter_cell.rst) gives the ports, the operation, the operating point and the measured figures of the cell. This document explains how each block is designed, and each figure in it names the run that made it, so some sections still give the figures of the cell before it was folded into 40 um x 40 um.
+
 Every transistor is an nfet_g5v0d10v5 or a pfet_g5v0d10v5. Each block sits in its own tap rings, and a ring is the only tie of its well or substrate. The logic gates have no taps of their own: they stand in a gate row, whose tap strips tie them (see Logic cells).
 
 Cells

@@ -131,6 +131,8 @@ filter cell). Every place below is read from the layout of the sign-off run.
 
 $floorplan
 
+$picture
+
 Cost of the testbenches
 -----------------------
 

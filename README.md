@@ -2,7 +2,7 @@
 
 cacwin generates analog cells for the SkyWater SKY130 process from one typed description. Each cell is written as a SPICE subcircuit, a GDS layout and a LEF abstract, and the same fields of the description drive all three, so a change of size reaches the netlist and the layout together.
 
-The first block is the discharge-compare-reset cell of a spatiotemporal correlation filter for event cameras, after "Design of a Spatiotemporal Correlation Filter for Event-based Sensors" (section III). A timing node of about 165 fF is reset to Vrs on acknowledge, discharged by I1 through a mirror with a programmable ratio and a shifted source, and compared with Vth on the next event. An event passes when it arrives within dT = C (Vrs - Vth) / I1 of the previous one. doc/filter_cell.rst is the datasheet of the cell, and doc/design_review.rst holds the review of the design and what covers each finding.
+The first block is the discharge-compare-reset cell of a spatiotemporal correlation filter for event cameras, after "Design of a Spatiotemporal Correlation Filter for Event-based Sensors" (section III). A timing node of about 165 fF is reset to Vrs on acknowledge, discharged by I1 through a mirror with a programmable ratio and a shifted source, and compared with Vth on the next event. An event passes when it arrives within dT = C (Vrs - Vth) / I1 of the previous one. doc/filter_cell.rst is the datasheet of the cell, written by `make datasheet` from the last sign-off run. doc/design.rst explains the design of each block, doc/crossings.rst and doc/mismatch.rst hold the studies beyond the specification's corners, and doc/design_review.rst holds the review of the design and what covers each finding.
 
 ## Cells
 
@@ -73,12 +73,31 @@ The specification's benches all run at N = 8, so the project's own rows mirror_d
     signoff sim signoff/filter_cell.toml comparator --schematic --corner tt
     signoff sim signoff/filter_cell.toml mirror
 
+## Studies and the datasheet
+
+The studies run the extracted cell beyond the specification's corners with `signoff sim` and write their results
+into doc/. Each records the command, commit and date of its run in build/runs, and the documents name that run.
+JOBS sets the cores of each `signoff sim` (2 unless given).
+
+| command | runs | writes |
+|---|---|---|
+| `make mc SAMPLES=300` | the sampled rows (pattern, window and comparator benches) with 300 fixed seeds at their corners | doc/mismatch.rst and its histograms in doc/mismatch |
+| `make crossings` | the pattern bench, and the window or reset bench where they apply, at the crossings of the operating ranges: vdd 3.6 V at the extreme corners, the capacitor corners against the process, ssn = vth - 0.2 V at both ends, vrs at both ends and iref at both ends at every div code | doc/crossings.rst |
+| `make sweeps` | the window against iref at the four div codes, the comparator's delay against overdrive and one pattern waveform | doc/sweeps (CSV and PNG) |
+| `make datasheet` | nothing: it reads the last `make signoff` (build/signoff/filter_cell and build/runs/signoff.json), the layout and LEF that run read, and doc/sweeps | doc/filter_cell.rst |
+
+The plots need matplotlib, which `pip install -e ".[plot]"` adds to the environment. The studies take long: the
+mismatch study is about 900 runs of 2 to 9 s each, and the crossings at iref = 100 fA simulate windows of up to 8 s.
+The documents in doc/ are generated from the templates in doc/templates, so you edit a template and run the
+command again. `make datasheet` run twice on the same sign-off run writes the same file.
+
 ## Tools
 
 | tool | used for |
 |---|---|
 | Python 3.11 with klayout (installed by pip from pyproject.toml) | the generator |
 | pytest and mypy | the unit tests and type checks |
+| matplotlib | the plots of the studies (optional, `.[plot]`) |
 | ngspice | the capacitance test of mim_array, the function tests of the logic cells, the tests of the mirror, comparator and reset benches and the run of the xschem testbench |
 | xschem | the test of the filter cell's symbol, which netlists the testbench in tests/cases/xschem |
 | signoff | sign-off: DRC, LVS, extraction, LEF checks, the specification's rows, the rebuilt views and the faults |
