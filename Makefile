@@ -9,6 +9,9 @@ SIZES := $(sort $(basename $(notdir $(wildcard tests/cases/sizes/*.toml))))
 SAMPLES ?= 300
 JOBS ?= 2
 
+# Commit at the start of a run, marked with a plus when a tracked file differs from it
+STARTED := $(shell git rev-parse HEAD 2>/dev/null)$(shell git status --porcelain --untracked-files=no 2>/dev/null | grep -q . && echo +)
+
 # Sign-off's own builds call python, which must be the environment's
 RUN := PATH="$(abspath $(VENV))/bin:$$PATH"
 
@@ -37,7 +40,7 @@ typecheck: $(ENVIRONMENT)
 signoff: views
 	$(RUN) signoff run $(CONFIG)
 	$(PYTHON) -m cacwin.studies.record build/runs/signoff.json --command "make signoff" \
-		--output build/signoff/filter_cell/report.json
+		--output build/signoff/filter_cell/report.json --commit "$(STARTED)"
 
 # Add the plotting library to the environment
 $(VENV)/.plot: $(ENVIRONMENT)
@@ -48,7 +51,7 @@ $(VENV)/.plot: $(ENVIRONMENT)
 mc: views $(VENV)/.plot
 	$(RUN) signoff sim $(CONFIG) pattern window comparator --samples $(SAMPLES) -j $(JOBS) --out build/mc
 	$(PYTHON) -m cacwin.studies.record build/runs/mc.json --command "make mc SAMPLES=$(SAMPLES)" \
-		--output build/mc/spec/values.csv
+		--output build/mc/spec/values.csv --commit "$(STARTED)"
 	$(PYTHON) -m cacwin.studies.mismatch
 
 # Run the shortest benches at the crossings of the operating ranges, and write doc/crossings.rst

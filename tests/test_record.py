@@ -115,3 +115,17 @@ def test_cite_names_command_commit_and_date() -> None:
     run = Run(command=COMMAND, commit="0123456789abcdef0123", date="2026-12-23 10:00 UTC", digest="00")
     print(run.cite())
     assert run.cite() == f"``{COMMAND}`` at commit 0123456789ab on 2026-12-23 10:00 UTC"
+
+
+def test_a_run_is_recorded_at_the_commit_where_it_started(tmp_path: Path, output: Path) -> None:
+    started = "a" * 40 + "+"
+    assert write(tmp_path / "record.json", COMMAND, output, ROOT, started).commit == started
+    assert main([str(tmp_path / "cli.json"), "--command", COMMAND, "--output", str(output), "--commit",
+                 "b" * 40]) == 0
+    assert load(tmp_path / "cli.json").commit == "b" * 40
+
+
+@pytest.mark.parametrize("started", ["a" * 39, "g" * 40, "a" * 40 + "++"])
+def test_a_garbled_start_commit_is_refused(tmp_path: Path, output: Path, started: str) -> None:
+    with pytest.raises(ValueError, match="is no commit"):
+        write(tmp_path / "record.json", COMMAND, output, ROOT, started)

@@ -217,9 +217,10 @@ def main(argv: list[str] | None = None) -> int:
     root = Path.cwd()
     try:
         if arguments.step == "run":
+            started = record.commit(root)
             results = run(root, arguments.jobs)
             void = [result for result in results if result.error]
-            record.write(root / RECORD, f"make crossings JOBS={arguments.jobs}", root / SUMMARY, root)
+            record.write(root / RECORD, f"make crossings JOBS={arguments.jobs}", root / SUMMARY, root, started)
             print(f"crossings: {len(results)} runs, {sum(not r.met for r in results)} miss, {len(void)} void")
             return 1 if void else 0
         missed = write(root)

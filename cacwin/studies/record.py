@@ -6,6 +6,7 @@ import argparse
 import datetime
 import hashlib
 import json
+import re
 import subprocess
 import sys
 from dataclasses import asdict, dataclass
@@ -43,12 +44,14 @@ def commit(root: Path) -> str:
     return head + ("+" if changes else "")
 
 
-def write(path: Path, command: str, output: Path, root: Path) -> Run:
-    """Record a finished run whose main output file is output."""
+def write(path: Path, command: str, output: Path, root: Path, started: str | None = None) -> Run:
+    """Record a finished run whose main output file is output, at the commit where it started."""
     if not output.is_file():
         raise ValueError(f"run record: the run left no {output}")
+    if started and not re.fullmatch(r"[0-9a-f]{40}\+?", started):
+        raise ValueError(f"run record: {started!r} is no commit")
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    run = Run(command=command, commit=commit(root), date=date, digest=digest(output))
+    run = Run(command=command, commit=started or commit(root), date=date, digest=digest(output))
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(asdict(run), indent=1) + "\n")
     return run
@@ -78,9 +81,10 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("record", type=Path, help="record file to write")
     parser.add_argument("--command", required=True, help="the command line that was run")
     parser.add_argument("--output", required=True, type=Path, help="the main file the run left")
+    parser.add_argument("--commit", help="the commit at the start of the run (default: the commit now)")
     arguments = parser.parse_args(argv)
     try:
-        run = write(arguments.record, arguments.command, arguments.output, Path.cwd())
+        run = write(arguments.record, arguments.command, arguments.output, Path.cwd(), arguments.commit)
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -11,7 +11,11 @@ taken over the samples, from each run's log.
 
 $table
 
-A sample is one draw of the kit's mismatch models with a fixed seed. The first seeds are those of the sign-off
-run, so its 40 samples are the first 40 here.
+A sample is one draw of the kit's mismatch models with a fixed seed, and signoff numbers the seeds the same way
+in every run, so the sign-off run's 40 samples are the first 40 here. Samples 1, 2, 3, 17 and 40 of the window at
+tt read the same dt_us (98.3063 us, 95.9991 us, 99.8444 us, 97.757 us and 102.151 us) in this study and in
+``signoff run signoff/filter_cell.toml`` at commit 94d27cc on 2026-12-22, whose window testbench was the same.
+
+The histograms show each spread row's figure at the three corners.
 
 $plots
