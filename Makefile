@@ -75,9 +75,9 @@ sizes: $(ENVIRONMENT)
 signoff-sizes: sizes
 	$(RUN) signoff run signoff/sizes.toml
 
-# Sweep the window, the comparator delay and the pattern on the extracted cell, and write doc/sweeps
+# Sweep the window, the comparator delay, the pattern and the mirror division on the extracted cell, and write doc/sweeps
 sweeps: views $(VENV)/.plot
-	$(RUN) $(PYTHON) -m cacwin.studies.sweeps
+	$(RUN) $(PYTHON) -m cacwin.studies.sweeps --jobs $(JOBS)
 
 test: unit typecheck views signoff signoff-sizes
 

@@ -1,12 +1,16 @@
 * Division of the discharge mirror through the filter cell's div pins
-* At each div code the bench sinks iref = N x 1 nA, so I1 is 1 nA at every code. The cell is selected
-* with ack high, so that the reset switch holds the node at vrs, and I1 is the current that the cell
-* draws from vrs at its operating point. error_nN_pct is the error of I1 against iref / N. A transient
-* from that operating point then deselects the cell at 1 us, and the node must fall at least 50 mV
-* in the next 20 us, so that a current drawn from vrs elsewhere than through the node reads as no
-* figure. No figure is printed unless the node stands within 20 mV of vrs and then falls at every
-* code. A transient alone would read the mirror's gate line still settling from the reset's kick,
-* which takes tens of microseconds at N = 1.
+* At each div code the bench sinks iref = N x i1_level (1 nA unless given), so I1 is i1_level at every
+* code. The cell is selected with ack high, so that the reset switch holds the node at vrs, and I1 is
+* the current that the cell draws from vrs at its operating point. error_nN_pct is the error of I1
+* against iref / N. A transient from that operating point then deselects the cell at 1 us, and the
+* node must fall at least 50 mV in the next 20 us x 1 nA / i1_level, so that a current drawn from vrs
+* elsewhere than through the node reads as no figure. The largest step scales with the same factor.
+* No figure is printed unless the node stands within 20 mV of vrs and then falls at every code. A
+* transient alone would read the mirror's gate line still settling from the reset's kick, which takes
+* tens of microseconds at N = 1 and 1 nA.
+
+.param i1_level=1n
+.csparam i1={i1_level} t_stop={1u + 20u * 1n / i1_level} t_max={0.5u * 1n / i1_level}
 
 xdut vdd vss vrs_cell vth ssn iref div0 div1 vbp vbn xsel ysel ack passen pass filter_cell
 
@@ -66,19 +70,21 @@ let reference = 0
 while code < 4
   let level1 = code gt 1
   let level0 = code - 2 * level1
-  let reference = 1n * divisions[code]
+  let reference = i1 * divisions[code]
   alter vbit0 = $&level0
   alter vbit1 = $&level1
-  alter iiref = $&reference
+  alter iiref = reference
   op
   let errors[code] = 100 * (i(vmrs) * divisions[code] / reference - 1)
   let reset_errors[code] = abs(v(xdut.vcap) - 1.11)
   destroy all
 
-* Fall of the node over 20 us after the cell is deselected
-  tran 1n 21u 0 0.5u
+* Fall of the node from the deselect to the end of the run. The end is read from the last sample,
+* because a substituted stop time keeps six digits and a reading at it could miss the run's end.
+  tran 1n $&t_stop 0 $&t_max
   meas tran released find v(xdut.vcap) at=1u
-  meas tran fallen find v(xdut.vcap) at=21u
+  let fallen = v(xdut.vcap)[length(time) - 1]
+  print fallen
   let falls[code] = released - fallen
   destroy all
   let code = code + 1

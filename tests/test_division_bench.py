@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, CELLS, DESCRIPTION, ROOT, MeasurementError, bench_deck, figures, models, run_build, run_ngspice
+from conftest import (CASES, CELLS, DESCRIPTION, ROOT, MeasurementError, bench_deck, figures, models, run_build,
+                      run_ngspice, with_parameters)
 
 BENCH = ROOT / "benches" / "division.sp"
 MIRROR_BENCH = ROOT / "benches" / "mirror.sp"
@@ -16,8 +17,8 @@ FIGURES = ("error_n1_pct", "error_n2_pct", "error_n4_pct", "error_n8_pct")
 MIRROR_BENCH_POINTS = 1.0
 
 
-def offsets(first: float, last: float) -> tuple[str, ...]:
-    return (f".param offset_n1={first} offset_n8={last}",)
+def offsets(first: float, last: float, node_c: str = "150f") -> tuple[str, ...]:
+    return (f".param offset_n1={first} offset_n8={last} node_c={node_c}",)
 
 
 def test_standin_known_error(tmp_path: Path) -> None:
@@ -25,6 +26,31 @@ def test_standin_known_error(tmp_path: Path) -> None:
     found = figures(run_ngspice(deck, tmp_path / "run"), FIGURES)
     for name in FIGURES:
         assert found[name] == pytest.approx(3.0, abs=0.01), name
+
+
+def test_standin_at_picoamperes(tmp_path: Path) -> None:
+    deck = bench_deck(BENCH, [CASES / "division" / "standin.spice"], models(), offsets(0, 0))
+    output = run_ngspice(with_parameters(deck, {"i1_level": "1.25p"}), tmp_path / "run")
+    found = figures(output, FIGURES)
+    print(found)
+    for name in FIGURES:
+        assert found[name] == pytest.approx(3.0, abs=0.01), name
+
+
+# The stand-in's node falls 1.03 x 20 us x 1 nA / node_c over the check at every I1: 51.5 mV into 400 fF and
+# 49.0 mV into 420 fF, against the bench's 50 mV
+@pytest.mark.parametrize("i1_level", ["1n", "1.25p", "37.5n"])
+@pytest.mark.parametrize(("node_c", "falls"), [("400f", True), ("420f", False)], ids=["inside", "past"])
+def test_fall_check_scales_with_i1(tmp_path: Path, i1_level: str, node_c: str, falls: bool) -> None:
+    deck = bench_deck(BENCH, [CASES / "division" / "standin.spice"], models(), offsets(0, 0, node_c))
+    output = run_ngspice(with_parameters(deck, {"i1_level": i1_level}), tmp_path / "run")
+    print(i1_level, node_c, [line for line in output.splitlines() if line.startswith(("fallen", "the node"))])
+    if falls:
+        assert figures(output, FIGURES)["error_n8_pct"] == pytest.approx(3.0, abs=0.01)
+    else:
+        assert "did not fall" in output
+        with pytest.raises(MeasurementError):
+            figures(output, FIGURES)
 
 
 def test_standin_swapped_pins(tmp_path: Path) -> None:

@@ -22,7 +22,7 @@ STUDY = Path("signoff/study.toml")
 OUT = Path("build/sweeps")
 RECORDS = Path("build/runs")
 DOC = Path("doc/sweeps")
-CORES = 3
+CORES = 2
 GENERATOR = "python -m cacwin.studies.sweeps"
 
 # Window against the line C (Vrs - Vth) / I1 at the specification's levels
@@ -35,6 +35,16 @@ CHECK_DIV = (1, 1)
 CHECK_LIMIT = 0.05
 DEPARTURE_LIMIT = 0.10
 
+# Mirror's division against I1 at every I1 of the window sweep up to the one at which iref reaches 0.3 uA at N = 8,
+# since the division bench runs every code at one I1
+DIVISION_FIGURES = {"error_n1_pct": (0, 0), "error_n2_pct": (1, 0), "error_n4_pct": (0, 1), "error_n8_pct": (1, 1)}
+DIVISION_IREF_MAX_A = 0.3e-6
+DIVISION_LIMIT = 0.10
+
+# Parts of a departure, where the node discharges from the fall of ack 141 ns after select
+HANDSHAKE_US = 0.141
+ACCOUNT_LIMIT = 0.03
+
 # Comparator delay against overdrive
 OVERDRIVES = ("1m", "2m", "5m", "10m", "20m", "50m", "100m")
 DELAY_CORNERS = ("tt", "sf")
@@ -45,8 +55,8 @@ PATTERN_FIGURES = ("e1_passed", "e2_passed", "e3_passed", "margin_mv", "correct"
 PROBES = ("xsel", "ack", "passen", "pass", "xdut.vcap", "vth", "xdut.xcomparator.replica", "xdut.cmp_out")
 WAVES_FILE = "waves.data"
 
-# Messages of the benches that leave a figure which is no measurement
-OUT_OF_BRACKET = re.compile(r"lies (under|over|outside) the bracket|had not settled")
+# Messages of the benches that leave a figure which is no measurement, or none at all
+NO_MEASUREMENT = re.compile(r"lies (under|over|outside) the bracket|had not settled|did not (stand at vrs|fall)")
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
@@ -96,6 +106,50 @@ class WindowPoint:
 
 
 @dataclass(frozen=True)
+class DivisionPoint:
+    div0: int
+    div1: int
+    i1_a: float
+    error_pct: float
+
+    @property
+    def ratio(self) -> int:
+        return 1 << (self.div0 + 2 * self.div1)
+
+    @property
+    def iref_a(self) -> float:
+        return self.i1_a * self.ratio
+
+
+@dataclass(frozen=True)
+class Accounting:
+    """A window point with the parts of its error that the mirror and the handshake give, and the end it lies at."""
+
+    point: WindowPoint
+    mirror_pct: float | None
+    end: str = ""
+
+    @property
+    def mirror_part(self) -> float | None:
+        if self.mirror_pct is None:
+            return None
+        return 1 / (1 + self.mirror_pct / 100) - 1
+
+    @property
+    def handshake_part(self) -> float:
+        return HANDSHAKE_US / self.point.line_us
+
+    @property
+    def rest(self) -> float:
+        """The error less the known parts, where the mirror's part counts as 0 when it was not measured."""
+        return self.point.error - self.handshake_part - (self.mirror_part or 0.0)
+
+    @property
+    def accounted(self) -> bool:
+        return self.mirror_part is not None and abs(self.rest) <= ACCOUNT_LIMIT
+
+
+@dataclass(frozen=True)
 class DelayPoint:
     corner: str
     overdrive_mv: float
@@ -139,7 +193,7 @@ def read_figures(log: str, names: tuple[str, ...], source: str) -> dict[str, flo
     for line in lines:
         if re.match(r"\s*error\b", line, re.IGNORECASE):
             raise SweepError(f"{source}: the run is void, ngspice reported: {line.strip()}")
-        if OUT_OF_BRACKET.search(line):
+        if NO_MEASUREMENT.search(line):
             raise SweepError(f"{source}: no measurement: {line.strip()}")
     found = {}
     for name in names:
@@ -231,9 +285,9 @@ def check_point(points: list[WindowPoint]) -> WindowPoint:
     return chosen[0]
 
 
-def departures(points: list[WindowPoint], limit: float = DEPARTURE_LIMIT) -> list[str]:
-    """Each div code's points off the line by more than the limit, named by the end of the sweep they lie at."""
-    lines = []
+def departing(points: list[WindowPoint], limit: float = DEPARTURE_LIMIT) -> list[tuple[WindowPoint, str]]:
+    """Each div code's points off the line by more than the limit, with the end of the sweep they lie at."""
+    found = []
     for ratio in sorted({point.ratio for point in points}):
         series = [point for point in points if point.ratio == ratio]
         inside = [point.i1_a for point in series if abs(point.error) <= limit]
@@ -248,9 +302,15 @@ def departures(points: list[WindowPoint], limit: float = DEPARTURE_LIMIT) -> lis
                 end = "high end"
             else:
                 end = "inside the sweep"
-            lines.append(f"N = {ratio}, I1 = {engineering(point.i1_a, 'A')}: {engineering(1e-6 * point.dt_us, 's')} "
-                         f"against {engineering(1e-6 * point.line_us, 's')}, {100 * point.error:+.1f}% ({end})")
-    return lines
+            found.append((point, end))
+    return found
+
+
+def departures(points: list[WindowPoint], limit: float = DEPARTURE_LIMIT) -> list[str]:
+    """A line for each point off the line by more than the limit."""
+    return [f"N = {point.ratio}, I1 = {engineering(point.i1_a, 'A')}: {engineering(1e-6 * point.dt_us, 's')} "
+            f"against {engineering(1e-6 * point.line_us, 's')}, {100 * point.error:+.1f}% ({end})"
+            for point, end in departing(points, limit)]
 
 
 def engineering(value: float, unit: str) -> str:
@@ -258,6 +318,86 @@ def engineering(value: float, unit: str) -> str:
         if abs(value) >= scale * 0.9995:
             return f"{value / scale:.3g} {prefix}{unit}"
     return f"{value:.3g} {unit}"
+
+
+# Mirror division
+
+def spice_text(value: float) -> str:
+    """A positive current as a SPICE number with a scale suffix (37.5n, 1.25p)."""
+    for scale, suffix in ((1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f")):
+        if value >= scale * 0.9995:
+            return f"{value / scale:.6g}{suffix}"
+    raise ValueError(f"no SPICE text for {value}")
+
+
+def division_levels() -> tuple[str, ...]:
+    """Each I1 of the window sweep at which the division bench's iref at N = 8 stays within its largest value."""
+    top = DIVISION_IREF_MAX_A / 8
+    currents = {spice_text(spice_number(iref) / (1 << (div0 + 2 * div1)))
+                for iref in IREF_LEVELS for div0, div1 in DIV_CODES}
+    return tuple(sorted((text for text in currents if spice_number(text) <= top * (1 + 1e-9)), key=spice_number))
+
+
+def division_points(runs: list[BenchRun], levels: tuple[str, ...]) -> list[DivisionPoint]:
+    """The mirror's error at each code of each run, with one run at each level."""
+    points = []
+    for run in runs:
+        try:
+            i1 = spice_number(run.parameters["i1_level"])
+        except ValueError as error:
+            raise SweepError(f"{run.folder}: {error}") from None
+        if i1 <= 0:
+            raise SweepError(f"{run.folder}: i1_level must be positive")
+        points += [DivisionPoint(div0, div1, i1, run.figures[name]) for name, (div0, div1) in DIVISION_FIGURES.items()]
+
+    # Check that every level was run exactly once
+    for level in levels:
+        matched = [run for run in runs if math.isclose(spice_number(run.parameters["i1_level"]), spice_number(level),
+                                                       rel_tol=1e-9)]
+        if len(matched) != 1:
+            raise SweepError(f"the division sweep holds {len(matched)} runs at i1_level = {level}, not one")
+    if len(runs) != len(levels):
+        raise SweepError(f"the division sweep holds {len(runs)} runs, not {len(levels)}")
+    return sorted(points, key=lambda point: (point.ratio, point.i1_a))
+
+
+def mirror_error(points: list[DivisionPoint], ratio: int, i1_a: float) -> float | None:
+    """The mirror's error in % at a code and I1, or None above the sweep's largest I1."""
+    found = [point for point in points if point.ratio == ratio and math.isclose(point.i1_a, i1_a, rel_tol=1e-9)]
+    if len(found) > 1:
+        raise SweepError(f"the division sweep holds {len(found)} points at N = {ratio} and I1 = "
+                         f"{engineering(i1_a, 'A')}, not one")
+    if found:
+        return found[0].error_pct
+    if points and i1_a > max(point.i1_a for point in points):
+        return None
+    raise SweepError(f"the division sweep holds no point at N = {ratio} and I1 = {engineering(i1_a, 'A')}")
+
+
+def account(points: list[WindowPoint], division: list[DivisionPoint],
+            limit: float = DEPARTURE_LIMIT) -> list[Accounting]:
+    """Each departure from the line with the mirror's measured error at its code and I1."""
+    return [Accounting(point, mirror_error(division, point.ratio, point.i1_a), end)
+            for point, end in departing(points, limit)]
+
+
+def rest_range(points: list[WindowPoint], division: list[DivisionPoint]) -> tuple[Accounting, Accounting] | None:
+    """The points of least and greatest rest among all whose mirror was measured."""
+    measured = [item for item in (Accounting(point, mirror_error(division, point.ratio, point.i1_a))
+                                  for point in points) if item.mirror_pct is not None]
+    if not measured:
+        return None
+    return min(measured, key=lambda item: item.rest), max(measured, key=lambda item: item.rest)
+
+
+def division_extremes(points: list[DivisionPoint]) -> dict[int, tuple[DivisionPoint, DivisionPoint]]:
+    """The least and the greatest error of each code."""
+    extremes = {}
+    for ratio in sorted({point.ratio for point in points}):
+        series = [point for point in points if point.ratio == ratio]
+        extremes[ratio] = (min(series, key=lambda point: point.error_pct),
+                           max(series, key=lambda point: point.error_pct))
+    return extremes
 
 
 # Comparator delay
@@ -366,7 +506,13 @@ def window_rows(points: list[WindowPoint]) -> list[list[str]]:
 
 
 WINDOW_HEADER = ["div1", "div0", "n", "iref_a", "i1_a", "dt_us", "line_us", "error_pct"]
+DIVISION_HEADER = ["div1", "div0", "n", "i1_a", "iref_a", "error_pct"]
 DELAY_HEADER = ["corner", "overdrive_mv", "offset_mv", "delay_pass_ns", "delay_reject_ns", "delay_ns"]
+
+
+def division_rows(points: list[DivisionPoint]) -> list[list[str]]:
+    return [[str(point.div1), str(point.div0), str(point.ratio), f"{point.i1_a:.6g}", f"{point.iref_a:.6g}",
+             f"{point.error_pct:.6g}"] for point in points]
 
 
 def delay_rows(points: list[DelayPoint]) -> list[list[str]]:
@@ -374,8 +520,101 @@ def delay_rows(points: list[DelayPoint]) -> list[list[str]]:
              f"{point.reject_ns:.6g}", f"{point.delay_ns:.6g}"] for point in points]
 
 
-def summary(window: record.Run, delay: record.Run, pattern: record.Run, check: tuple[WindowPoint, float],
-            departed: list[str], delays: list[DelayPoint], verdicts: dict[str, float]) -> str:
+def point_name(point: WindowPoint) -> str:
+    return f"N = {point.ratio}, I1 = {engineering(point.i1_a, 'A')}"
+
+
+def percent(value: float | None) -> str:
+    return "not measured" if value is None else f"{100 * value:+.1f}"
+
+
+def departure_table(departed: list[Accounting]) -> list[str]:
+    lines = [f".. list-table:: Points more than {100 * DEPARTURE_LIMIT:g}% off the line, with the parts of the mirror "
+             "and the handshake (%)",
+             "   :header-rows: 1", ""]
+    header = ("N", "I1", "dT", "Line", "Departure", "Mirror's error of I1", "Mirror's part", "Handshake's part",
+              "Rest")
+    lines += [f"   {'*' if index == 0 else ' '} - {cell}" for index, cell in enumerate(header)]
+    for item in departed:
+        point = item.point
+        cells = (str(point.ratio), engineering(point.i1_a, "A"), engineering(1e-6 * point.dt_us, "s"),
+                 engineering(1e-6 * point.line_us, "s"), percent(point.error),
+                 "not measured" if item.mirror_pct is None else f"{item.mirror_pct:+.1f}",
+                 percent(item.mirror_part), percent(item.handshake_part), percent(item.rest))
+        lines += [f"   {'*' if index == 0 else ' '} - {cell}" for index, cell in enumerate(cells)]
+    return lines
+
+
+def departure_text(departed: list[Accounting], top_a: float,
+                   spread: tuple[Accounting, Accounting] | None) -> list[str]:
+    """Which departures the mirror and the handshake account for, and what they leave."""
+    accounted = [item for item in departed if item.accounted]
+    left = [item for item in departed if item.mirror_part is not None and not item.accounted]
+    unmeasured = [item for item in departed if item.mirror_part is None]
+    paragraphs = []
+    if accounted:
+        names = ", ".join(point_name(item.point) for item in accounted)
+        paragraphs.append(f"The mirror and the handshake account for the departures at {names} within "
+                          f"{100 * ACCOUNT_LIMIT:g}% of the line.")
+    if left:
+        names = ", ".join(f"{point_name(item.point)} ({percent(item.rest)}% of {percent(item.point.error)}%)"
+                          for item in left)
+        paragraphs.append(f"They leave more than {100 * ACCOUNT_LIMIT:g}% of the line unexplained at {names}. "
+                          "This sweep does not show where that rest comes from.")
+    if unmeasured:
+        names = ", ".join(f"{point_name(item.point)} ({percent(item.rest)}% of {percent(item.point.error)}%)"
+                          for item in unmeasured)
+        paragraphs.append(f"The division sweep stops at I1 = {engineering(top_a, 'A')}, so the mirror was not "
+                          f"measured at {names}. The rest given for these points is the departure less the "
+                          "handshake's part alone, and none of them counts as accounted for.")
+    if spread is not None:
+        least, greatest = spread
+        paragraphs.append("Over every point of the window sweep whose I1 the division sweep covers, inside the "
+                          f"{100 * DEPARTURE_LIMIT:g}% or not, the rest runs from {percent(least.rest)}% "
+                          f"({point_name(least.point)}) to {percent(greatest.rest)}% ({point_name(greatest.point)}).")
+    paragraphs.append("Note that the division testbench reads I1 with the node held at vrs (1.11 V), while the "
+                      "window's discharge takes the node from vrs down to vth (0.5 V). A change of I1 with the "
+                      "node's voltage is therefore not in the mirror's part.")
+    lines = []
+    for paragraph in paragraphs:
+        lines += [paragraph, ""]
+    return lines
+
+
+def division_section(division: record.Run, points: list[DivisionPoint]) -> list[str]:
+    currents = sorted({point.i1_a for point in points})
+    lines = [
+        "Mirror division",
+        "---------------",
+        "",
+        f"The division sweep is {division.cite()}. It runs the division testbench, which reads I1 as the current "
+        "that the selected cell draws from vrs while ack holds the node there, at each div code. Its I1 runs from "
+        f"{engineering(currents[0], 'A')} to {engineering(currents[-1], 'A')} over every I1 of the window sweep at "
+        f"which iref stays within {engineering(DIVISION_IREF_MAX_A, 'A')} at N = 8, because the testbench runs all "
+        "four codes at one I1. doc/sweeps/division.csv holds the error of I1 against iref / N at each code and I1, "
+        "and doc/sweeps/division.png plots it.",
+        "",
+        ".. list-table:: Error of I1 against iref / N (%)",
+        "   :header-rows: 1",
+        "",
+        "   * - N",
+        "     - Least (at I1)",
+        "     - Greatest (at I1)",
+        "     - At I1 = 1 nA, the condition of the mirror_division rows",
+    ]
+    for ratio, (least, greatest) in division_extremes(points).items():
+        nominal = [point for point in points if point.ratio == ratio and math.isclose(point.i1_a, 1e-9, rel_tol=1e-9)]
+        lines += [f"   * - {ratio}",
+                  f"     - {least.error_pct:+.2f} ({engineering(least.i1_a, 'A')})",
+                  f"     - {greatest.error_pct:+.2f} ({engineering(greatest.i1_a, 'A')})",
+                  f"     - {nominal[0].error_pct:+.2f}" if nominal else "     - not run"]
+    return lines + [""]
+
+
+def summary(window: record.Run, delay: record.Run, pattern: record.Run, division: record.Run,
+            check: tuple[WindowPoint, float], departed: list[Accounting],
+            spread: tuple[Accounting, Accounting] | None, division_points: list[DivisionPoint],
+            delays: list[DelayPoint], verdicts: dict[str, float]) -> str:
     point, error = check
     corners = sorted({item.corner for item in delays}, key=[item.corner for item in delays].index)
     lines = [
@@ -398,16 +637,25 @@ def summary(window: record.Run, delay: record.Run, pattern: record.Run, check: t
         "",
     ]
     if departed:
-        lines += [f"The points below lie more than {100 * DEPARTURE_LIMIT:g}% off the line. At the low end leakage "
-                  "into the node and the mirror's ratio at small currents can lengthen the window. At the high end "
-                  "the handshake adds about 0.1 us, because the node discharges from the end of the reset (130 ns "
-                  "after select) until the next decision (30 ns after select), and the mirror's output may leave "
-                  "saturation as vcap nears vth. The sweep does not separate these causes.", ""]
-        lines += [f"- {line}" for line in departed]
+        lines += [
+            f"The points in the table below lie more than {100 * DEPARTURE_LIMIT:g}% off the line. Beside each "
+            "departure stand two known parts of it, in % of the line. The mirror's part follows from the mirror's "
+            "error of I1 against iref / N at the same code and I1 in the division sweep (Mirror division, below), as "
+            "1 / (1 + error) - 1, since the node discharges at the measured I1. The handshake's part is "
+            f"{1000 * HANDSHAKE_US:g} ns divided by the line, because dt_us counts from select to select while the "
+            f"node discharges only from the end of the reset, when ack falls {1000 * HANDSHAKE_US:g} ns after select. "
+            "It leaves out the comparator's decision time after the second select. The rest is the departure less "
+            f"both parts, and a departure is accounted for when its rest lies within {100 * ACCOUNT_LIMIT:g}% of "
+            "the line.",
+            "",
+        ]
+        lines += departure_table(departed) + [""]
+        top = max((point.i1_a for point in division_points), default=0.0)
+        lines += departure_text(departed, top, spread)
     else:
-        lines.append(f"Every point lies within {100 * DEPARTURE_LIMIT:g}% of the line.")
+        lines += [f"Every point lies within {100 * DEPARTURE_LIMIT:g}% of the line.", ""]
+    lines += division_section(division, division_points)
     lines += [
-        "",
         "Comparator delay",
         "----------------",
         "",
@@ -483,6 +731,45 @@ def plot_window(points: list[WindowPoint], check: WindowPoint, path: Path) -> No
     error.set_xlabel("I1 = iref / N (A)")
     error.set_ylabel("dT against the line (%)")
     error.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    pyplot.close(figure)
+
+
+def plot_division(points: list[DivisionPoint], path: Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    figure, (error, spread) = pyplot.subplots(2, 1, sharex=True, figsize=(7, 7), height_ratios=[2, 1])
+    ratios = sorted({point.ratio for point in points})
+    widest = {point.i1_a: point.error_pct for point in points if point.ratio == ratios[-1]}
+
+    # Draw each div code's error against I1, and its difference from the widest division's
+    for number, ratio in enumerate(ratios):
+        series = [point for point in points if point.ratio == ratio]
+        label = f"N = {ratio} (div = {series[0].div1}{series[0].div0})"
+        marker = "os^v"[number % 4]
+        error.semilogx([point.i1_a for point in series], [point.error_pct for point in series], marker=marker,
+                       markersize=4, label=label)
+        shared = [point for point in series if point.i1_a in widest]
+        spread.semilogx([point.i1_a for point in shared], [point.error_pct - widest[point.i1_a] for point in shared],
+                        marker=marker, markersize=4, label=label)
+
+    # Mark the limit of the mirror_division rows at their own I1
+    error.axhline(100 * DIVISION_LIMIT, color="grey", linestyle=":", linewidth=1,
+                  label=f"{100 * DIVISION_LIMIT:g}%, limit of the mirror_division rows at 1 nA")
+    error.axhline(-100 * DIVISION_LIMIT, color="grey", linestyle=":", linewidth=1)
+    for axes in (error, spread):
+        axes.axvline(1e-9, color="grey", linestyle="--", linewidth=1)
+        axes.axhline(0, color="black", linestyle="--", linewidth=1)
+        axes.grid(True, which="both", alpha=0.3)
+    error.set_ylabel("I1 against iref / N (%)")
+    error.set_title("Division of the mirror through the div pins of the extracted filter cell at tt, node at vrs",
+                    fontsize=10)
+    error.legend(fontsize=8)
+    spread.set_xlabel("I1 = iref / N (A)")
+    spread.set_ylabel(f"difference from N = {ratios[-1]} (points)")
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
     pyplot.close(figure)
@@ -643,7 +930,10 @@ def waves_file(out: Path) -> Callable[[], Path]:
     return find
 
 
-def sweep(reuse: bool) -> int:
+RUNS = ("window", "delay", "pattern", "division")
+
+
+def sweep(reuse: set[str], cores: int = CORES) -> int:
     if not STUDY.is_file():
         raise SweepError(f"no {STUDY}; run the sweeps from the project's root")
     if importlib.util.find_spec("matplotlib") is None:
@@ -652,8 +942,8 @@ def sweep(reuse: bool) -> int:
     # Sweep the window over iref at the four div codes
     window_out = OUT / "window"
     command = sim_command("window", ("tt",), [("iref_level", IREF_LEVELS), ("div0_level", ("0", "1")),
-                                              ("div1_level", ("0", "1"))], window_out, CORES)
-    window_run = simulate("window", command, values_file(window_out), reuse)
+                                              ("div1_level", ("0", "1"))], window_out, cores)
+    window_run = simulate("window", command, values_file(window_out), "window" in reuse)
     window = window_points(read_runs(window_out, "window", ("dt_us",), ("iref_level", "div0_level", "div1_level")))
     if len(window) != len(IREF_LEVELS) * len(DIV_CODES):
         raise SweepError(f"{window_out} holds {len(window)} window runs, not {len(IREF_LEVELS) * len(DIV_CODES)}")
@@ -664,8 +954,8 @@ def sweep(reuse: bool) -> int:
 
     # Time the comparator's decisions over the overdrive
     delay_out = OUT / "delay"
-    command = sim_command("comparator", DELAY_CORNERS, [("overdrive", OVERDRIVES)], delay_out, CORES)
-    delay_run = simulate("delay", command, values_file(delay_out), reuse)
+    command = sim_command("comparator", DELAY_CORNERS, [("overdrive", OVERDRIVES)], delay_out, cores)
+    delay_run = simulate("delay", command, values_file(delay_out), "delay" in reuse)
     delays = delay_points(read_runs(delay_out, "comparator", DELAY_FIGURES, ("overdrive",)))
     if len(delays) != len(OVERDRIVES) * len(DELAY_CORNERS):
         raise SweepError(f"{delay_out} holds {len(delays)} comparator runs, not {len(OVERDRIVES) * len(DELAY_CORNERS)}")
@@ -677,28 +967,41 @@ def sweep(reuse: bool) -> int:
     # Write the pattern's waveforms once
     pattern_out = OUT / "pattern"
     command = sim_command("pattern", ("tt",), [("waves", ("1",))], pattern_out, 1)
-    pattern_run = simulate("pattern", command, waves_file(pattern_out), reuse)
+    pattern_run = simulate("pattern", command, waves_file(pattern_out), "pattern" in reuse)
     pattern = read_runs(pattern_out, "pattern", PATTERN_FIGURES, ("waves",))
     verdicts = pattern[0].figures
     waves = read_waves(waves_file(pattern_out)())
     print(f"sweeps: read {len(waves['time'])} samples of the pattern's waveforms", flush=True)
+
+    # Measure the mirror's division at each I1 of the window sweep within the bench's range
+    division_out = OUT / "division"
+    levels = division_levels()
+    command = sim_command("division", ("tt",), [("i1_level", levels)], division_out, cores)
+    division_run = simulate("division", command, values_file(division_out), "division" in reuse)
+    division = division_points(read_runs(division_out, "division", tuple(DIVISION_FIGURES), ("i1_level",)), levels)
+    print(f"sweeps: read {len(division) // len(DIVISION_FIGURES)} division runs", flush=True)
+    for reading in division:
+        print(f"  N = {reading.ratio}, I1 = {engineering(reading.i1_a, 'A')}: {reading.error_pct:+.3f}%")
 
     # Write the tables and plots
     point = check_point(window)
     DOC.mkdir(parents=True, exist_ok=True)
     write_csv(DOC / "window.csv", generated(window_run), WINDOW_HEADER, window_rows(window))
     write_csv(DOC / "delay.csv", generated(delay_run), DELAY_HEADER, delay_rows(delays))
+    write_csv(DOC / "division.csv", generated(division_run), DIVISION_HEADER, division_rows(division))
     plot_window(window, point, DOC / "window.png")
     plot_delay(delays, DOC / "delay.png")
     plot_pattern(waves, verdicts, DOC / "pattern.png")
+    plot_division(division, DOC / "division.png")
     print(f"sweeps: wrote the tables and plots into {DOC}", flush=True)
 
-    # Report where the sweep leaves the line
-    departed = departures(window)
+    # Report where the sweep leaves the line, and what the mirror and the handshake give of it
+    departed = account(window, division)
     if departed:
         print(f"sweeps: {len(departed)} points lie more than {100 * DEPARTURE_LIMIT:g}% off the line:")
-        for line in departed:
-            print(f"  {line}")
+        for line, departure in zip(departures(window), departed):
+            print(f"  {line}: mirror {percent(departure.mirror_part)}%, handshake "
+                  f"{percent(departure.handshake_part)}%, rest {percent(departure.rest)}%")
     else:
         print(f"sweeps: every point lies within {100 * DEPARTURE_LIMIT:g}% of the line")
 
@@ -706,7 +1009,8 @@ def sweep(reuse: bool) -> int:
     print(f"sweeps: at iref = {engineering(point.iref_a, 'A')} and N = 8 the window is {point.dt_us:.6g} us against "
           f"{point.line_us:.6g} us from C (Vrs - Vth) / I1, {100 * point.error:+.2f}% (limit {100 * CHECK_LIMIT:g}%)")
     error = compare(point.dt_us, point.line_us)
-    (DOC / "summary.rst").write_text(summary(window_run, delay_run, pattern_run, (point, error), departed, delays,
+    (DOC / "summary.rst").write_text(summary(window_run, delay_run, pattern_run, division_run, (point, error),
+                                             departed, rest_range(window, division), division, delays,
                                              verdicts))
     print(f"sweeps: wrote {DOC / 'summary.rst'}")
     return 0
@@ -714,11 +1018,16 @@ def sweep(reuse: bool) -> int:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog=GENERATOR, description="Run the characterisation sweeps of the filter cell")
-    parser.add_argument("--reuse", action="store_true",
-                        help="read the runs of the last sweep, whose records must still match, instead of simulating")
+    parser.add_argument("--reuse", nargs="*", choices=RUNS, metavar="RUN",
+                        help="read the named runs of the last sweep (all four when none is named), whose records must "
+                             f"still match, instead of simulating them ({', '.join(RUNS)})")
+    parser.add_argument("--jobs", "-j", type=int, default=CORES, help=f"cores of each signoff sim (default {CORES})")
     arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    reuse = set() if arguments.reuse is None else set(arguments.reuse or RUNS)
     try:
-        return sweep(arguments.reuse)
+        return sweep(reuse, arguments.jobs)
     except SweepError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
