@@ -1000,8 +1000,9 @@ def sweep(reuse: set[str], cores: int = CORES) -> int:
     if departed:
         print(f"sweeps: {len(departed)} points lie more than {100 * DEPARTURE_LIMIT:g}% off the line:")
         for line, departure in zip(departures(window), departed):
-            print(f"  {line}: mirror {percent(departure.mirror_part)}%, handshake "
-                  f"{percent(departure.handshake_part)}%, rest {percent(departure.rest)}%")
+            mirror = "not measured" if departure.mirror_part is None else f"{percent(departure.mirror_part)}%"
+            print(f"  {line}: mirror {mirror}, handshake {percent(departure.handshake_part)}%, "
+                  f"rest {percent(departure.rest)}%")
     else:
         print(f"sweeps: every point lies within {100 * DEPARTURE_LIMIT:g}% of the line")
 
