@@ -874,6 +874,10 @@ def simulate(name: str, command: list[str], output: Callable[[], Path], reuse: b
 
     # Run sign-off's simulation with the environment's python first on the path
     print(f"sweeps: running {text}", flush=True)
+    try:
+        started = record.commit(Path.cwd())
+    except ValueError as error:
+        raise SweepError(str(error)) from None
     environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}{os.pathsep}{os.environ.get('PATH', '')}")
     try:
         result = subprocess.run(command, env=environment)
@@ -888,7 +892,7 @@ def simulate(name: str, command: list[str], output: Callable[[], Path], reuse: b
     # Record the run
     left = output()
     recorded = subprocess.run([sys.executable, "-m", "cacwin.studies.record", str(record_path), "--command", text,
-                               "--output", str(left)])
+                               "--output", str(left), "--commit", started])
     if recorded.returncode != 0:
         raise SweepError(f"the run of {text} could not be recorded")
     return load_record(record_path, left)
