@@ -205,7 +205,7 @@ def _datasheet_root(tmp_path: Path) -> Path:
     for name in ("filter_cell.toml", "filter_cell.limits.toml"):
         shutil.copy(ROOT / "signoff" / name, root / "signoff" / name)
     shutil.copy(ROOT / datasheet.TEMPLATE, root / datasheet.TEMPLATE)
-    for name in ("window", "delay", "pattern"):
+    for name in ("window", "division", "delay", "pattern"):
         (root / "doc" / "sweeps" / f"{name}.png").write_bytes(b"\x89PNG\r\n")
         (root / "doc" / "sweeps" / f"{name}.csv").write_text(f"# {name} sweep of a test run\nx,y\n1,2\n")
     built = subprocess.run([sys.executable, "-m", "cacwin", "build", str(ROOT / "designs" / "filter_cell.toml"),

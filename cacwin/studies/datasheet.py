@@ -294,7 +294,7 @@ def _duration(seconds: float) -> str:
 def sweeps_section(root: Path) -> str:
     """The committed sweeps: each plot with the run named in its CSV's first line."""
     parts = []
-    for name in ("window", "delay", "pattern"):
+    for name in ("window", "division", "delay", "pattern"):
         image = root / SWEEPS / f"{name}.png"
         if not image.is_file():
             raise ValueError(f"{image} is missing; run make sweeps")

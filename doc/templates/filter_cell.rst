@@ -114,9 +114,13 @@ $leak_windows
 Characterisation
 ----------------
 
-The window against I1 at the four div codes, the comparator's delay against its overdrive and one event pattern,
-each on the extracted cell. The line in the window plot is C (vrs - vth) / I1 with C = 165 fF and
-vrs - vth = 0.61 V.
+The window against I1 at the four div codes, the mirror's division error against I1, the comparator's delay
+against its overdrive and one event pattern, each on the extracted cell at tt. The line in the window plot is
+C (vrs - vth) / I1 with C = 165 fF and vrs - vth = 0.61 V. Every point of the window sweep with I1 between
+30 pA and 8 nA lies within 10% of the line, at every code. Below that range the mirror gives up to 10% less than
+iref / N, and above it the 141 ns of the handshake becomes part of the window, because dT is counted between
+select edges. doc/sweeps/summary.rst
+gives every point that departs from the line and how much of it the mirror and the handshake account for.
 
 $sweeps
 

@@ -83,7 +83,7 @@ JOBS sets the cores of each `signoff sim` (2 unless given).
 |---|---|---|
 | `make mc SAMPLES=300` | the sampled rows (pattern, window and comparator benches) with 300 fixed seeds at their corners | doc/mismatch.rst and its histograms in doc/mismatch |
 | `make crossings` | the pattern bench, and the window or reset bench where they apply, at the crossings of the operating ranges: vdd 3.6 V at the extreme corners, the capacitor corners against the process, ssn = vth - 0.2 V at both ends, vrs at both ends and iref at both ends at every div code | doc/crossings.rst |
-| `make sweeps` | the window against iref at the four div codes, the comparator's delay against overdrive and one pattern waveform | doc/sweeps (CSV and PNG) |
+| `make sweeps` | the window against iref at the four div codes, the mirror's division error against I1, the comparator's delay against overdrive and one pattern waveform | doc/sweeps (CSV, PNG and summary.rst) |
 | `make datasheet` | nothing: it reads the last `make signoff` (build/signoff/filter_cell and build/runs/signoff.json), the layout and LEF that run read, and doc/sweeps | doc/filter_cell.rst |
 
 The plots need matplotlib, which `pip install -e ".[plot]"` adds to the environment. The studies take long: the
