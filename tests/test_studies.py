@@ -258,3 +258,33 @@ def test_datasheet_refuses_a_table_without_a_row(tmp_path: Path) -> None:
     table.write_text("\n".join(line for line in table.read_text().splitlines() if "bounding box" not in line))
     with pytest.raises(ValueError, match="no line for the row cell_width"):
         datasheet.write(root)
+
+
+def _crossings_root(tmp_path: Path, template: str) -> Path:
+    """A project root with a summary of one crossing, its record and a template."""
+    root = tmp_path / "project"
+    (root / crossings.SUMMARY).parent.mkdir(parents=True)
+    (root / crossings.TEMPLATE).parent.mkdir(parents=True)
+    result = crossings.Result("supply", "pattern", "tt_vdd_3.6", {"correct": 0.0}, "pattern_corners", 0.0, False, "")
+    summary = {"crossings": [{"name": "supply", "title": "vdd = 3.6 V", "commands": ["signoff sim x"]}],
+               "results": [result.as_dict()]}
+    (root / crossings.SUMMARY).write_text(json.dumps(summary))
+    run_record = record.Run("make crossings", "0" * 40, "2026-12-23 00:27 UTC", record.digest(root / crossings.SUMMARY))
+    (root / crossings.RECORD).parent.mkdir(parents=True)
+    (root / crossings.RECORD).write_text(json.dumps(asdict(run_record)))
+    (root / crossings.TEMPLATE).write_text(template)
+    return root
+
+
+def test_crossings_document_lists_commands_results_and_misses(tmp_path: Path) -> None:
+    root = _crossings_root(tmp_path, "$generated\n\n$run\n\n$crossings\n\n$misses\n")
+    assert crossings.write(root) == 1
+    text = (root / crossings.DOCUMENT).read_text()
+    assert "   signoff sim x" in text and "tt_vdd_3.6, 0, \"missed\"" in text
+    assert "- supply, pattern at tt_vdd_3.6: pattern_corners reads 0" in text
+
+
+def test_crossings_template_with_an_unknown_field_is_refused(tmp_path: Path) -> None:
+    root = _crossings_root(tmp_path, "$generated $run $crossings $misses $unknown\n")
+    with pytest.raises(ValueError, match="cannot be filled"):
+        crossings.write(root)

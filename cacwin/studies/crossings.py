@@ -154,18 +154,16 @@ def load(root: Path) -> tuple[list[dict[str, object]], list[Result]]:
     return crossings, results
 
 
-def table(results: list[Result], corners: tuple[str, ...]) -> str:
-    """One list-table of a bench's runs at a crossing: the run, each figure and the row's verdict."""
-    names = list(results[0].figures) if results[0].figures else []
+def table(results: list[Result]) -> str:
+    """One table of a bench's runs at a crossing: the run, each figure and the row's verdict."""
+    names: list[str] = []
     for result in results:
         names += [name for name in result.figures if name not in names]
-    lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - run", *[f"     - {name}" for name in names], f"     - {results[0].row}"]
+    lines = [".. csv-table::", f"   :header: run, {', '.join(names)}, {results[0].row}", ""]
     for result in results:
         verdict = ("met" if result.met else "missed") if not result.error else f"no figure: {result.error}"
-        lines.append(f"   * - {result.run}")
-        lines += [f"     - {result.figures[name]:.4g}" if name in result.figures else "     -" for name in names]
-        lines.append(f"     - {verdict}")
+        cells = [f"{result.figures[name]:.4g}" if name in result.figures else "" for name in names]
+        lines.append("   " + ", ".join([result.run, *cells, '"' + verdict.replace('"', "'") + '"']))
     return "\n".join(lines)
 
 
@@ -179,7 +177,7 @@ def sections(crossings: list[dict[str, object]], results: list[Result]) -> str:
         parts += [heading, "-" * len(heading), "", "::", "", *[f"   {line}" for line in commands], ""]
         mine = [result for result in results if result.crossing == crossing["name"]]
         for bench in dict.fromkeys(result.bench for result in mine):
-            parts += [table([result for result in mine if result.bench == bench], CORNERS), ""]
+            parts += [table([result for result in mine if result.bench == bench]), ""]
     return "\n".join(parts)
 
 

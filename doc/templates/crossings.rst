@@ -32,10 +32,9 @@ The testbench spaces its events from one select edge to the next, while the disc
 ends, 141 ns after select. The mirror also gives less than iref / N as its units leave weak inversion (4.2% less
 at 37.5 nA, the highest I1 of the division sweep in doc/sweeps/summary.rst). The window sweep reads 512 ns at
 300 nA and N = 1, so e3, which comes 503 ns after e2, still passes at six corners at N = 1 and at ss_hot and
-ss_cold at N = 2. At N = 4 (I1 = 75 nA)
-every corner is correct. The cell keeps its function there, but its window is no longer C (vrs - vth) / I1. The
-specification can take this as a corner by limiting I1 to 75 nA, or by counting the pattern's spacing from the
-end of the reset.
+ss_cold at N = 2. At N = 4 (I1 = 75 nA) every corner is correct. The cell keeps its function there, but its
+window is no longer C (vrs - vth) / I1. The specification can take this as a corner by limiting I1 to 75 nA, or
+by counting the pattern's spacing from the end of the reset.
 
 **iref = 10 pA at N = 8 and 85 C.** I1 is then 1.25 pA, and the node's own leak is 0.80 pA (ss_hot) to 0.84 pA
 (ff_hot) with every junction counted once (droop_untied), or 1.8 pA to 1.9 pA on the extraction that signoff
