@@ -993,6 +993,8 @@ def sweep(reuse: set[str], cores: int = CORES) -> int:
     write_csv(DOC / "window.csv", generated(window_run), WINDOW_HEADER, window_rows(window))
     write_csv(DOC / "delay.csv", generated(delay_run), DELAY_HEADER, delay_rows(delays))
     write_csv(DOC / "division.csv", generated(division_run), DIVISION_HEADER, division_rows(division))
+    write_csv(DOC / "pattern.csv", generated(pattern_run), list(PATTERN_FIGURES),
+              [[f"{verdicts[name]:.6g}" for name in PATTERN_FIGURES]])
     plot_window(window, point, DOC / "window.png")
     plot_delay(delays, DOC / "delay.png")
     plot_pattern(waves, verdicts, DOC / "pattern.png")

@@ -119,8 +119,8 @@ against its overdrive and one event pattern, each on the extracted cell at tt. T
 C (vrs - vth) / I1 with C = 165 fF and vrs - vth = 0.61 V. Every point of the window sweep with I1 between
 30 pA and 8 nA lies within 10% of the line, at every code. Below that range the mirror gives up to 10% less than
 iref / N, and above it the 141 ns of the handshake becomes part of the window, because dT is counted between
-select edges. doc/sweeps/summary.rst
-gives every point that departs from the line and how much of it the mirror and the handshake account for.
+select edges. doc/sweeps/summary.rst gives every point that departs from the line and how much of it the mirror
+and the handshake account for.
 
 $sweeps
 
