@@ -2,13 +2,14 @@
 
 from __future__ import annotations
 
-import math
 import os
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from cacwin.studies import runs
 
 ROOT = Path(__file__).resolve().parent.parent
 DESCRIPTION = ROOT / "designs" / "filter_cell.toml"
@@ -92,17 +93,10 @@ def figures(output: str, names: tuple[str, ...]) -> dict[str, float]:
         raise MeasurementError(f"ngspice reported: {errors[0]}")
     found = {}
     for name in names:
-        printed = [line.strip() for line in lines if re.match(rf"\s*{re.escape(name)}\s*=", line)]
-        if len(printed) != 1:
-            raise MeasurementError(f"{len(printed)} {name} lines in the ngspice output, not one")
-        match = re.fullmatch(rf"{re.escape(name)}\s*=\s*(\S+)", printed[0])
         try:
-            value = float(match.group(1)) if match else math.nan
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise MeasurementError(f"unparsed figure: {printed[0]!r}")
-        found[name] = value
+            found[name] = runs.printed(lines, name)
+        except ValueError as error:
+            raise MeasurementError(str(error)) from None
     return found
 
 

@@ -76,7 +76,7 @@ def test_node_just_off_vrs_at_one_code_prints_nothing(tmp_path: Path, first: flo
     deck = bench_deck(BENCH, [CASES / "division" / "standin.spice"], models(), offsets(first, last))
     output = run_ngspice(deck, tmp_path / "run")
     assert "did not stand at vrs" in output
-    with pytest.raises(MeasurementError, match="0 error_n1_pct lines"):
+    with pytest.raises(MeasurementError, match="printed no error_n1_pct"):
         figures(output, FIGURES)
 
 

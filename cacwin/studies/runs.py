@@ -91,6 +91,19 @@ def parameters(deck: Path) -> set[str]:
     return found
 
 
+def printed(lines: list[str], name: str) -> float:
+    """The value of the one line of a run's output that starts with name, printed as "name = number"."""
+    found = [line.strip() for line in lines if re.match(rf"\s*{re.escape(name)}\b", line)]
+    if not found:
+        raise ValueError(f"the run printed no {name}")
+    if len(found) > 1:
+        raise ValueError(f"the run printed {name} {len(found)} times")
+    match = re.fullmatch(rf"{re.escape(name)}\s*=\s*({NUMBER})", found[0])
+    if match is None or not math.isfinite(float(match.group(1))):
+        raise ValueError(f"unparsed line: {found[0]!r}")
+    return float(match.group(1))
+
+
 def figures(log: Path, names: tuple[str, ...]) -> dict[str, float]:
     """The last value that a run's log prints for each name; every name must be there as a number."""
     try:

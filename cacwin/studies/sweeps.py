@@ -16,7 +16,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from cacwin.studies import record
+from cacwin.studies import record, runs
 
 STUDY = Path("signoff/study.toml")
 OUT = Path("build/sweeps")
@@ -197,19 +197,10 @@ def read_figures(log: str, names: tuple[str, ...], source: str) -> dict[str, flo
             raise SweepError(f"{source}: no measurement: {line.strip()}")
     found = {}
     for name in names:
-        printed = [line.strip() for line in lines if re.match(rf"\s*{re.escape(name)}\b", line)]
-        if not printed:
-            raise SweepError(f"{source}: the run printed no {name}")
-        if len(printed) > 1:
-            raise SweepError(f"{source}: the run printed {name} {len(printed)} times")
-        match = re.fullmatch(rf"{re.escape(name)}\s*=\s*(\S+)", printed[0])
         try:
-            value = float(match.group(1)) if match else math.nan
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise SweepError(f"{source}: unparsed line: {printed[0]!r}")
-        found[name] = value
+            found[name] = runs.printed(lines, name)
+        except ValueError as error:
+            raise SweepError(f"{source}: {error}") from None
     return found
 
 

@@ -92,9 +92,10 @@ The bias diodes and the pass load belong to the array's periphery, so they are n
 Performance
 -----------
 
-Each row of the specification and of the project's own limits holds at every corner on the extracted cell, and a
+A row of the specification or of the project's own limits must hold at every corner on the extracted cell, and a
 sampled row over 40 fixed mismatch seeds. Worst is the value nearest the limit, at the corner and sample count in
-Where. Margin is the distance from the worst value to the nearer limit. A stretch row is printed and gates nothing.
+Where. Margin is the distance from the worst value to the nearer limit, negative for a row that misses. A stretch
+row is printed and gates nothing.
 
 $spec_table
 
@@ -141,7 +142,9 @@ Cost of the testbenches
 -----------------------
 
 The time of each simulation run of the sign-off run, from the first to the last file written in its folder, so
-the time that signoff takes to set up a run is left out. The runs share the machine's cores. A single run of each
-testbench at tt, timed with /usr/bin/time, is in doc/design.rst (Cost of the testbenches).
+the time that signoff takes to set up a run is left out. signoff spreads the runs over all cores of the machine
+(8 for the run named above), and each run takes one. A single run of each testbench at tt, timed with
+/usr/bin/time, is in doc/design.rst (Cost of the testbenches), and reads 1 s to 2 s more than the mean here,
+which is the set-up left out.
 
 $cost
