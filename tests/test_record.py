@@ -129,3 +129,8 @@ def test_a_run_is_recorded_at_the_commit_where_it_started(tmp_path: Path, output
 def test_a_garbled_start_commit_is_refused(tmp_path: Path, output: Path, started: str) -> None:
     with pytest.raises(ValueError, match="is no commit"):
         write(tmp_path / "record.json", COMMAND, output, ROOT, started)
+
+
+def test_cite_marks_a_run_with_changed_files() -> None:
+    run = Run(command=COMMAND, commit="a" * 40 + "+", date="2026-12-23 10:00 UTC", digest="00")
+    assert run.cite() == f"``{COMMAND}`` at commit {'a' * 12}+ on 2026-12-23 10:00 UTC"

@@ -298,3 +298,16 @@ def test_crossings_template_with_an_unknown_field_is_refused(tmp_path: Path) -> 
     root = _crossings_root(tmp_path, "$generated $run $crossings $misses $unknown\n")
     with pytest.raises(ValueError, match="cannot be filled"):
         crossings.write(root)
+
+
+def test_mismatch_centres_compare_the_mean_with_the_run_without_mismatch(tmp_path: Path) -> None:
+    folder = tmp_path / "spec" / "window" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("dt_us = 98\n")
+    row = runs.Row("window_spread", "window.dt_us", None, 0.08, "", 2, "sigma/mean", ("tt",))
+    text = mismatch.centres([mismatch.Sampled(row, "tt", "sigma/mean", 0.02, [{"dt_us": 97.0}, {"dt_us": 100.0}])],
+                            tmp_path)
+    assert "     - 98.5\n     - 98\n     - +0.5" in text
+    (folder / "run.log").write_text("void\n")
+    with pytest.raises(ValueError, match="printed no dt_us"):
+        mismatch.centres([mismatch.Sampled(row, "tt", "sigma/mean", 0.02, [{"dt_us": 97.0}])], tmp_path)

@@ -25,7 +25,8 @@ class Run:
     digest: str
 
     def cite(self) -> str:
-        return f"``{self.command}`` at commit {self.commit[:12]} on {self.date}"
+        changed = "+" if self.commit.endswith("+") else ""
+        return f"``{self.command}`` at commit {self.commit[:12]}{changed} on {self.date}"
 
 
 def digest(path: Path) -> str:

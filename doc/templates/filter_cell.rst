@@ -44,13 +44,14 @@ sel is xsel AND ysel. While sel is low the cell is idle: the comparator draws no
      - xsel or ysel falls, then ack and passen fall
      - The comparator powers down and pass floats. The reset switch opens about 6 ns after sel falls, whenever ack falls, and the discharge of the next window starts.
 
-The reset switch closes when ack rises while the cell is selected. A latch of two NAND gates then keeps it closed, whatever ack does, until sel_hold falls. sel_hold rises with sel and falls about 6 ns after it, through a starved inverter whose pull-down runs through a long NMOS biased from vbn. While the switch is still closed the comparator powers down, its holds pull the first stage back to vbn and its tail is clamped, and the switch absorbs the charge that this couples into the node. The node therefore holds vrs within about 1 mV, however soon after xsel ack falls (findings C2 and D1 of the design review). The hold lasts about 5 ns at the top of the bias range and longer at its bottom, where the vbn line is lower. The latch is transparent whenever passen is low, also while the cell is idle, when the comparator's output is held low. pass is driven only while sel is high, so this has no effect outside the handshake.
+The reset switch closes when ack rises while the cell is selected. A latch of two NAND gates then keeps it closed, whatever ack does, until sel_hold falls. sel_hold rises with sel and falls a few ns after it, through a starved inverter whose pull-down runs through a long NMOS biased from vbn. While the switch is still closed the comparator powers down, its holds pull the first stage back to vbn and its tail is clamped, and the switch absorbs the charge that this couples into the node. The node therefore holds vrs within a few mV, however soon after xsel ack falls (findings C2 and D1 of the design review, and doc/design.rst, Logic cells, for the measured hold and error). The hold is shortest at the top of the bias range and longer at its bottom, where the vbn line is lower. The latch is transparent whenever passen is low, also while the cell is idle, when the comparator's output is held low. pass is driven only while sel is high, so this has no effect outside the handshake.
 
 Operating point
 ---------------
 
 The testbenches run the cell at the levels below. The ranges are those inside which the cell is designed to work.
-doc/crossings.rst runs the cell at the crossings of these ranges and lists the cases that miss.
+doc/crossings.rst runs the cell at the crossings of these ranges and lists the cases that miss, which are all at
+the ends of the iref range.
 
 .. list-table::
    :header-rows: 1
@@ -142,9 +143,9 @@ Cost of the testbenches
 -----------------------
 
 The time of each simulation run of the sign-off run, from the first to the last file written in its folder, so
-the time that signoff takes to set up a run is left out. signoff spreads the runs over all cores of the machine
-(8 for the run named above), and each run takes one. A single run of each testbench at tt, timed with
-/usr/bin/time, is in doc/design.rst (Cost of the testbenches), and reads 1 s to 2 s more than the mean here,
-which is the set-up left out.
+the time that signoff takes to set up a run is left out. signoff spreads the runs over the machine's cores, one
+core each. A single run of each testbench at tt, timed with /usr/bin/time, is in doc/design.rst (Cost of the
+testbenches). In the sign-off run of 2026-12-23 at commit d170919 the means here read 1.5 s to 2.4 s less than
+those single runs, which is about the set-up left out.
 
 $cost

@@ -76,7 +76,7 @@ The specification's benches all run at N = 8, so the project's own rows mirror_d
 ## Studies and the datasheet
 
 The studies run the extracted cell beyond the specification's corners with `signoff sim` and write their results
-into doc/. Each records the command, commit and date of its run in build/runs, and the documents name that run.
+into doc/. Each records the command, commit and date of its run in build/runs, and the documents name that run. A plus after the commit marks a run made while a tracked file differed from that commit.
 JOBS sets the cores of each `signoff sim` (2 unless given).
 
 | command | runs | writes |
