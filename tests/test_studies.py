@@ -262,6 +262,13 @@ def test_datasheet_refuses_a_layout_built_after_the_run(tmp_path: Path) -> None:
         datasheet.write(root)
 
 
+def test_datasheet_refuses_a_missing_layout(tmp_path: Path) -> None:
+    root = _datasheet_root(tmp_path)
+    (root / "build" / "gds" / "filter_cell.gds").unlink()
+    with pytest.raises(ValueError, match="filter_cell.gds is missing"):
+        datasheet.write(root)
+
+
 def test_datasheet_refuses_a_table_without_a_row(tmp_path: Path) -> None:
     root = _datasheet_root(tmp_path)
     table = root / datasheet.RUN / "spec" / "table.md"
@@ -311,3 +318,19 @@ def test_mismatch_centres_compare_the_mean_with_the_run_without_mismatch(tmp_pat
     (folder / "run.log").write_text("void\n")
     with pytest.raises(ValueError, match="printed no dt_us"):
         mismatch.centres([mismatch.Sampled(row, "tt", "sigma/mean", 0.02, [{"dt_us": 97.0}])], tmp_path)
+
+
+def test_crossings_refuse_a_failed_signoff_and_read_no_older_runs(tmp_path: Path,
+                                                                  monkeypatch: pytest.MonkeyPatch) -> None:
+    crossing = crossings.Crossing("supply", "vdd = 3.6 V", ("pattern",), ("ss_cold",), (("vdd", "3.6"),))
+    _crossing_run(tmp_path, crossing, {"ss_cold_vdd_3.6": PATTERN_LOG.format(e2=1)}, {"ss_cold vdd=3.6": 1.0})
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    monkeypatch.setattr(crossings, "CROSSINGS", (crossing,))
+    status = {"code": 2}
+    monkeypatch.setattr(crossings.subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(
+        args, status["code"], "", "SIGNOFF ERROR"))
+    with pytest.raises(ValueError, match="exited with status 2"):
+        crossings.run(tmp_path, 2)
+    status["code"] = 1
+    with pytest.raises(ValueError, match="0 runs of pattern"):
+        crossings.run(tmp_path, 2)

@@ -5,6 +5,7 @@ from __future__ import annotations
 import argparse
 import json
 import shlex
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -127,9 +128,17 @@ def run(root: Path, jobs: int) -> list[Result]:
         for bench in crossing.benches:
             command = crossing.command(bench, jobs, root)
             print(f"crossings: {shlex.join(command)}", flush=True)
+
+            # Empty the run's folder first, so that a run that stops early leaves no older runs to be read
+            shutil.rmtree(root / OUT / crossing.name / bench, ignore_errors=True)
             (root / OUT / crossing.name).mkdir(parents=True, exist_ok=True)
             done = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=TIMEOUT_S)
             (root / OUT / crossing.name / f"{bench}.txt").write_text(done.stdout + done.stderr)
+
+            # Accept status 1, which signoff sim gives when a row misses, since the crossings leave its corners
+            if done.returncode not in (0, 1):
+                raise ValueError(f"{shlex.join(command)} exited with status {done.returncode}; see "
+                                 f"{OUT / crossing.name / bench}.txt")
         results += collect(crossing, root, limits)
     summary = {"crossings": [{"name": crossing.name, "title": crossing.title,
                               "commands": [shlex.join(crossing.command(bench, jobs, root))

@@ -318,6 +318,8 @@ def write(root: Path) -> Path:
         raise ValueError(f"{run_folder / 'report.json'} cannot be read: {error}") from error
     inputs = report.get("inputs", {})
     for path in (f"build/gds/{CELL}.gds", f"build/lef/{CELL}.lef"):
+        if not (root / path).is_file():
+            raise ValueError(f"{path} is missing; run make signoff")
         if inputs.get(path) != record.digest(root / path):
             raise ValueError(f"{path} is not the file that the sign-off run read; run make signoff again")
     values = runs.judged(run_folder / "spec" / "values.csv")

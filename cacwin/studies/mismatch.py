@@ -121,9 +121,12 @@ def centres(sampled: list[Sampled], out: Path) -> str:
 
 def plot(sampled: list[Sampled], folder: Path) -> list[Path]:
     """A histogram of each spread row's figure, one series per corner."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError as error:
+        raise ValueError(f"the histograms need matplotlib: pip install -e \".[plot]\" ({error})") from error
 
     folder.mkdir(parents=True, exist_ok=True)
     written = []
