@@ -39,7 +39,7 @@ by counting the pattern's spacing from the end of the reset.
 **iref = 10 pA at N = 8 and 85 C.** I1 is then 1.25 pA, and the node's own leak is 0.80 pA (ss_hot) to 0.84 pA
 (ff_hot) with every junction counted once (droop_untied), or 1.8 pA to 1.9 pA on the extraction that signoff
 simulates, which counts a tied junction twice. The leak discharges the node together with I1, so the window
-shrinks to I1 / (I1 + leak) of its value: below 0.4 on the extraction, where e2 at 0.5 dT is rejected, and about
+shrinks to I1 / (I1 + leak) of its value: about 0.4 on the extraction, where e2 at 0.5 dT is rejected, and about
 0.6 with the leak of droop_untied, where e2 would still pass by that estimate. The datasheet's table of the longest window gives
 the least I1 for a window within 10% at each corner (8 pA at 85 C). The specification can take this as a corner
 by asking for I1 of at least 10 pA at 85 C, which N = 1 gives at iref = 10 pA.
