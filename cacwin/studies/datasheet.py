@@ -97,13 +97,6 @@ def sides(pin: Pin, width: float, height: float) -> str:
     return " and ".join(found) or "inside"
 
 
-def list_table(header: list[str], body: list[list[str]]) -> str:
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *body]:
-        lines += [f"   * - {row[0]}", *[f"     - {cell}" for cell in row[1:]]]
-    return "\n".join(lines)
-
-
 def ports_table(lef: Path) -> str:
     (width, height), pins = lef_pins(lef)
     body = []
@@ -118,7 +111,7 @@ def ports_table(lef: Path) -> str:
     missing = sorted(set(PORT_FUNCTIONS) - {pin.name for pin in pins})
     if missing:
         raise ValueError(f"{lef} lacks the pins {', '.join(missing)}")
-    return list_table(["Port", "Direction", "Use", "Function", "Layer", "Side", "Place (um)"], body)
+    return runs.list_table(["Port", "Direction", "Use", "Function", "Layer", "Side", "Place (um)"], body)
 
 
 @dataclass(frozen=True)
@@ -165,42 +158,20 @@ def margin(row: runs.Row, least: float, greatest: float) -> str:
 
 
 def spec_table(config: Path, table_md: Path, root: Path) -> str:
-    rows = runs.rows(config, root)
-    stretch = stretch_rows(config, root)
     lines = {line.about: line for line in table_lines(table_md)}
     body = []
-    for row in rows.values():
-        about = abouts(config, root).get(row.name, row.name)
-        if about not in lines:
+    for row in runs.rows(config, root).values():
+        if row.about not in lines:
             raise ValueError(f"{table_md} has no line for the row {row.name}")
-        line = lines[about]
+        line = lines[row.about]
         try:
             least, greatest = float(line.least), float(line.greatest)
         except ValueError as error:
             raise ValueError(f"{table_md}: {row.name} reads {line.least!r} to {line.greatest!r}") from error
-        kind = "stretch" if row.name in stretch else "binding"
         unit = f" {line.unit}" if line.unit else ""
-        body.append([row.name, kind, line.limit + unit, f"{float(line.worst):.4g}{unit}", line.where,
-                     margin(row, least, greatest), line.status])
-    return list_table(["Row", "Kind", "Limit", "Worst", "Where", "Margin", "Status"], body)
-
-
-def _spec_entries(config: Path, root: Path) -> list[dict[str, object]]:
-    import tomllib
-    entries: list[dict[str, object]] = []
-    data = tomllib.loads((root / config).read_text())
-    includes = data.get("include", [])
-    for included in [includes] if isinstance(includes, str) else includes:
-        entries += _spec_entries(Path(included), root)
-    return entries + list(data.get("spec", []))
-
-
-def abouts(config: Path, root: Path) -> dict[str, str]:
-    return {str(entry["name"]): str(entry.get("about", entry["name"])) for entry in _spec_entries(config, root)}
-
-
-def stretch_rows(config: Path, root: Path) -> set[str]:
-    return {str(entry["name"]) for entry in _spec_entries(config, root) if entry.get("stretch")}
+        body.append([row.name, "stretch" if row.stretch else "binding", line.limit + unit,
+                     f"{float(line.worst):.4g}{unit}", line.where, margin(row, least, greatest), line.status])
+    return runs.list_table(["Row", "Kind", "Limit", "Worst", "Where", "Margin", "Status"], body)
 
 
 def floorplan(gds: Path) -> tuple[str, tuple[float, float]]:
@@ -221,7 +192,7 @@ def floorplan(gds: Path) -> tuple[str, tuple[float, float]]:
         place = instance.dbbox()
         body.append([name, BLOCKS[name], f"{place.left:.2f} to {place.right:.2f}",
                      f"{place.bottom:.2f} to {place.top:.2f}", f"{place.width():.2f} x {place.height():.2f}"])
-    return list_table(["Block", "Contents", "x (um)", "y (um)", "Size (um)"], body), (box.width(), box.height())
+    return runs.list_table(["Block", "Contents", "x (um)", "y (um)", "Size (um)"], body), (box.width(), box.height())
 
 
 def picture(gds: Path, path: Path) -> None:
@@ -262,8 +233,8 @@ def cost_table(run: Path, report: dict[str, object]) -> str:
     if not isinstance(checks, dict):
         raise ValueError("the sign-off report has no checks")
     wall = [[name, f"{float(check['seconds']):.1f}"] for name, check in checks.items()]
-    return (list_table(["Bench", "Runs", "Mean (s)", "Longest (s)", "Sum (s)"], body) + "\n\n"
-            + list_table(["Check", "Wall time (s)"], wall))
+    return (runs.list_table(["Bench", "Runs", "Mean (s)", "Longest (s)", "Sum (s)"], body) + "\n\n"
+            + runs.list_table(["Check", "Wall time (s)"], wall))
 
 
 def leak_windows(run: Path, values: dict[tuple[str, str], float]) -> str:
@@ -280,7 +251,7 @@ def leak_windows(run: Path, values: dict[tuple[str, str], float]) -> str:
         window = capacitance["capacitance_ff"] * 1e-15 * SWING_V / (current * 1e-12)
         body.append([corner, f"{capacitance['capacitance_ff']:.1f}", f"{leak:.3g}",
                      "" if extracted is None else f"{extracted:.3g}", f"{current:.3g}", _duration(window)])
-    return list_table(["Corner", "C (fF)", "Leak, each junction once (pA)", "Leak as extracted (pA)",
+    return runs.list_table(["Corner", "C (fF)", "Leak, each junction once (pA)", "Leak as extracted (pA)",
                        "Least I1 (pA)", "Longest window"], body)
 
 

@@ -84,9 +84,7 @@ def collect(out: Path, limits: dict[str, runs.Row]) -> list[Sampled]:
 
 
 def table(sampled: list[Sampled]) -> str:
-    lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - row", "     - corner", "     - samples", "     - statistic", "     - limit",
-             "     - mean", "     - least", "     - greatest", "     - also"]
+    body = []
     for entry in sampled:
         name = entry.row.figure.split(".")[1]
         values = entry.values(name)
@@ -96,17 +94,16 @@ def table(sampled: list[Sampled]) -> str:
             also.append(f"{other} {min(others):.4g} to {max(others):.4g}")
         if name == "correct":
             also.append(f"{sum(1 for value in values if value < 1)} incorrect")
-        lines += [f"   * - {entry.row.name}", f"     - {entry.corner}", f"     - {len(values)}",
-                  f"     - {entry.statistic} {entry.figure:.4g}", f"     - {entry.row.limit()}",
-                  f"     - {statistics.fmean(values):.4g}", f"     - {min(values):.4g}", f"     - {max(values):.4g}",
-                  f"     - {', '.join(also)}"]
-    return "\n".join(lines)
+        body.append([entry.row.name, entry.corner, str(len(values)), f"{entry.statistic} {entry.figure:.4g}",
+                     entry.row.limit(), f"{statistics.fmean(values):.4g}", f"{min(values):.4g}",
+                     f"{max(values):.4g}", ", ".join(also)])
+    return runs.list_table(["row", "corner", "samples", "statistic", "limit", "mean", "least", "greatest", "also"],
+                           body)
 
 
 def centres(sampled: list[Sampled], out: Path) -> str:
     """The mean of each spread row's samples against the same run without mismatch at that corner."""
-    lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - row", "     - corner", "     - mean of the samples", "     - without mismatch", "     - difference"]
+    body = []
     for entry in sampled:
         bench, name = entry.row.figure.split(".")
         if name == "correct":
@@ -114,9 +111,9 @@ def centres(sampled: list[Sampled], out: Path) -> str:
         nominal = runs.figures(out / "spec" / bench / entry.corner / "run.log", (name,))[name]
         mean = statistics.fmean(entry.values(name))
         unit = f" {entry.row.unit}" if entry.row.unit else ""
-        lines += [f"   * - {entry.row.name}", f"     - {entry.corner}", f"     - {mean:.4g}{unit}",
-                  f"     - {nominal:.4g}{unit}", f"     - {mean - nominal:+.3g}{unit}"]
-    return "\n".join(lines)
+        body.append([entry.row.name, entry.corner, f"{mean:.4g}{unit}", f"{nominal:.4g}{unit}",
+                     f"{mean - nominal:+.3g}{unit}"])
+    return runs.list_table(["row", "corner", "mean of the samples", "without mismatch", "difference"], body)
 
 
 def plot(sampled: list[Sampled], folder: Path) -> list[Path]:

@@ -25,6 +25,8 @@ class Row:
     samples: int = 0
     statistic: str = ""
     corners: tuple[str, ...] = ()
+    about: str = ""
+    stretch: bool = False
 
     def holds(self, value: float) -> bool:
         if math.isnan(value):
@@ -68,7 +70,8 @@ def _read_rows(config: Path, root: Path, found: dict[str, Row], seen: set[Path])
         found[name] = Row(name, figure, None if minimum is None else float(minimum),
                           None if maximum is None else float(maximum), str(spec.get("unit", "")),
                           int(spec.get("samples", 0)), str(spec.get("statistic", "")),
-                          tuple(str(corner) for corner in spec.get("corners", ())))
+                          tuple(str(corner) for corner in spec.get("corners", ())), str(spec.get("about", name)),
+                          bool(spec.get("stretch", False)))
 
 
 def echoed(deck: Path) -> tuple[str, ...]:
@@ -143,3 +146,11 @@ def judged(values_csv: Path) -> dict[tuple[str, str], float]:
             raise ValueError(f"{values_csv}: {line['row']} at {line['where']} reads {line['value']!r}, not a number")
         found[(line["row"], folder_of(line["where"]))] = float(line["value"])
     return found
+
+
+def list_table(header: list[str], body: list[list[str]]) -> str:
+    """A reStructuredText list-table with one header row."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *body]:
+        lines += [f"   * - {row[0]}", *[f"     - {cell}" for cell in row[1:]]]
+    return "\n".join(lines)

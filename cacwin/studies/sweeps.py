@@ -882,11 +882,10 @@ def simulate(name: str, command: list[str], output: Callable[[], Path], reuse: b
 
     # Record the run
     left = output()
-    recorded = subprocess.run([sys.executable, "-m", "cacwin.studies.record", str(record_path), "--command", text,
-                               "--output", str(left), "--commit", started])
-    if recorded.returncode != 0:
-        raise SweepError(f"the run of {text} could not be recorded")
-    return load_record(record_path, left)
+    try:
+        return record.write(record_path, text, left, Path.cwd(), started)
+    except ValueError as error:
+        raise SweepError(f"the run of {text} could not be recorded: {error}") from None
 
 
 def load_record(record_path: Path, output: Path) -> record.Run:
