@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import csv
 import json
 import shutil
 import subprocess
@@ -68,6 +69,8 @@ def test_rows_read_the_included_limits() -> None:
     assert rows["window_mean"].minimum == 80 and rows["window_mean"].maximum == 120
     assert rows["window_spread"].samples == 40 and rows["window_spread"].corners == ("tt", "ss_hot", "ff_cold")
     assert "droop_untied" in rows and "pattern_corners" in rows
+    assert rows["cell_area_paper"].stretch and not rows["cell_width"].stretch
+    assert rows["cell_width"].about == "cell_width" and rows["droop"].about.startswith("leakage of the capacitor")
 
 
 @pytest.mark.parametrize("value, holds", [(79.999, False), (80.0, True), (120.0, True), (120.001, False),
@@ -216,7 +219,12 @@ def _datasheet_root(tmp_path: Path) -> Path:
 
     # Copy the run and give its report the digests of the layout just built
     run = root / datasheet.RUN
-    shutil.copytree(FIXTURES / "run", run)
+    with (FIXTURES / "droop.csv").open(newline="") as handle:
+        for line in csv.DictReader(handle):
+            folder = run / "spec" / "droop" / line.pop("corner")
+            folder.mkdir(parents=True)
+            (folder / "run.sp").write_text("* droop bench, cut to its figures for the datasheet tests\n")
+            (folder / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in line.items()))
     shutil.copy(FIXTURES / "table.md", run / "spec" / "table.md")
     shutil.copy(FIXTURES / "values.csv", run / "spec" / "values.csv")
     report = json.loads((FIXTURES / "report.json").read_text())

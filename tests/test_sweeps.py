@@ -44,23 +44,23 @@ def test_spice_number_refuses_garbage(text: str) -> None:
 # Run logs
 
 def test_good_window_log() -> None:
-    found = read_figures(log("window_good.log"), ("dt_us",), "window_good.log")
+    found = read_figures(log("window_good.txt"), ("dt_us",), "window_good.txt")
     print(found)
     assert found == {"dt_us": 3.13566}
 
 
 def test_good_comparator_log() -> None:
-    found = read_figures(log("comparator_good.log"), DELAY_FIGURES, "comparator_good.log")
+    found = read_figures(log("comparator_good.txt"), DELAY_FIGURES, "comparator_good.txt")
     print(found)
     assert found == {"offset_mv": 10.5454, "delay_pass_ns": 7.20398, "delay_reject_ns": 18.5006, "delay_ns": 18.5006}
 
 
 @pytest.mark.parametrize(("name", "figures", "message"), [
-    ("window_missing.log", ("dt_us",), "printed no dt_us"),
-    ("window_garbled.log", ("dt_us",), "unparsed line: 'dt_us = nan'"),
-    ("window_void.log", ("dt_us",), "the run is void"),
-    ("window_bracket.log", ("dt_us",), "lies over the bracket"),
-    ("comparator_unsettled.log", DELAY_FIGURES, "had not settled"),
+    ("window_missing.txt", ("dt_us",), "printed no dt_us"),
+    ("window_garbled.txt", ("dt_us",), "unparsed line: 'dt_us = nan'"),
+    ("window_void.txt", ("dt_us",), "the run is void"),
+    ("window_bracket.txt", ("dt_us",), "lies over the bracket"),
+    ("comparator_unsettled.txt", DELAY_FIGURES, "had not settled"),
 ], ids=["missing", "garbled", "void", "bracket", "unsettled"])
 def test_bad_log_fails(name: str, figures: tuple[str, ...], message: str) -> None:
     with pytest.raises(SweepError) as caught:
@@ -107,17 +107,17 @@ def copy_run(out: Path, folder: str, name: str, bench: str = "window") -> None:
 
 
 def test_runs_of_a_sweep(tmp_path: Path) -> None:
-    copy_run(tmp_path, "tt_a", "window_good.log")
-    copy_run(tmp_path, "tt_b", "window_good.log")
+    copy_run(tmp_path, "tt_a", "window_good.txt")
+    copy_run(tmp_path, "tt_b", "window_good.txt")
     runs = read_runs(tmp_path, "window", ("dt_us",), SWEPT)
     print(runs)
     assert [run.figures["dt_us"] for run in runs] == [3.13566, 3.13566]
     assert runs[0].parameters["iref_level"] == "300n"
 
 
-@pytest.mark.parametrize("name", ["window_missing.log", "window_garbled.log", "window_void.log"])
+@pytest.mark.parametrize("name", ["window_missing.txt", "window_garbled.txt", "window_void.txt"])
 def test_one_bad_run_fails_the_sweep(tmp_path: Path, name: str) -> None:
-    copy_run(tmp_path, "tt_a", "window_good.log")
+    copy_run(tmp_path, "tt_a", "window_good.txt")
     copy_run(tmp_path, "tt_b", name)
     with pytest.raises(SweepError, match="tt_b"):
         read_runs(tmp_path, "window", ("dt_us",), SWEPT)
@@ -259,16 +259,16 @@ def test_select_edges_interpolate() -> None:
 # Mirror division
 
 def test_good_division_log() -> None:
-    found = read_figures(log("division_good.log"), DIVISION, "division_good.log")
+    found = read_figures(log("division_good.txt"), DIVISION, "division_good.txt")
     print(found)
     assert found == {"error_n1_pct": -10.411, "error_n2_pct": -10.2786, "error_n4_pct": -10.1206,
                      "error_n8_pct": -10.0812}
 
 
 @pytest.mark.parametrize(("name", "message"), [
-    ("division_missing.log", "printed no error_n8_pct"),
-    ("division_garbled.log", "unparsed line: 'error_n4_pct = -10.12o6'"),
-    ("division_unfallen.log", "no measurement: the node did not fall"),
+    ("division_missing.txt", "printed no error_n8_pct"),
+    ("division_garbled.txt", "unparsed line: 'error_n4_pct = -10.12o6'"),
+    ("division_unfallen.txt", "no measurement: the node did not fall"),
 ], ids=["missing", "garbled", "unfallen"])
 def test_bad_division_log_fails(name: str, message: str) -> None:
     with pytest.raises(SweepError) as caught:
@@ -304,7 +304,7 @@ def test_division_levels_cover_the_window_sweep() -> None:
 def division_sweep(out: Path, folders: dict[str, str]) -> list[sweeps.BenchRun]:
     """Division runs in a signoff sim folder, each folder with its own i1_level."""
     for folder, level in folders.items():
-        copy_run(out, folder, "division_good.log", "division")
+        copy_run(out, folder, "division_good.txt", "division")
         deck = out / "spec" / "division" / folder / "run.sp"
         deck.write_text(deck.read_text().replace("i1_level=1.25p", f"i1_level={level}"))
     return read_runs(out, "division", DIVISION, ("i1_level",))
