@@ -42,8 +42,8 @@ Findings
    "D1", "High", "The level stored on the node depended on the release, because the first-stage swing lifts the node by about 50 mV while the tail, held by a 0.42 um clamp, was still 0.3 V to 0.9 V above vbn when the switch opened 2 ns after sel. In the hunt's schematic runs the node held 11 mV below vrs at tt with ack falling 10 ns after xsel and 29 mV above it with ack falling together with xsel, and the error reached -44 mV at vth = 0.9 V and vrs = 1.15 V.", "The reset switch closes on ack while the cell is selected, and a NAND latch keeps it closed until sel_hold, from a starved inverter biased from vbn, falls about 10 ns after sel. The tail clamp is 2 um wide.", "``test_filter_cell.py::test_node_holds_vrs_after_release`` and ``test_switch_outlasts_the_select``, on the filter cell's schematic at tt."
    "D2", "Medium", "The comparator testbench reported the trip point against vrs, so the reset's own error entered offset_mv, and its reset with vth 0.6 V lower kept the tail lower than in use, which hid D1.", "offset_mv is the level held on the node 1 ns before the select edge, at the trip point, minus vth.", "``test_comparator_bench.py::test_offset_is_taken_from_the_held_level``, on a stand-in whose reset leaves the node 5 mV below vrs."
    "D3", "Medium", "While idle the tail and both drains of the pair sit at vbn, and with 20 uA into vbn's diode against 10 uA into vbp the vcap-side input inverts as the node nears vth. In the hunt's schematic runs before D1's fix the idle crossing of vth at I1 = 1 nA came 17% later at tt and 27% later at ss_hot, and 3% to 4% later with both biases doubled.", "None yet. vbp and vbn should come from one reference at a fixed ratio, as the array's periphery is planned, and the window should be checked at both ends of the bias range.", "The corner-crossing study (unbuilt:study:corner_crossings) with the window testbench, not built yet."
-   "D4", "Medium", "At the bottom of the bias range (2 uA into vbp, 1 uA into vbn) the holds still open after a fixed 2 ns, before the 4 uA tail has settled, and a reject showed as pass for up to 25.7 ns at ss_hot in the hunt's schematic runs, over the 20 ns of comparator_delay. The verdict at passen was still right.", "None yet. The hold release should follow the bias through a starved delay fed from vbp, or the second stage's hold should stay on until the tail has settled.", "The corner-crossing study at the low end of the bias, not built yet."
-   "D5", "Low", "At nominal bias a first event after a pause at ff_cold with vth = 0.9 V, or at 3.6 V, gives a pass pulse of about 1 ns on cmp_out and so on pass, although the verdict at passen is reject.", "None yet, to be taken with D4's fix.", "The corner-crossing study, not built yet."
+   "D4", "Medium", "At 2 uA (vbp) and 1 uA (vbn) the extracted cell decides after 20 ns at tt; a reject latched 30 ns after select reads pass.", "Bias range starts at 10 uA and 5 uA.", "None below it."
+   "D5", "Low", "At nominal bias a first event after a pause at ff_cold with vth = 0.9 V, or at 3.6 V, gives a pass pulse of about 1 ns on cmp_out and so on pass, although the verdict at passen is reject.", "None yet.", "The corner-crossing study, not built yet."
    "W1", "Medium", "The window depends on the time since the previous event, because the middle node of M1's series chains falls to ssn while the cell idles and recharges over about 50 us after a reset. In runs of the window testbench's circuit outside CI the node fell to vth 101.5 us after an event from the idle cell and 109.3 us after one 60 us after the previous, against 109.5 us for the settled C (vrs - vth) / I1 at tt.", "Reduced, not removed. With the 8 um units the window testbench reads 82.05 us on the schematic against 86.36 us for C (vrs - vth) / I1 in test_window_hand.py, 5.0% short against 8.4% before, and a mirror without the series node would lose the matching of R6.", "``test_window_hand.py::test_window_matches_charge_over_current`` (within 5%) and ``test_window_matches_the_fall_to_vth`` (within 2%). The dependence on the previous interval belongs with the datasheet's sweeps."
    "W2", "Medium", "The schematic gives its transistors no drain areas, so the droop testbench on it read 0.053 pA to 0.071 pA at every corner, 85 C included, where the plan expects about 0.5 pA to 0.95 pA from the junctions.", "The droop rows are judged on the extracted cell, whose netlist carries the drain areas. There droop reads 1.78 pA (ss_hot) and 1.95 pA (ff_hot) in ``signoff run signoff/filter_cell.toml -j 4``, part of it Magic's duplicate (L2).", "Rows droop, droop_untied, droop_target and droop_target_hot."
    "W3", "Low", "``let`` in an ngspice control block takes ``>`` as output redirection, so the first window and pattern testbenches wrote the level to a file named half and compared nothing. The window testbench then treated a rejected 25 us end as passed.", "Every comparison in a ``let`` uses ``gt``, and ``vector(3)``, which counts from 0, is multiplied by 0 before use.", "The stand-in tests in test_timing_benches.py, which read both ends of the bracket (``test_window_outside_bracket_prints_the_end``) and each verdict of the pattern (``test_pattern_right_window``, ``test_pattern_wrong_window``)."

@@ -36,7 +36,10 @@ sel is xsel AND ysel. While sel is low the cell is idle: the comparator draws no
      - The replica node opens and holds vth, the comparator powers up and compares vcap with it, and the latch, which is transparent while passen is low, passes the comparator's output to pass.
    * - latch
      - passen rises
-     - The latch holds the verdict, which stays on pass while sel is high.
+     - The latch holds the verdict, which stays on pass while sel is high. passen must rise only after the
+       comparator has decided, at least the 20 ns of the specification's comparator_delay after select (the
+       testbenches raise it 30 ns after select). Read pass only while passen is high: before it the latch is
+       transparent, and a rejected event can show pass for a few ns after select.
    * - reset
      - ack rises
      - The reset switch connects the capacitor to vrs.
@@ -45,6 +48,9 @@ sel is xsel AND ysel. While sel is low the cell is idle: the comparator draws no
      - The comparator powers down and pass floats. The reset switch opens about 6 ns after sel falls, whenever ack falls, and the discharge of the next window starts.
 
 The reset switch closes when ack rises while the cell is selected. A latch of two NAND gates then keeps it closed, whatever ack does, until sel_hold falls. sel_hold rises with sel and falls a few ns after it, through a starved inverter whose pull-down runs through a long NMOS biased from vbn. While the switch is still closed the comparator powers down, its holds pull the first stage back to vbn and its tail is clamped, and the switch absorbs the charge that this couples into the node. The node therefore holds vrs within a few mV, however soon after xsel ack falls (findings C2 and D1 of the design review, and doc/design.rst, Logic cells, for the measured hold and error). The hold is shortest at the top of the bias range and longer at its bottom, where the vbn line is lower. The latch is transparent whenever passen is low, also while the cell is idle, when the comparator's output is held low. pass is driven only while sel is high, so this has no effect outside the handshake.
+
+After power-up the node can start above vth, so events pass whatever their spacing until the node has discharged
+below vth, which can take up to about a window after iref is on, and longer where the node starts above vrs.
 
 Operating point
 ---------------
@@ -80,7 +86,10 @@ the ends of the iref range.
    * - comparator bias
      - 10 uA into a diode-connected pfet_g5v0d10v5 (4 um x 2 um) for vbp, 5 uA into a diode-connected
        nfet_g5v0d10v5 (2 um x 4 um) for vbn, each line loaded with 5 pF
-     - 2 uA to 20 uA
+     - 10 uA to 20 uA into vbp's diode, with half as much into vbn's (5 uA to 10 uA). Below this range the
+       comparator decides more slowly than the 20 ns of the specification's comparator_delay, and with 2 uA into
+       vbp and 1 uA into vbn a rejected event still reads as pass when passen rises 30 ns after select (finding D4
+       of the design review). No testbench runs below the range.
    * - load on pass
      - 100 fF and 10 Mohm to vss
      -
