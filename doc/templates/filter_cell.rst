@@ -38,8 +38,8 @@ sel is xsel AND ysel. While sel is low the cell is idle: the comparator draws no
      - passen rises
      - The latch holds the verdict, which stays on pass while sel is high. passen must rise only after the
        comparator has decided, at least the 20 ns of the specification's comparator_delay after select (the
-       testbenches raise it 30 ns after select). Read pass only while passen is high: before it the latch is
-       transparent, and a rejected event can show pass for a few ns after select.
+       testbenches raise it 30 ns after select). Read pass only while passen is high, because a rejected event can
+       show pass for a few ns after select.
    * - reset
      - ack rises
      - The reset switch connects the capacitor to vrs.
